@@ -1,0 +1,1 @@
+"""LECTRO measurement and command benches."""

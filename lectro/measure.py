@@ -1,0 +1,74 @@
+"""Edges, periods and frequencies of a clock waveform written by ngspice's wrdata."""
+
+import math
+
+
+class WaveformError(ValueError):
+    """The waveform can't be read, or holds too few edges for what was asked."""
+
+
+def read_table(text):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError("the waveform file is empty")
+    names = lines[0]
+    if names[0] != "time" or len(names) < 2:
+        raise WaveformError(f"the first line names no time column: {' '.join(names)[:80]}")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise WaveformError(f"line {number} has {len(words)} values where the header names {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise WaveformError(f"line {number} is not numeric: {' '.join(words)[:80]}") from None
+        if not all(map(math.isfinite, values)):
+            raise WaveformError(f"line {number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise WaveformError("the waveform has fewer than two points")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError("time runs backwards: the file is garbled or two runs are mixed")
+    return columns
+
+
+def rising_edges(time, value, level):
+    """Times where value crosses level going up, interpolated between points."""
+    edges = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1], value[index]
+        if before < level <= after:
+            share = (level - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def periods(edges):
+    return [later - earlier for earlier, later in zip(edges, edges[1:])]
+
+
+def settled_frequency(edges, start, stop=math.inf, discard=1, count=2):
+    """Mean frequency over `count` whole periods that begin after `start`, once `discard` periods have gone by."""
+    inside = [edge for edge in edges if start < edge <= stop]
+    needed = discard + count + 1
+    if len(inside) < needed:
+        raise WaveformError(f"{len(inside)} rising edges between {start:.4g} s and {stop:.4g} s, and {needed} are needed")
+    first, last = inside[discard], inside[discard + count]
+    return count / (last - first)
+
+
+def largest_step_pct(frequencies):
+    """The largest ratio between neighbours, higher over lower, in percent, whichever way the list runs."""
+    if len(frequencies) < 2:
+        raise WaveformError("a step needs two frequencies")
+    return max((max(pair) / min(pair) - 1) * 100 for pair in zip(frequencies, frequencies[1:]))
+
+
+def largest_deviation_pct(frequencies, reference):
+    """The largest distance from the reference, in percent, on either side."""
+    if not frequencies:
+        raise WaveformError("no frequency to compare")
+    return max(abs(frequency / reference - 1) * 100 for frequency in frequencies)

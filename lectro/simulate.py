@@ -1,0 +1,125 @@
+"""Whole-oscillator transients for the command benches, run in signoff's folder for this corner and sample."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import WaveformError, read_table, rising_edges
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "lectro.spice"
+CONTROL = ROOT / "circuits" / "lectro_ctrl.spice"
+LOGIC = ROOT / "build" / "lectro_ctrl.vvp"
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or left no usable waveform."""
+
+
+class Setting:
+    """What signoff gives a command bench: its folder, the corner's header and the cells' netlist."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def top_level(folder):
+    """The top level with the logic's wrapper inlined, its compiled model linked into the run folder."""
+    if not LOGIC.exists():
+        raise SimulationError(f"{LOGIC} is missing: run 'make rtl' first")
+    link = folder / "lectro_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(LOGIC)
+    wrapper = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./lectro_ctrl.vvp"', CONTROL.read_text())
+    top = re.sub(r"(?im)^\.include\s+\S*lectro_ctrl\.spice\s*$", "", TOP.read_text())
+    return wrapper + "\n" + top
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+class Stimulus:
+    """Pin waveforms as time-ordered levels, written as sources behind 1 kOhm with 2 ns edges."""
+
+    EDGE = 2e-9
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.levels = {}
+
+    def set(self, pin, time, high):
+        self.levels.setdefault(pin, [(0.0, 0)])
+        if self.levels[pin][-1][1] != high:
+            self.levels[pin].append((time, high))
+
+    def code(self, time, value):
+        for bit in range(5):
+            self.set(f"trim{bit}", time, value >> bit & 1)
+
+    def cards(self, pins):
+        lines = []
+        for pin in pins:
+            points = []
+            for time, high in self.levels.get(pin, [(0.0, 0)]):
+                if points:
+                    points.append((time, points[-1][1]))
+                points.append((time + self.EDGE * bool(points), high * self.vdd))
+            lines += [f"vsrc_{pin} src_{pin} 0 {pwl(points)}", f"rsrc_{pin} src_{pin} {pin} 1k"]
+        return lines
+
+
+PINS = ["en", "range", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_we", "trim_range", "rst_n"]
+
+
+def transient(setting, name, stimulus, stop, temp=None, vdd=None, step=2e-9):
+    """Run the whole oscillator, and return the rising edges of clk at half the supply."""
+    vdd = setting.vdd if vdd is None else vdd
+    temp = setting.temp if temp is None else temp
+    waveform = setting.folder / f"{name}.txt"
+    waveform.unlink(missing_ok=True)
+    deck = [
+        f"* LECTRO {name}",
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
+        top_level(setting.folder),
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        "vsupply vdd 0 {vdd}",
+        "xdut vdd 0 en range trim0 trim1 trim2 trim3 trim4 trim_we trim_range rst_n clk lectro",
+        "cload clk 0 50f",
+        *stimulus.cards(PINS),
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran {step:.4g} {stop:.6g}",
+        f"wrdata {waveform.name} v(clk)",
+        ".endc",
+        ".end",
+    ]
+    path = setting.folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
+    (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode or problems:
+        raise SimulationError(f"ngspice failed in {name}: {(problems or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    if not waveform.exists():
+        raise SimulationError(f"ngspice wrote no waveform in {name}; see {name}.log")
+    try:
+        table = read_table(waveform.read_text())
+        edges = rising_edges(table["time"], table["v(clk)"], vdd / 2)
+    except (WaveformError, KeyError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    if table["time"][-1] < stop * 0.999:
+        raise SimulationError(f"{name} stopped at {table['time'][-1]:.4g} s of {stop:.4g} s")
+    return edges

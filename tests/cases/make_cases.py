@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Writes the waveform cases in this folder, in the form that ngspice's wrdata gives with wr_vecnames."""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+EDGE = 2e-9
+STEP = 1e-9
+
+
+def square(period, duty, cycles, start_high=False, vdd=1.8):
+    """Trapezoid clock sampled every nanosecond: (time, level) rows."""
+    rows, time, stop = [], 0.0, period * cycles
+    while time <= stop + 1e-15:
+        rows.append((time, _level(time % period, period, duty, start_high) * vdd))
+        time += STEP
+    return rows
+
+
+def _level(phase, period, duty, start_high):
+    """Low, then a rising edge, high for duty * period, then a falling edge; a start_high wave begins high."""
+    rise_at = period * (1 - duty / 2) if start_high else period * (1 - duty) / 2
+    position = (phase - rise_at) % period
+    if position < EDGE:
+        return position / EDGE
+    if position < duty * period:
+        return 1.0
+    if position < duty * period + EDGE:
+        return 1 - (position - duty * period) / EDGE
+    return 0.0
+
+
+def write(name, rows, columns=("time", "v(clk)")):
+    lines = [" ".join(columns)] + [f"{time:.9e} {level:.6e}" for time, level in rows]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def main():
+    write("square_1mhz.txt", square(1e-6, 0.5, 6))
+    write("swapped_edges_30pct.txt", square(1e-6, 0.3, 6, start_high=True))
+
+    # three periods of 1.00 us, then three of 1.05 us
+    rows, offset = [], 0.0
+    for period in (1e-6, 1e-6, 1e-6, 1.05e-6, 1.05e-6, 1.05e-6):
+        rows += [(offset + time, level) for time, level in square(period, 0.5, 1) if time < period]
+        offset += period
+    write("unequal_periods.txt", rows)
+
+    lines = write("truncated.txt", square(1e-6, 0.5, 4))
+    text = "\n".join(lines[: len(lines) // 2]) + "\n" + lines[len(lines) // 2].split()[0] + "\n"
+    (HERE / "truncated.txt").write_text(text)
+
+    lines = write("garbled.txt", square(1e-6, 0.5, 4))
+    lines[100] = "1.000000000e-07 Note: timestep too small, trying again"
+    (HERE / "garbled.txt").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lectro.measure import (WaveformError, largest_deviation_pct, largest_step_pct, periods, read_table, rising_edges,
+                            settled_frequency)
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+
+
+def edges_of(name, level=0.9):
+    table = read_table((CASES / name).read_text())
+    return rising_edges(table["time"], table["v(clk)"], level)
+
+
+def test_square_wave_frequency():
+    frequency = settled_frequency(edges_of("square_1mhz.txt"), start=0)
+    assert frequency == pytest.approx(1e6, rel=1e-4)
+
+
+def test_only_rising_edges_count():
+    # counting both edges would report 2 MHz
+    assert len(edges_of("square_1mhz.txt")) == 6
+
+
+def test_swapped_edges_give_rising_times():
+    # the wave starts high with 30% duty, so its first rising edge is at 0.85 us and its first falling one at 0.15 us
+    edges = edges_of("swapped_edges_30pct.txt")
+    assert edges[0] == pytest.approx(0.851e-6, abs=2e-9)
+    assert settled_frequency(edges, start=0) == pytest.approx(1e6, rel=1e-4)
+
+
+def test_unequal_periods_measured_where_they_are():
+    edges = edges_of("unequal_periods.txt")
+    assert periods(edges)[0] == pytest.approx(1e-6, rel=1e-4)
+    assert periods(edges)[-1] == pytest.approx(1.05e-6, rel=1e-4)
+    assert settled_frequency(edges, start=0, discard=3, count=1) == pytest.approx(1 / 1.05e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [[1.0, 1.02, 1.03], [1.03, 1.02, 1.0]])
+def test_largest_step_either_order(values):
+    assert largest_step_pct(values) == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [[0.99, 1.0, 1.012], [1.012, 1.0, 0.99]])
+def test_largest_deviation_either_side(values):
+    assert largest_deviation_pct(values, 1.0) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_deviation_below_reference_is_positive():
+    assert largest_deviation_pct([0.98, 1.0], 1.0) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(WaveformError, match="rising edges"):
+        settled_frequency(edges_of("square_1mhz.txt"), start=4e-6)
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt"])
+def test_broken_output_fails(name):
+    with pytest.raises(WaveformError, match="line"):
+        read_table((CASES / name).read_text())
+
+
+def test_empty_output_fails():
+    with pytest.raises(WaveformError, match="empty"):
+        read_table("")
+
+
+def test_failed_simulation_exits_nonzero(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /nonexistent/models.spice\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    done = subprocess.run([sys.executable, "-m", "lectro.trim"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "trim bench failed" in done.stderr
