@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from .measure import largest_deviation_pct
 from .oscillator import CODES, RESET_CODE, STEP, TARGET_HZ, frequency
@@ -30,21 +31,27 @@ def trim(setting, band):
     return best, measured[best]
 
 
+def sweep(setting, band):
+    """Lines to print: the trim, each condition's frequency, and the figure."""
+    code, reference = trim(setting, band)
+    lines, found = [f"* {band}: code {code}, {reference / 1e3:.3f} kHz at {TRIM_TEMP} C, {TRIM_VDD} V"], []
+    for temp in TEMPERATURES:
+        for vdd in SUPPLIES:
+            if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+                found.append(reference)
+                continue
+            found.append(frequency(setting, band, code, temp, vdd, f"{band}_{temp}C_{vdd}V"))
+            lines.append(f"* {band}: {temp} C, {vdd} V: {found[-1] / 1e3:.3f} kHz")
+    return lines + [f"{band}_pct = {largest_deviation_pct(found, reference):.4f}"]
+
+
 def main():
     try:
         setting = Setting()
-        for band in ("fast", "slow"):
-            code, reference = trim(setting, band)
-            print(f"* {band}: code {code}, {reference / 1e3:.3f} kHz at {TRIM_TEMP} C, {TRIM_VDD} V")
-            found = []
-            for temp in TEMPERATURES:
-                for vdd in SUPPLIES:
-                    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-                        found.append(reference)
-                        continue
-                    found.append(frequency(setting, band, code, temp, vdd, f"{band}_{temp}C_{vdd}V"))
-                    print(f"* {band}: {temp} C, {vdd} V: {found[-1] / 1e3:.3f} kHz")
-            print(f"{band}_pct = {largest_deviation_pct(found, reference):.4f}")
+        # one ngspice thread for each range, side by side
+        with ThreadPoolExecutor(2) as pool:
+            for lines in pool.map(lambda band: sweep(setting, band), ("fast", "slow")):
+                print("\n".join(lines))
     except SimulationError as error:
         print(f"drift bench failed: {error}", file=sys.stderr)
         return 1

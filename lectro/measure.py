@@ -72,3 +72,22 @@ def largest_deviation_pct(frequencies, reference):
     if not frequencies:
         raise WaveformError("no frequency to compare")
     return max(abs(frequency / reference - 1) * 100 for frequency in frequencies)
+
+
+def crossings(time, value, level):
+    """Times where value crosses level either way, interpolated between points."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1] - level, value[index] - level
+        if (before < 0 <= after) or (before >= 0 > after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def shortest_pulse(time, value, level, start, stop):
+    """The shortest whole pulse, high or low, between start and stop; the pieces cut by the window are left out."""
+    inside = [edge for edge in crossings(time, value, level) if start <= edge <= stop]
+    if len(inside) < 2:
+        raise WaveformError(f"{len(inside)} edges between {start:.4g} s and {stop:.4g} s, and a pulse needs two")
+    return min(periods(inside))

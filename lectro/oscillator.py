@@ -7,11 +7,12 @@ TARGET_HZ = {"fast": 1.2e6, "slow": 150e3}
 RESET_CODE = 17
 CODES = range(32)
 STEP = 1.0141
+RESET_START = 20e-9
 RESET_END = 100e-9
 WRITE_AT = 150e-9
 ENABLE_AT = 300e-9
 # The slow corner runs up to about 25% below target before trim.
-MARGIN = 1.35
+MARGIN = 1.3
 
 
 def nominal_period(band, code):
@@ -20,6 +21,9 @@ def nominal_period(band, code):
 
 def prepare(stimulus, band):
     high = band == "slow"
+    # rst_n starts high and pulses low, because the logic sees no event at time zero
+    stimulus.set("rst_n", 0.0, 1)
+    stimulus.set("rst_n", RESET_START, 0)
     stimulus.set("rst_n", RESET_END, 1)
     stimulus.set("range", 0.0, high)
     stimulus.set("trim_range", 0.0, high)
@@ -32,14 +36,15 @@ def write(stimulus, time, code):
 
 
 def frequency(setting, band, code, temp=None, vdd=None, name=None):
-    """One transient from enable: the code is written while disabled, then two settled cycles after one discarded."""
+    """One transient from enable: the code is written while disabled, then two settled cycles are measured."""
     stimulus = Stimulus(setting.vdd if vdd is None else vdd)
     prepare(stimulus, band)
     write(stimulus, WRITE_AT, code)
     stimulus.set("en", ENABLE_AT, 1)
-    stop = ENABLE_AT + 4.5 * nominal_period(band, code) * MARGIN
-    edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, step=_step(band))
-    return settled_frequency(edges, ENABLE_AT, stop)
+    stop = ENABLE_AT + 5.5 * nominal_period(band, code) * MARGIN
+    edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, _longest_step(band))
+    # the first pulse after enable can be short while the bias settles, so two periods are dropped
+    return settled_frequency(edges, ENABLE_AT, stop, discard=2)
 
 
 def stepped(setting, band):
@@ -52,12 +57,16 @@ def stepped(setting, band):
         if code == CODES[0]:
             stimulus.set("en", ENABLE_AT, 1)
             time = ENABLE_AT
-        end = time + 4.5 * nominal_period(band, code) * MARGIN
+        periods = 5.5 if code == CODES[0] else 3.3
+        end = time + periods * nominal_period(band, code) * MARGIN
         windows.append((code, time + 60e-9, end))
         time = end
-    edges = transient(setting, f"{band}_stepped", stimulus, time, step=_step(band))
-    return {code: settled_frequency(edges, start, end) for code, start, end in windows}
+    edges = transient(setting, f"{band}_stepped", stimulus, time, longest_step=_longest_step(band))
+    # The period that holds the write is cut off by starting after it; the next two are whole.
+    # After enable, the first window also drops two periods.
+    return {code: settled_frequency(edges, start, end, discard=2 if code == CODES[0] else 0)
+            for code, start, end in windows}
 
 
-def _step(band):
-    return 2e-9 if band == "fast" else 10e-9
+def _longest_step(band):
+    return 20e-9 if band == "fast" else 40e-9

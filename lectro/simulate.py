@@ -57,9 +57,11 @@ class Stimulus:
         self.levels = {}
 
     def set(self, pin, time, high):
-        self.levels.setdefault(pin, [(0.0, 0)])
-        if self.levels[pin][-1][1] != high:
-            self.levels[pin].append((time, high))
+        levels = self.levels.setdefault(pin, [(0.0, 0)])
+        if time == 0.0:
+            levels[0] = (0.0, high)
+        elif levels[-1][1] != high:
+            levels.append((time, high))
 
     def code(self, time, value):
         for bit in range(5):
@@ -80,7 +82,7 @@ class Stimulus:
 PINS = ["en", "range", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_we", "trim_range", "rst_n"]
 
 
-def transient(setting, name, stimulus, stop, temp=None, vdd=None, step=2e-9):
+def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9):
     """Run the whole oscillator, and return the rising edges of clk at half the supply."""
     vdd = setting.vdd if vdd is None else vdd
     temp = setting.temp if temp is None else temp
@@ -100,7 +102,7 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, step=2e-9):
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran {step:.4g} {stop:.6g}",
+        f"tran 1n {stop:.6g} 0 {longest_step:.4g}",
         f"wrdata {waveform.name} v(clk)",
         ".endc",
         ".end",

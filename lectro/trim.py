@@ -1,6 +1,7 @@
 """Trim bench: one stepped-code transient per range at the corner, 27 C and 1.8 V as the corner gives."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from .measure import largest_step_pct
 from .oscillator import RESET_CODE, TARGET_HZ, stepped
@@ -22,8 +23,10 @@ def figures(band, table):
 def main():
     try:
         setting = Setting()
-        for band in ("fast", "slow"):
-            table = stepped(setting, band)
+        # one ngspice thread for each range, side by side
+        with ThreadPoolExecutor(2) as pool:
+            tables = dict(zip(("fast", "slow"), pool.map(lambda band: stepped(setting, band), ("fast", "slow"))))
+        for band, table in tables.items():
             for code in sorted(table):
                 print(f"* {band} code {code}: {table[code] / 1e3:.3f} kHz")
             for name, value in figures(band, table).items():

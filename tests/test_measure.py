@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from lectro.measure import (WaveformError, largest_deviation_pct, largest_step_pct, periods, read_table, rising_edges,
-                            settled_frequency)
+                            settled_frequency, shortest_pulse)
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
@@ -81,3 +81,17 @@ def test_failed_simulation_exits_nonzero(tmp_path):
     done = subprocess.run([sys.executable, "-m", "lectro.trim"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "trim bench failed" in done.stderr
+
+
+@pytest.mark.parametrize("name", ["short_pulse_first.txt", "short_pulse_last.txt"])
+def test_shortest_pulse_found_either_order(name):
+    table = read_table((CASES / name).read_text())
+    width = shortest_pulse(table["time"], table["v(clk)"], 0.9, 0.0, 6e-6)
+    assert width == pytest.approx(40e-9, abs=1e-9)
+
+
+def test_pulse_cut_by_window_is_left_out():
+    table = read_table((CASES / "square_1mhz.txt").read_text())
+    # the window opens 10 ns before a falling edge; that 10 ns piece is not a pulse
+    width = shortest_pulse(table["time"], table["v(clk)"], 0.9, 0.741e-6, 6e-6)
+    assert width == pytest.approx(0.5e-6, rel=1e-3)

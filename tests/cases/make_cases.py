@@ -47,6 +47,15 @@ def main():
         offset += period
     write("unequal_periods.txt", rows)
 
+    # 1 us periods with one 40 ns high pulse, early in one file and late in the other
+    for name, short_at in (("short_pulse_first.txt", 1), ("short_pulse_last.txt", 4)):
+        rows, offset = [], 0.0
+        for index in range(6):
+            duty = 0.04 if index == short_at else 0.5
+            rows += [(offset + time, level) for time, level in square(1e-6, duty, 1) if time < 1e-6]
+            offset += 1e-6
+        write(name, rows)
+
     lines = write("truncated.txt", square(1e-6, 0.5, 4))
     text = "\n".join(lines[: len(lines) // 2]) + "\n" + lines[len(lines) // 2].split()[0] + "\n"
     (HERE / "truncated.txt").write_text(text)

@@ -1,0 +1,41 @@
+LECTRO comparator offsets at the threshold common mode
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+
+xbias vdd vss en ib_a ib_b lectro_bias
+xthreshold vdd vss en vref x xa_switch xb_switch ya yb phi_a phi_b lectro_threshold
+
+* switches held open, capacitor tops discharged
+vphia phi_a 0 0
+vphib phi_b 0 0
+rx x 0 1meg
+rya ya 0 1k
+ryb yb 0 1k
+
+* both sense nodes stepped together about vref
+vdelta drive vref dc 0
+rxa drive xa 10k
+rxb drive xb 10k
+
+xcompa vdd vss vref xa ib_a reset_n lectro_comparator
+xcompb vdd vss vref xb ib_b set_n lectro_comparator
+
+* latch inputs, outputs left to their own nets
+xlatch vdd vss en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch
+cw_seta set_n 0 10f
+cw_reseta reset_n 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(reset_n) v(set_n)
+dc vdelta -30m 30m 0.05m
+let half = v(vdd)[0]/2
+meas dc ta when v(reset_n)=$&half fall=1
+meas dc tb when v(set_n)=$&half fall=1
+let a_mv = 1000*ta
+let b_mv = 1000*tb
+print a_mv b_mv
+.endc
+.end

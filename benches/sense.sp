@@ -1,0 +1,112 @@
+LECTRO sense-node capacitance Cp at the crossing, side A charging
+* The blocks are placed as in the top level with the latch replaced by sources,
+* and the capacitor top held by a DC source so that the sense node sits near
+* the threshold. Cp is the imaginary part of the sense node's admittance at
+* 10 MHz, where the timing capacitor branch is a plain resistance.
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ib_a ib_b lectro_bias
+xthreshold vdd 0 en vref x xa xb ya yb phi_a phi_b lectro_threshold
+xcompa vdd 0 vref xa ib_a reset_n lectro_comparator
+xcompb vdd 0 vref xb ib_b set_n lectro_comparator
+xtiming vdd 0 x xa xb ya yb rng
++ tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 tf12 tf13 tf14 tf15 tf16 tf17 tf18 tf19 tf20 tf21 tf22 tf23 tf24 tf25 tf26 tf27 tf28 tf29 tf30
++ ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts15 ts16 ts17 ts18 ts19 ts20 ts21 ts22 ts23 ts24 ts25 ts26 ts27 ts28 ts29 ts30
++ lectro_timing
+
+* phases from sources behind 1 kOhm: A charging
+vphia phia_src 0 {vdd}
+rphia phia_src phi_a 1k
+vphib phib 0 0
+rphib phib phi_b 1k
+
+* fast range at the reset code: 14 units
+vhigh high 0 {vdd}
+vlow low 0 0
+rrng low rng 1k
+rtf0 high tf0 1k
+rtf1 high tf1 1k
+rtf2 high tf2 1k
+rtf3 high tf3 1k
+rtf4 high tf4 1k
+rtf5 high tf5 1k
+rtf6 high tf6 1k
+rtf7 high tf7 1k
+rtf8 high tf8 1k
+rtf9 high tf9 1k
+rtf10 high tf10 1k
+rtf11 high tf11 1k
+rtf12 high tf12 1k
+rtf13 high tf13 1k
+rtf14 low tf14 1k
+rtf15 low tf15 1k
+rtf16 low tf16 1k
+rtf17 low tf17 1k
+rtf18 low tf18 1k
+rtf19 low tf19 1k
+rtf20 low tf20 1k
+rtf21 low tf21 1k
+rtf22 low tf22 1k
+rtf23 low tf23 1k
+rtf24 low tf24 1k
+rtf25 low tf25 1k
+rtf26 low tf26 1k
+rtf27 low tf27 1k
+rtf28 low tf28 1k
+rtf29 low tf29 1k
+rtf30 low tf30 1k
+rts0 low ts0 1k
+rts1 low ts1 1k
+rts2 low ts2 1k
+rts3 low ts3 1k
+rts4 low ts4 1k
+rts5 low ts5 1k
+rts6 low ts6 1k
+rts7 low ts7 1k
+rts8 low ts8 1k
+rts9 low ts9 1k
+rts10 low ts10 1k
+rts11 low ts11 1k
+rts12 low ts12 1k
+rts13 low ts13 1k
+rts14 low ts14 1k
+rts15 low ts15 1k
+rts16 low ts16 1k
+rts17 low ts17 1k
+rts18 low ts18 1k
+rts19 low ts19 1k
+rts20 low ts20 1k
+rts21 low ts21 1k
+rts22 low ts22 1k
+rts23 low ts23 1k
+rts24 low ts24 1k
+rts25 low ts25 1k
+rts26 low ts26 1k
+rts27 low ts27 1k
+rts28 low ts28 1k
+rts29 low ts29 1k
+rts30 low ts30 1k
+
+* wire loads of the top level
+cw_x x 0 20f
+cw_xa xa 0 15f
+cw_xb xb 0 15f
+cw_vref vref 0 30f
+cw_reset reset_n 0 10f
+cw_set set_n 0 10f
+
+* capacitor top held so that xa sits within a few mV of vref at tt
+vya ya 0 {0.105 * vdd}
+vyb yb 0 0
+iprobe 0 xa dc 0 ac 1
+
+.control
+op
+let offset_mv = (v(xa) - v(vref)) * 1000
+echo "crossing_offset_mv = $&offset_mv"
+ac lin 1 10meg 10meg
+let cp_ff = imag(1 / v(xa)) / (2 * pi * 10e6) * 1e15
+echo "cp_ff = $&cp_ff"
+.endc
+.end

@@ -1,0 +1,77 @@
+* LECTRO comparator: lvt PMOS pair on resistor loads, PMOS pair gain stage, NMOS gain stage, two inverters
+
+.subckt lectro_comparator vdd vss inp inn ibias out
+
+* bias mirror
+xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/4 um, long for matching, takes the 2 uA reference
+xmt1 cs1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 12/4 um, 6 uA tail of the input pair
+xmt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/4 um, 2 uA for the second stage
+xmt3 p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/4 um, 1 uA load of the third stage
+
+* input pair
+xm11 d1 inp cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 60 um2 per side for 2 mV offset sigma, wide for weak inversion
+xm12 d2 inn cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 60 um2 per side for 2 mV offset sigma, wide for weak inversion
+xr11 d1 vss vss sky130_fd_pr__res_high_po w=0.69 l=164
+* about 80 kohm, 0.24 V at balance, small swing and low level
+xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=164
+* about 80 kohm, 0.24 V at balance, small swing and low level
+
+* second stage
+xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 for offset, wide for weak inversion
+xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 for offset, wide for weak inversion
+xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/1.5 um mirror, low level leaves the pair saturated at fast
+xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3/1.5 um mirror, low level leaves the pair saturated at fast
+
+* third stage and output
+xm31 p o vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.5 um, twice the mirror density, trips below the mirror level at fast
+xi1n q p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum inverter
+xi1p q p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter
+xi2n out q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the latch input and wire
+xi2p out q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives the latch input and wire
+* o clamp
+xct clamp_top ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tap
+xcr clamp_top clamp_top clamp_bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* replica of the clamp
+xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=1 as=1 pd=4 ps=4
+* replica of xm31
+xcl cs2 clamp_top o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp
+
+* power-down detector
+* A small tap of the bias mirror feeds bias_tap. With no bias current, bias_tap sits at 0 V, the
+* weak pull-up holds bias_off high and the output is forced inactive. Once the bias runs, the
+* sink overpowers the pull-up, which bias_tap also turns nearly off.
+xdtap bias_tap ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/8 um, an eighth of the reference density, 0.25 uA
+xddio bias_tap bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/4 um, long for a high gate level
+xdsink bias_off bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* twice the diode, 0.5 uA
+xdpull bias_off bias_tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/16 um, weak, far below the sink once bias_tap rises. At 20 um the ss model fails its
+* parameter check at -20 C.
+xdinvp bias_on bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum inverter, standard threshold for low leakage
+xdinvn bias_on bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum inverter
+xdoffo o bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum, little load on the second-stage output
+xdoffp p bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum, little load on the third-stage output
+.ends lectro_comparator

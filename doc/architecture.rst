@@ -1,0 +1,77 @@
+LECTRO as built
+===============
+
+This page gives the design as it stands in the circuits, where it departs
+from the architecture plan. Everything not named here is as in the plan
+(two alternating timing capacitors, a shared R1 of res_high_po, an R2 of
+res_generic_po per side, a transmission zero at the sense node, two
+comparators, a beta-multiplier bias, a resistive threshold, an SR latch).
+
+Timing network
+--------------
+
+R1 is four segments of res_high_po, 1 um wide and 400 um long (about
+520 kOhm at 27 C), from ``vdd`` to ``x``. Each R2 is eight segments of
+res_generic_po, 1 um wide, 2900 um in all, then a range segment of 350 um
+that a 12 um NMOS shorts in the slow range. The fast range therefore runs
+with a longer R2 (a smaller ``a``), because its Cp and delay terms need more
+of the zero to cancel.
+
+The kit's res_generic_po model has no body capacitance, and R2 carries about
+0.35 pF of it. We place the kit's poly-to-substrate capacitor model at both
+ends of every segment, so the sense-node term t_p includes it. res_high_po
+carries its own in the kit's model.
+
+Capacitor arrays
+----------------
+
+Each side has a base capacitor (about 2.6 pF), a range capacitor (about
+26 pF, switched in by ``rng``), and two banks of 31 trim units, one for each
+range. Every unit is a cap_mim_m3_1 whose bottom plate goes to ``vss``
+through its own NMOS switch. The fast bank is used only in the fast range and
+the slow bank only in the slow range; the other bank's switches are open.
+
+The unit sizes are not a geometric series. We model the half period of each
+range as P = A*C + B, where B holds the parts that do not scale with the
+array (the sense node charging through R1, comparator and latch delay), and
+size unit i so that every code step moves P by the same 1.41%. A and B are
+fitted per range from whole-oscillator runs at tt. The slow bank has its own
+sizes and ratio, because B is diluted eight times more there.
+
+Logic
+-----
+
+``lectro_ctrl`` holds a 5-bit register for each range (reset code 17). Its
+decoder is one thermometer table per range: 31 minus the code units are
+switched in, so code 31 is the fastest. Its outputs are ``rng``,
+``tf[30:0]`` (fast bank) and ``ts[30:0]`` (slow bank); each reaches its
+switch gates through a buffer of two inverters on ``vdd`` in the timing
+block, shared by both sides. ``rng`` loads ``range`` asynchronously while
+``en`` is low and through two flops on ``clk`` while running; ``rst_n``
+clears it.
+
+Comparator
+----------
+
+A pfet_01v8_lvt pair of 40/1.5 um (60 um2 per device) on res_high_po loads
+of about 80 kOhm (first stage swing about 0.2 V), a PMOS gain stage with an
+NMOS mirror load, an NMOS gain stage and two inverters. It takes 6 uA in the
+tail and about 11 uA in all, from a 2 uA reference sunk by the bias block.
+
+Latch
+-----
+
+A NAND SR latch preset to phase A while the internal enable is low. Phase
+drivers are break-before-make with about 1 ns of dead time. ``clk`` is phase
+A gated by an internal enable that cannot fall within about 40 ns after a
+``clk`` rising edge and cannot rise within about 40 ns after a falling edge.
+When ``en`` falls in the middle of a charge, ``clk`` falls with it, so a
+high pulse can be cut to whatever part of the half period had passed.
+
+Working point
+-------------
+
+Threshold k = 8/25 = 0.32 from a divider of identical res_high_po units
+(about 900 kOhm, 2 uA). Charge switches are 14 um NMOS (about 150 to 180 Ohm
+at the slow corner, -20 and 85 C). The bias sinks about 2 uA into each
+comparator.

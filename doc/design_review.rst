@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again after the
+design departed from it (separate trim banks for the two ranges, R2 body
+capacitance, the latch's enable guard). Each review was given only the
+specification and the plan, and reported faults with a worked failing case.
+The tables below keep each finding, the fix taken or the reason for none, and
+the test or run that covers it. "Open" means the fix is not built yet and the
+item stands in the pending list.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - A pfet_01v8 input pair needs about 1.76 V on its common source at
+       ss, -20 C, 1.62 V, above the supply, so the tail collapses.
+     - Input pair and signal-path PMOS are pfet_01v8_lvt with the pair's bulk
+       on its common source.
+     - Row ``comparator_headroom`` (comparator bench, every corner);
+       ``clock_runs`` at every corner.
+   * - DR-2
+     - high
+     - The idle sense node sits at 0 V, and its capacitance Cp adds about 11%
+       to the half period and moves the drift.
+     - Period taken from the whole R1, Cp, R2, C network. Trim units sized
+       from a half-period model P = A*C + B fitted to the whole oscillator.
+     - Row ``sense_cp`` (sense bench, every corner); ``untrimmed_fast``.
+   * - DR-3
+     - high
+     - Compensation set at tt does not hold at the slow corner, where the
+       resistors shift ``a``.
+     - R2 split into a main part and a range segment, so each range has its
+       own ``a``. Minimax over the three corners is not done yet.
+     - ``drift_fast``, ``drift_slow`` at every corner.
+   * - DR-4
+     - high
+     - The plan conceded trim reach at the corners from RC-only arithmetic.
+     - Reach kept as a design target.
+     - ``trim_reach_fast``, ``trim_reach_slow`` at every corner.
+   * - DR-5
+     - high
+     - A thermometer coarse bank with a binary fine bank spans only 19.2%
+       down.
+     - Reset code 17, 31 thermometer units per range with sizes that give
+       equal period steps, a decoder table per range.
+     - ``trim_span_*``, ``trim_step_*`` at every corner.
+   * - DR-6
+     - medium
+     - Series resistance of a switch in the R1 path is multiplied by the zero.
+     - Charge switches of 14 um NMOS, at most 260 Ohm at the slow corner hot
+       and cold. The range switches capacitor units and an R2 segment, never
+       R1. Switch gates are driven by inverters on ``vdd``.
+     - Row ``charge_switch_ron`` (switch bench, slow corner, -20 and 85 C).
+   * - DR-7
+     - medium
+     - A first stage swinging 0.5 V takes about 28 ns on the 0.45 mV/ns ramp
+       and its delay moves with supply.
+     - First stage on resistor loads with about 0.2 V of swing.
+     - Row ``comparator_delay`` (comparator bench). Open: about 22 ns against
+       12 ns.
+   * - DR-8
+     - medium
+     - A range change while disabled is missed, and ``en`` falling just after
+       an edge sends a runt out.
+     - The logic loads ``range`` directly while ``en`` is low. The latch's
+       internal enable cannot change within about 40 ns of a ``clk`` edge.
+     - Rows ``clk_pulse_en_drop`` and ``clk_pulse_range_change`` (pulse
+       bench); ``startup_edge`` with a range change while disabled.
+   * - DR-9
+     - medium
+     - The working point did not close and sat on the floor of the untrimmed
+       row.
+     - Working point solved by simulation of the whole oscillator.
+     - ``untrimmed_fast``.
+   * - DR-10
+     - medium
+     - Offset and noise were optimistic for small input devices.
+     - Input devices of 60 um2 (40/1.5 um lvt).
+     - ``offset_a``, ``offset_b`` at every corner; ``jitter`` (stretch).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S-1
+     - high
+     - res_generic_po has no body capacitance in the kit's model. R2 carries
+       about 0.35 pF of it, discharged every cycle, which slows the fast
+       range by tens of percent if left out.
+     - Every R2 segment carries the kit's poly-to-substrate capacitor at both
+       ends, and the array was sized with it. Whether extraction keeps it is
+       open until the layout exists.
+     - ``untrimmed_fast``; row ``sense_cp``. Extraction: open.
+   * - S-2
+     - high
+     - The rows that the specification states on extracted transistors
+       (``untrimmed_fast``, ``drift_fast``, ``offset_a``, ``offset_b``) pass
+       on the schematic, which can hide a few percent of layout capacitance.
+     - These rows are judged on the schematic for now and stand open until
+       the comparators and timing network are drawn and extracted.
+     - Pending list.
+   * - S-3
+     - high
+     - One set of trim units multiplied by eight cannot meet span and step in
+       both ranges, because t_p and t_d dilute the fast range's steps.
+     - Separate fast and slow banks, each sized from its own range's
+       half-period model.
+     - ``trim_span_*``, ``trim_step_*`` in both ranges at every corner.
+
+Review of the design as built
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - high
+     - At ff with low R and C the RC part falls to about 0.78 of nominal, and
+       code 0 lengthens the period only by 1.269, so neither range reaches
+       within 1% at the fast corner. The units also lose their ratio to the
+       base at the capacitor corners through the MIM edge term.
+     - Centre code 17 a few percent slow at tt, and size units with the edge
+       term. Open.
+     - ``trim_reach_fast``, ``trim_reach_slow`` at the fast corner.
+   * - R-2
+     - medium
+     - At ss with high R the two resistor types shift in opposite directions
+       through their widths, and slow-range drift reaches about 0.75% at
+       -20 C from the resistors alone, over its 0.65% share.
+     - Wider resistors and ``a`` solved for the three corners. Open.
+     - ``drift_slow`` at the slow corner.
+   * - R-3
+     - medium
+     - The open range capacitor and slow bank hang about 21,000 um2 of
+       floating metal3 bottom plate on ``ya``, whose capacitance to the
+       substrate the MIM model leaves out, about 0.25 pF per side after
+       extraction.
+     - Switch on the top plate with the bottom plate tied to ``vss``, or add
+       the plate capacitance to the schematic. Open until the layout.
+     - Extracted against schematic fast period, ``untrimmed_fast`` extracted.
+   * - R-4
+     - low
+     - While the threshold and comparators start, short half periods can send
+       short ``clk`` pulses.
+     - The comparator holds its output inactive while unbiased, so the latch
+       stays in phase A until a real crossing.
+     - Row ``clk_pulse_range_change`` and the pulse bench's enable windows.
+
+Checked and found sound in the last review: supply current (about 31 uA
+estimated), charge and range switch resistance, step and span at tt, the
+fast range's resistor and delay terms (0.55% or less at the three corners),
+comparator input range at ss, and a trim write while running (one half
+period between the old and new codes, never a runt). The review's estimate of
+the CPU time of the longest run (a few minutes a corner) was not borne out:
+with the logic in d_cosim the slow-range trim sweep takes far longer, as the
+README's run times show.
