@@ -4,7 +4,6 @@ LECTRO comparator: power-down state, tail headroom, delay on the sense-node ramp
 .param vth={kref*vdd}
 .param slope=0.45e6
 .param ten=200n
-.param tidle=1.2u
 .param trise=2.6u
 .param tknee={trise+200n}
 .param vknee={vth-60m}

@@ -1,4 +1,5 @@
-* LECTRO comparator: lvt PMOS pair on resistor loads, PMOS pair gain stage, NMOS gain stage, two inverters
+* LECTRO comparator: lvt PMOS pair on resistor loads, clamped PMOS pair gain stage, NMOS gain stage,
+* two inverters, output forced high while unbiased
 
 .subckt lectro_comparator vdd vss inp inn ibias out
 
@@ -38,20 +39,24 @@ xm31 p o vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xi1n q p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum inverter
 xi1p q p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter
+* standard threshold, the lvt device leaked 0.4 uA at fast with p high
 xi2n out q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drives the latch input and wire
 xi2p out q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives the latch input and wire
-* o clamp
+* drives the latch input and wire, standard threshold for low leakage
+* second-stage clamp
+* Without it, o rests near 0 V while the sense node is low and must slew about 0.5 V after
+* the crossing. The clamp holds o at a replica level below the third-stage trip point, so
+* only the last few tens of millivolts are left. Its current comes out of the second-stage tail.
 xct clamp_top ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tap
+* 1/8 um, 0.25 uA
 xcr clamp_top clamp_top clamp_bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* replica of the clamp
-xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=1 as=1 pd=4 ps=4
-* replica of xm31
+* replica of xcl, body effect included
+xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* xm31 at low density, for a clamp level safely below the trip point (16 um let the output
+* fall at slow)
 xcl cs2 clamp_top o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clamp
+* small, little load on o
 
 * power-down detector
 * A small tap of the bias mirror feeds bias_tap. With no bias current, bias_tap sits at 0 V, the
