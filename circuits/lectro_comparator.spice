@@ -1,4 +1,4 @@
-* LECTRO comparator: lvt PMOS pair on resistor loads, clamped PMOS pair gain stage, NMOS gain stage,
+* LECTRO comparator: lvt PMOS pair on resistor loads, clamped PMOS gain stage, NMOS gain stage,
 * two inverters, output forced high while unbiased
 
 .subckt lectro_comparator vdd vss inp inn ibias out
@@ -6,10 +6,10 @@
 * bias mirror
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/4 um, long for matching, takes the 2 uA reference
-xmt1 cs1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 12/4 um, 6 uA tail of the input pair
-xmt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/4 um, 2 uA for the second stage
+xmt1 cs1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/4 um, 4 uA tail of the input pair
+xmt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/4 um, 4 uA for the second stage
 xmt3 p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/4 um, 1 uA load of the third stage
 
@@ -18,24 +18,27 @@ xm11 d1 inp cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80
 * 60 um2 per side for 2 mV offset sigma, wide for weak inversion
 xm12 d2 inn cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 60 um2 per side for 2 mV offset sigma, wide for weak inversion
-xr11 d1 vss vss sky130_fd_pr__res_high_po w=0.69 l=164
-* about 80 kohm, 0.24 V at balance, small swing and low level
-xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=164
-* about 80 kohm, 0.24 V at balance, small swing and low level
+* The loads must stay small. With the sense node at 0 V the whole tail flows in one load, and
+* that drain must stay below the common source or the device enters triode and its gate-drain
+* capacitance lands on the sense node. The first-stage gain is capped at about I*R/(2*n*UT).
+xr11 d1 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
+* about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
+xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
+* about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
 
 * second stage
-xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um2 for offset, wide for weak inversion
-xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um2 for offset, wide for weak inversion
-xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 3/1.5 um mirror, low level leaves the pair saturated at fast
-xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 3/1.5 um mirror, low level leaves the pair saturated at fast
+xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 for offset, standard threshold to stay saturated over the mirror with its gate near 0.1 V
+xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 for offset, standard threshold to stay saturated over the mirror with its gate near 0.1 V
+xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/1.5 um mirror, 2 uA a side, lvt for a low level
+xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/1.5 um mirror, 2 uA a side, lvt for a low level
 
 * third stage and output
 xm31 p o vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.5 um, twice the mirror density, trips below the mirror level at fast
+* 2/0.5 um, trips about 70 mV above the mirror level at tt
 xi1n q p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum inverter
 xi1p q p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,9 +10,12 @@ comparator and latch delay). A and B come from full-oscillator runs at tt.
 import math
 from pathlib import Path
 
-# half-period model at tt, 27 C, 1.8 V, per range: (A in ns/pF, B in ns)
-FAST_MODEL = (77.8, 141.0)
-SLOW_MODEL = (90.4, 141.0)
+# half-period model at tt, 27 C, 1.8 V, per range: (A in ns/pF, B in ns), from the periods at
+# codes 15 and 17 (fast) and 17 and 18 (slow) of whole-oscillator drift-bench runs at tt.
+# The fast range's A was then scaled by 0.906 for the longer range segment below, from
+# (R1 + R2) * ln(a / (1 - k)) with R1 = 520 kOhm, R2 = 166 and 174 kOhm, k = 0.32.
+FAST_MODEL = (71.9, 125.1)
+SLOW_MODEL = (90.8, 151.7)
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
@@ -30,7 +33,7 @@ R1_SEGMENTS = 4
 R1_SEGMENT_UM = 400.0      # res_high_po, 1 um wide: 4 x 130 kOhm
 R2_SEGMENTS = 8
 R2_MAIN_UM = 2900.0        # res_generic_po, 1 um wide, slow-range length
-R2_RANGE_UM = 350.0        # added in the fast range, where Cp and delay need more zero
+R2_RANGE_UM = 500.0        # added in the fast range, where Cp and delay need more zero
 
 PORTS_FAST = [f"tf{i}" for i in range(UNITS)]
 PORTS_SLOW = [f"ts{i}" for i in range(UNITS)]

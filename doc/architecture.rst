@@ -12,7 +12,7 @@ Timing network
 
 R1 is four segments of res_high_po, 1 um wide and 400 um long (about
 520 kOhm at 27 C), from ``vdd`` to ``x``. Each R2 is eight segments of
-res_generic_po, 1 um wide, 2900 um in all, then a range segment of 350 um
+res_generic_po, 1 um wide, 2900 um in all, then a range segment of 500 um
 that a 12 um NMOS shorts in the slow range. The fast range therefore runs
 with a longer R2 (a smaller ``a``), because its Cp and delay terms need more
 of the zero to cancel.
@@ -54,9 +54,13 @@ Comparator
 ----------
 
 A pfet_01v8_lvt pair of 40/1.5 um (60 um2 per device) on res_high_po loads
-of about 80 kOhm (first stage swing about 0.2 V), a PMOS gain stage with an
-NMOS mirror load, an NMOS gain stage and two inverters. It takes 6 uA in the
-tail and about 11 uA in all, from a 2 uA reference sunk by the bias block.
+of about 70 kOhm, a PMOS gain stage with an NMOS mirror load and a clamp on
+its output, an NMOS gain stage and two inverters. The first stage takes 4 uA
+and the comparator about 11 uA in all, from a 2 uA reference sunk by the
+bias block. The loads are kept small so that the sense-side device stays out
+of triode while its sense node idles at 0 V; otherwise its gate-drain
+capacitance lands on the sense node and grows with temperature. A detector on
+the reference mirror holds the output high while no bias current flows.
 
 Latch
 -----

@@ -36,19 +36,24 @@ def write(stimulus, time, code):
 
 
 def frequency(setting, band, code, temp=None, vdd=None, name=None):
-    """One transient from enable: the code is written while disabled, then two settled cycles are measured."""
+    """One transient from enable: the code is written while disabled, then one settled period is measured."""
     stimulus = Stimulus(setting.vdd if vdd is None else vdd)
     prepare(stimulus, band)
     write(stimulus, WRITE_AT, code)
     stimulus.set("en", ENABLE_AT, 1)
-    stop = ENABLE_AT + 5.5 * nominal_period(band, code) * MARGIN
+    stop = ENABLE_AT + 3.4 * nominal_period(band, code) * MARGIN
     edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, _longest_step(band))
-    # the first pulse after enable can be short while the bias settles, so two periods are dropped
-    return settled_frequency(edges, ENABLE_AT, stop, discard=2)
+    # vref settles from vdd for about a microsecond after enable, so two periods are dropped
+    return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
 
 
 def stepped(setting, band):
-    """One transient that writes every code in turn while running; {code: frequency}."""
+    """One transient that writes every code in turn while running; {code: frequency}.
+
+    Each code is measured over one whole period after the one that holds its write. In the
+    whole-oscillator runs so far, successive settled periods agreed within 0.01%, so a second
+    period would add simulation time and no information.
+    """
     stimulus = Stimulus(setting.vdd)
     prepare(stimulus, band)
     windows, time = [], WRITE_AT
@@ -57,14 +62,14 @@ def stepped(setting, band):
         if code == CODES[0]:
             stimulus.set("en", ENABLE_AT, 1)
             time = ENABLE_AT
-        periods = 5.5 if code == CODES[0] else 3.3
+        periods = 3.2 if code == CODES[0] else 2.0
         end = time + periods * nominal_period(band, code) * MARGIN
         windows.append((code, time + 60e-9, end))
         time = end
     edges = transient(setting, f"{band}_stepped", stimulus, time, longest_step=_longest_step(band))
-    # The period that holds the write is cut off by starting after it; the next two are whole.
-    # After enable, the first window also drops two periods.
-    return {code: settled_frequency(edges, start, end, discard=2 if code == CODES[0] else 0)
+    # The period that holds the write is cut off by starting after it; the next one is whole.
+    # After enable, the first window also drops two periods while vref settles.
+    return {code: settled_frequency(edges, start, end, discard=2 if code == CODES[0] else 0, count=1)
             for code, start, end in windows}
 
 
