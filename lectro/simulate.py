@@ -31,14 +31,21 @@ class Setting:
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
-def top_level(folder):
-    """The top level with the logic's wrapper inlined, its compiled model linked into the run folder."""
+def top_level(folder, name):
+    """The top level with the logic's wrapper inlined, its compiled model linked into the run folder.
+
+    Each run gets a link of its own, because the two ranges run side by side in one folder.
+    The link's name is in lower case, because ngspice lowers the case of sim_args.
+    """
     if not LOGIC.exists():
         raise SimulationError(f"{LOGIC} is missing: run 'make rtl' first")
-    link = folder / "lectro_ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC)
-    wrapper = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./lectro_ctrl.vvp"', CONTROL.read_text())
+    link = folder / f"{name.lower()}.vvp"
+    try:
+        link.unlink(missing_ok=True)
+        link.symlink_to(LOGIC)
+    except OSError as error:
+        raise SimulationError(f"can't link the logic model into {folder}: {error}") from None
+    wrapper = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', f'sim_args=["./{link.name}"', CONTROL.read_text())
     top = re.sub(r"(?im)^\.include\s+\S*lectro_ctrl\.spice\s*$", "", TOP.read_text())
     return wrapper + "\n" + top
 
@@ -92,7 +99,7 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         f"* LECTRO {name}",
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
-        top_level(setting.folder),
+        top_level(setting.folder, name),
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
         "vsupply vdd 0 {vdd}",
