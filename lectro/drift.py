@@ -2,11 +2,10 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from .measure import largest_deviation_pct
 from .oscillator import CODES, RESET_CODE, STEP, TARGET_HZ, frequency
-from .simulate import Setting, SimulationError
+from .simulate import both_ranges
 
 TEMPERATURES = (-20, 27, 85)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -45,18 +44,5 @@ def sweep(setting, band):
     return lines + [f"{band}_pct = {largest_deviation_pct(found, reference):.4f}"]
 
 
-def main():
-    try:
-        setting = Setting()
-        # one ngspice thread for each range, side by side
-        with ThreadPoolExecutor(2) as pool:
-            for lines in pool.map(lambda band: sweep(setting, band), ("fast", "slow")):
-                print("\n".join(lines))
-    except SimulationError as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(both_ranges("drift", sweep))

@@ -47,14 +47,14 @@ def frequency(setting, band, code, temp=None, vdd=None, name=None):
     return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
 
 
-def stepped(setting, band):
+def stepped(setting, band, temp=27, vdd=1.8):
     """One transient that writes every code in turn while running; {code: frequency}.
 
     Each code is measured over one whole period after the one that holds its write. In the
     whole-oscillator runs so far, successive settled periods agreed within 0.01%, so a second
     period would add simulation time and no information.
     """
-    stimulus = Stimulus(setting.vdd)
+    stimulus = Stimulus(vdd)
     prepare(stimulus, band)
     windows, time = [], WRITE_AT
     for code in CODES:
@@ -66,7 +66,7 @@ def stepped(setting, band):
         end = time + periods * nominal_period(band, code) * MARGIN
         windows.append((code, time + 60e-9, end))
         time = end
-    edges = transient(setting, f"{band}_stepped", stimulus, time, longest_step=_longest_step(band))
+    edges = transient(setting, f"{band}_stepped", stimulus, time, temp, vdd, _longest_step(band))
     # The period that holds the write is cut off by starting after it; the next one is whole.
     # After enable, the first window also drops two periods while vref settles.
     return {code: settled_frequency(edges, start, end, discard=2 if code == CODES[0] else 0, count=1)

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .measure import WaveformError, read_table, rising_edges
@@ -132,3 +134,19 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
     if table["time"][-1] < stop * 0.999:
         raise SimulationError(f"{name} stopped at {table['time'][-1]:.4g} s of {stop:.4g} s")
     return edges
+
+
+def both_ranges(bench, work):
+    """Run work(setting, band) for the fast and slow range side by side, one ngspice thread each.
+
+    work returns the lines to print. Returns the exit code: 1 when a simulation failed.
+    """
+    try:
+        setting = Setting()
+        with ThreadPoolExecutor(2) as pool:
+            found = list(pool.map(lambda band: work(setting, band), ("fast", "slow")))
+    except SimulationError as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(line for lines in found for line in lines))
+    return 0

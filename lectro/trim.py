@@ -1,11 +1,10 @@
-"""Trim bench: one stepped-code transient per range at the corner, 27 C and 1.8 V as the corner gives."""
+"""Trim bench: one stepped-code transient per range, with the corner's process at 27 C and 1.8 V."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from .measure import largest_step_pct
 from .oscillator import RESET_CODE, TARGET_HZ, stepped
-from .simulate import Setting, SimulationError
+from .simulate import both_ranges
 
 
 def figures(band, table):
@@ -20,22 +19,11 @@ def figures(band, table):
     }
 
 
-def main():
-    try:
-        setting = Setting()
-        # one ngspice thread for each range, side by side
-        with ThreadPoolExecutor(2) as pool:
-            tables = dict(zip(("fast", "slow"), pool.map(lambda band: stepped(setting, band), ("fast", "slow"))))
-        for band, table in tables.items():
-            for code in sorted(table):
-                print(f"* {band} code {code}: {table[code] / 1e3:.3f} kHz")
-            for name, value in figures(band, table).items():
-                print(f"{name} = {value:.4f}")
-    except SimulationError as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+def sweep(setting, band):
+    table = stepped(setting, band)
+    lines = [f"* {band} code {code}: {table[code] / 1e3:.3f} kHz" for code in sorted(table)]
+    return lines + [f"{name} = {value:.4f}" for name, value in figures(band, table).items()]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(both_ranges("trim", sweep))

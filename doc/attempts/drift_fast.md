@@ -21,3 +21,29 @@ sense-side input device goes into triode while its sense node idles at 0 V,
 and at 85 C its capacitance on the sense node rises to a few hundred fF (the
 comparator bench's `cin_idle_ff`), which lengthens the charge of the sense
 node through R1.
+
+## Attempt 2: comparator input kept out of triode
+
+Run: `signoff sim signoff/lectro.toml drift --corner tt` with the comparator's
+first stage at 4 uA on about 70 kOhm loads (idle input capacitance 3 to 52 fF
+at tt over temperature). Trimmed to code 16, 836.0 ns.
+
+| condition | period (ns) |
+|---|---|
+| -20 C, 1.62 / 1.8 / 1.98 V | 840.6 / 837.1 / 834.5 |
+| 27 C, 1.62 / 1.98 V | 839.5 / 833.3 |
+| 85 C, 1.62 / 1.8 / 1.98 V | 849.1 / 845.7 / 843.0 |
+
+The bench printed 2.83%, but that figure came from latch flips that the
+simulator's trapezoidal integration caused at -20 C (see the failure note on
+the latch). Read from the whole periods above, the worst deviation is +1.56%
+at 85 C and 1.62 V, still just over the limit: the period rises by about 1.2%
+from 27 to 85 C and moves about 0.7% over the supply range.
+
+## Attempt 3: longer fast-range R2 segment
+
+The range segment of R2 was lengthened from 350 to 500 um, which lowers ``a``
+in the fast range and tilts its temperature coefficient by about -60 ppm/C
+(estimated from a sweep of the network alone), and the trim units were
+re-sized for it. Every bench now runs with gear integration. The figures are
+those of the CI run named in the README.
