@@ -168,8 +168,10 @@ Review of the design as built
      - While the threshold and comparators start, short half periods can send
        short ``clk`` pulses.
      - The comparator holds its output inactive while unbiased, so the latch
-       stays in phase A until a real crossing.
-     - Row ``clk_pulse_range_change`` and the pulse bench's enable windows.
+       stays in phase A until a real crossing. A 14.6 ns pulse seen after
+       enable at tt in the first cut is gone.
+     - Rows ``comparator_idle_out``, ``clk_pulse_en_drop`` and
+       ``clk_pulse_range_change``.
 
 Checked and found sound in the last review: supply current (about 31 uA
 estimated), charge and range switch resistance, step and span at tt, the

@@ -62,7 +62,8 @@ def stepped(setting, band, temp=27, vdd=1.8):
         if code == CODES[0]:
             stimulus.set("en", ENABLE_AT, 1)
             time = ENABLE_AT
-        periods = 3.2 if code == CODES[0] else 2.0
+        # the first window also holds the start-up and the long first period while vref settles
+        periods = 5.0 if code == CODES[0] else 2.0
         end = time + periods * nominal_period(band, code) * MARGIN
         windows.append((code, time + 60e-9, end))
         time = end

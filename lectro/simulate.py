@@ -145,7 +145,7 @@ def both_ranges(bench, work):
         setting = Setting()
         with ThreadPoolExecutor(2) as pool:
             found = list(pool.map(lambda band: work(setting, band), ("fast", "slow")))
-    except SimulationError as error:
+    except (SimulationError, WaveformError) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(line for lines in found for line in lines))

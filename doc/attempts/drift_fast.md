@@ -47,3 +47,7 @@ in the fast range and tilts its temperature coefficient by about -60 ppm/C
 (estimated from a sweep of the network alone), and the trim units were
 re-sized for it. Every bench now runs with gear integration. The figures are
 those of the CI run named in the README.
+
+Result of attempt 3, from the drift bench of that CI run: 1.13% at tt
+(code 17), 1.31% at slow (code 28), and the figure at fast as the README's
+table gives. The row is met at tt and slow.

@@ -1,0 +1,21 @@
+# Trim bench: first window too short at the slow corner
+
+## What was seen
+
+In the CI run named in the README, the trim bench stopped at the slow corner
+with "3 rising edges between 0.36 us and 4.7 us, and 4 are needed", and
+printed a Python traceback instead of a clean error.
+
+## Cause
+
+The first window of the stepped sweep holds the enable, the long first period
+while vref settles from vdd, the two dropped periods and the measured one, at
+code 0 (the slowest code). At ss the oscillator runs about 16% slow before
+trim, so 3.2 nominal periods with the 1.3 margin were not enough. The
+waveform error was not one of the errors that the bench's driver reports.
+
+## Fix
+
+The first window is now 5 nominal periods long, and the driver reports a
+waveform error like a failed simulation and exits non-zero. The fix has not
+been run at the slow corner within this change.
