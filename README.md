@@ -68,7 +68,35 @@ The period, step and drift measurements of the command benches are Python
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from two kinds of run, named in the last column.
+"CI" is one run of `.ci/run` in a fresh clone of commit f0b5f74 (the whole
+`signoff run`, all three corners); it was still running when this page was
+written, so only the benches it had finished are quoted. "sim" is a single
+`signoff sim signoff/lectro.toml BENCH --corner C` run on the commit named.
+Every figure is from schematic netlists at transistor level, with the logic in
+d_cosim; nothing here is from an extracted layout or from a model. Corners are
+tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
+1.98 V, 85 C, low R and C). What is unmet stands in `signoff/pending`.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.2005 MHz | 1.0155 MHz | 1.5354 MHz | CI, osc |
+| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 149.80 kHz | 126.27 kHz | 192.15 kHz | CI, osc |
+| output swing, smaller range | at least 90% of vdd | 104.0% | 105.0% | 103.1% | CI, osc |
+| fast-range drift after trim | at most 1.5% | 1.13% (code 17) | 1.31% (code 28) | not finished | CI, drift |
+| slow-range drift after trim | at most 1.0% | 0.63% (code 17) | 0.86% (code 29) | not finished | CI, drift |
+| trim reach, fast and slow range | at most 1% | 0.04%, 0.13% (code 17) | 0.27%, 0.60% | 2.4%, 1.7% (code 0), unmet | CI, drift's trim search |
+| comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.57, 2.46 mV | | | sim at 7751310 |
+| comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns | sim at 7751310, unmet |
+| comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV | sim at 7751310 |
+| bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.40 us | 0.30 us | sim at 3fefb9a |
+| charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | | sim at 3fefb9a |
+| start-up, bias and first edge | at most 10 us | 0.29 us, 3.28 us | | | sim at 7751310 |
+
+The trim and step rows, supply current, jitter, sense-node capacitance and
+clk pulse rows are measured by the same CI run; their figures are in that
+run's `build/signoff/lectro/spec/table.md` and are not quoted here because the
+run had not finished them.
 
 ## Running it
 
