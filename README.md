@@ -83,8 +83,8 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
 | untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.2005 MHz | 1.0155 MHz | 1.5354 MHz | CI, osc |
 | untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 149.80 kHz | 126.27 kHz | 192.15 kHz | CI, osc |
 | output swing, smaller range | at least 90% of vdd | 104.0% | 105.0% | 103.1% | CI, osc |
-| fast-range drift after trim | at most 1.5% | 1.13% (code 17) | 1.31% (code 28) | not finished | CI, drift |
-| slow-range drift after trim | at most 1.0% | 0.63% (code 17) | 0.86% (code 29) | not finished | CI, drift |
+| fast-range drift after trim | at most 1.5% | 1.13% (code 17) | 1.31% (code 28) | 1.37% (code 0) | CI, drift |
+| slow-range drift after trim | at most 1.0% | 0.63% (code 17) | 0.86% (code 29) | 0.70% (code 0) | CI, drift |
 | trim reach, fast and slow range | at most 1% | 0.04%, 0.13% (code 17) | 0.27%, 0.60% | 2.4%, 1.7% (code 0), unmet | CI, drift's trim search |
 | comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.57, 2.46 mV | | | sim at 7751310 |
 | comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns | sim at 7751310, unmet |

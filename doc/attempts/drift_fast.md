@@ -49,5 +49,6 @@ re-sized for it. Every bench now runs with gear integration. The figures are
 those of the CI run named in the README.
 
 Result of attempt 3, from the drift bench of that CI run: 1.13% at tt
-(code 17), 1.31% at slow (code 28), and the figure at fast as the README's
-table gives. The row is met at tt and slow.
+(code 17), 1.31% at slow (code 28) and 1.37% at fast (code 0, the lowest,
+where the trim runs out). The row is met at every corner, with less than
+0.2% to spare at fast.
