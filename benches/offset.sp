@@ -30,7 +30,7 @@ cw_reseta reset_n 0 10f
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(set_n)
-dc vdelta -30m 30m 0.05m
+dc vdelta -15m 15m 0.1m
 let half = v(vdd)[0]/2
 meas dc ta when v(reset_n)=$&half fall=1
 meas dc tb when v(set_n)=$&half fall=1
