@@ -86,6 +86,8 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
 | fast-range drift after trim | at most 1.5% | 1.13% (code 17) | 1.31% (code 28) | 1.37% (code 0) | CI, drift |
 | slow-range drift after trim | at most 1.0% | 0.63% (code 17) | 0.86% (code 29) | 0.70% (code 0) | CI, drift |
 | trim reach, fast and slow range | at most 1% | 0.04%, 0.13% (code 17) | 0.27%, 0.60% | 2.4%, 1.7% (code 0), unmet | CI, drift's trim search |
+| trim step, largest (fast; slow) | at most 1.5% | ; 1.41% | | 1.43%; | CI, trim waveforms (see below) |
+| trim span down and up (fast; slow) | at least 20% each | ; 21.2%, 21.7% | | 20.9%, 21.7%; | CI, trim waveforms (see below) |
 | comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.57, 2.46 mV | | | sim at 7751310 |
 | comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns | sim at 7751310, unmet |
 | comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV | sim at 7751310 |
@@ -93,10 +95,15 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
 | charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | | sim at 3fefb9a |
 | start-up, bias and first edge | at most 10 us | 0.29 us, 3.28 us | | | sim at 7751310 |
 
-The trim and step rows, supply current, jitter, sense-node capacitance and
-clk pulse rows are measured by the same CI run; their figures are in that
-run's `build/signoff/lectro/spec/table.md` and are not quoted here because the
-run had not finished them.
+In that CI run the trim bench itself stopped with an error: its first
+window (code 0, just after enable) was too short to hold the dropped periods
+at tt in the fast range and at the slow corner (see the failure note on the
+trim bench's first window, since mended). The trim figures above were
+computed from the waveforms that the run left, by the bench's own code, for
+the two sweeps that finished (slow range at tt, fast range at the fast
+corner); they are not figures that signoff judged. The supply current,
+jitter, sense-node capacitance and clk pulse rows are measured by the same
+CI run and are not quoted here because the run had not reached them.
 
 ## Running it
 
