@@ -67,8 +67,8 @@ First review of the plan
      - A first stage swinging 0.5 V takes about 28 ns on the 0.45 mV/ns ramp
        and its delay moves with supply.
      - First stage on resistor loads with about 0.2 V of swing.
-     - Row ``comparator_delay`` (comparator bench). Open: about 22 ns against
-       12 ns.
+     - Row ``comparator_delay`` (comparator bench). Open: 19 to 22 ns
+       against 12 ns.
    * - DR-8
      - medium
      - A range change while disabled is missed, and ``en`` falling just after
@@ -145,14 +145,17 @@ Review of the design as built
        within 1% at the fast corner. The units also lose their ratio to the
        base at the capacitor corners through the MIM edge term.
      - Centre code 17 a few percent slow at tt, and size units with the edge
-       term. Open.
+       term. Open: the CI run confirmed it, with code 0 still 2.4% (fast
+       range) and 1.7% (slow range) high at the fast corner.
      - ``trim_reach_fast``, ``trim_reach_slow`` at the fast corner.
    * - R-2
      - medium
      - At ss with high R the two resistor types shift in opposite directions
        through their widths, and slow-range drift reaches about 0.75% at
        -20 C from the resistors alone, over its 0.65% share.
-     - Wider resistors and ``a`` solved for the three corners. Open.
+     - Wider resistors and ``a`` solved for the three corners. Not done: the
+       CI run named in the README measured 0.86% at the slow corner, inside
+       the 1.0% row, so the finding stands as a margin concern.
      - ``drift_slow`` at the slow corner.
    * - R-3
      - medium
