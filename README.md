@@ -88,7 +88,7 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
 | trim reach, fast and slow range | at most 1% | 0.04%, 0.13% (code 17) | 0.27%, 0.60% | 2.4%, 1.7% (code 0), unmet | CI, drift's trim search |
 | trim step, largest (fast; slow) | at most 1.5% | ; 1.41% | | 1.43%; | CI, trim waveforms (see below) |
 | trim span down and up (fast; slow) | at least 20% each | ; 21.2%, 21.7% | | 20.9%, 21.7%; | CI, trim waveforms (see below) |
-| comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.57, 2.46 mV | | | sim at 7751310 |
+| comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.57, 2.46 mV | | 2.55, 2.41 mV | sim at 7751310 (tt), 8cd1704 (fast) |
 | comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns | sim at 7751310, unmet |
 | comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV | sim at 7751310 |
 | bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.40 us | 0.30 us | sim at 3fefb9a |
