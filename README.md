@@ -70,8 +70,9 @@ The period, step and drift measurements of the command benches are Python
 
 The figures below come from two kinds of run, named in the last column.
 "CI" is one run of `.ci/run` in a fresh clone of commit f0b5f74 (the whole
-`signoff run`, all three corners); it was still running when this page was
-written, so only the benches it had finished are quoted. "sim" is a single
+`signoff run`, all three corners). It took 5668 s and ended SIGNOFF FAIL:
+its trim bench stopped with an error (mended since, see below), and
+comparator_delay missed, which the pending list now holds. "sim" is a single
 `signoff sim signoff/lectro.toml BENCH --corner C` run on the commit named.
 Every figure is from schematic netlists at transistor level, with the logic in
 d_cosim; nothing here is from an extracted layout or from a model. Corners are
@@ -93,7 +94,12 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
 | comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV | sim at 7751310 |
 | bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.40 us | 0.30 us | sim at 3fefb9a |
 | charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | | sim at 3fefb9a |
-| start-up, bias and first edge | at most 10 us | 0.29 us, 3.28 us | | | sim at 7751310 |
+| start-up, bias and first edge (worst corner) | at most 10 us | | 0.37 us, 3.89 us | | CI, startup |
+| supply current, fast range | at most 40 uA | 28.63 uA | | | CI, current |
+| offset sigma, worst of A and B over the corners | at most 3 mV | 2.57 mV (A) | 2.47 mV (B) | | CI, offset |
+| sense-node capacitance Cp, worst | at most 400 fF (review row) | | 331 fF | | CI, sense |
+| shortest clk pulse, en dropped 50 ns / range changed | at least 20 ns (review rows) | 51.9 ns | 298 ns | | CI, pulse |
+| estimated cycle jitter, worst (stretch) | at most 0.05% | | 0.095% | | CI, jitter, unmet |
 
 In that CI run the trim bench itself stopped with an error: its first
 window (code 0, just after enable) was too short to hold the dropped periods
@@ -101,9 +107,8 @@ at tt in the fast range and at the slow corner (see the failure note on the
 trim bench's first window, since mended). The trim figures above were
 computed from the waveforms that the run left, by the bench's own code, for
 the two sweeps that finished (slow range at tt, fast range at the fast
-corner); they are not figures that signoff judged. The supply current,
-jitter, sense-node capacitance and clk pulse rows are measured by the same
-CI run and are not quoted here because the run had not reached them.
+corner); they are not figures that signoff judged. Every other row of
+that run is met; its full table is signoff's `spec/table.md` of the run.
 
 ## Running it
 
