@@ -22,6 +22,13 @@ FAST_HALF_NS = 1e3 / 1.2 / 2
 SLOW_HALF_NS = 1e3 / 0.15 / 2
 STEP = 1.0141          # period ratio per code step, inside the 1.32 to 1.5% window
 RESET_CODE = 17
+
+# Code 17 sits this many steps slow of target at tt, so that both process corners land inside
+# the 32 codes. In whole-oscillator runs with code 17 on target, the best code was about -1.7
+# (fast range) and -1.2 (slow range) at ff, and 28 and 29 at ss: these shifts put the middle of
+# each pair at code 15.5.
+FAST_CENTRE_STEPS = 2.35
+SLOW_CENTRE_STEPS = 1.6
 UNITS = 31
 
 # MIM: 2 fF/um2 and 0.15 um of edge growth in the kit's typical model
@@ -111,8 +118,8 @@ def buffer(name):
 
 
 def main():
-    base_fast, units_fast = bank(FAST_MODEL, FAST_HALF_NS)
-    base_slow, units_slow = bank(SLOW_MODEL, SLOW_HALF_NS)
+    base_fast, units_fast = bank(FAST_MODEL, FAST_HALF_NS * STEP ** FAST_CENTRE_STEPS)
+    base_slow, units_slow = bank(SLOW_MODEL, SLOW_HALF_NS * STEP ** SLOW_CENTRE_STEPS)
     range_pf = base_slow - base_fast
     lines = [
         "* LECTRO timing network: R1, R2a and R2b, two capacitor arrays",

@@ -15,8 +15,12 @@ ENABLE_AT = 300e-9
 MARGIN = 1.3
 
 
+# code 17 is centred this many steps slow of target at tt (circuits/timing_units.py)
+CENTRE_STEPS = {"fast": 2.35, "slow": 1.6}
+
+
 def nominal_period(band, code):
-    return STEP ** (RESET_CODE - code) / TARGET_HZ[band]
+    return STEP ** (RESET_CODE - code + CENTRE_STEPS[band]) / TARGET_HZ[band]
 
 
 def prepare(stimulus, band):

@@ -91,6 +91,31 @@ class Stimulus:
 PINS = ["en", "range", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_we", "trim_range", "rst_n"]
 
 
+# The logic runs only at events of its inputs. When ngspice rejects the step in which an input
+# crossed its threshold, the retry can place that crossing a little earlier; the Icarus shim of
+# d_cosim has already run the logic to the first estimate and cannot step back, so it prints this
+# line and applies the input at its own, later time (the one seen in a trim run was 43 ps). The
+# logic's inputs are at least 20 ns apart (a trim word and its trim_we), so a shift shorter than
+# the wrapper's own output delay, 0.5 ns, changes nothing the logic decides; a longer one fails.
+SHIM_REVERSAL = re.compile(r"\s*Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$")
+LONGEST_REVERSAL = 0.5e-9
+
+
+def log_problems(text):
+    """The lines of an ngspice log that make its run unusable."""
+    problems = []
+    for line in text.splitlines():
+        reversal = SHIM_REVERSAL.match(line)
+        if reversal:
+            back = float(reversal.group(1)) - float(reversal.group(2))
+            if back > LONGEST_REVERSAL:
+                problems.append(f"{line.strip()} (a step back of {back * 1e12:.0f} ps, more than "
+                                f"{LONGEST_REVERSAL * 1e12:.0f} ps)")
+        elif re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line):
+            problems.append(line.strip())
+    return problems
+
+
 def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9):
     """Run the whole oscillator, and return the rising edges of clk at half the supply."""
     vdd = setting.vdd if vdd is None else vdd
@@ -120,8 +145,7 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
     path.write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
     (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines()
-                if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    problems = log_problems(done.stdout + done.stderr)
     if done.returncode or problems:
         raise SimulationError(f"ngspice failed in {name}: {(problems or ['exit code %d' % done.returncode])[0]}; see {name}.log")
     if not waveform.exists():
