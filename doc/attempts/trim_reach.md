@@ -20,3 +20,27 @@ and suggests centring code 17 a few percent slow at tt and sizing the units
 with the MIM edge term. That is the next attempt. Centring slower leaves less
 room at ss, where the slow range already needs code 29 of 31, so the span
 itself may have to grow while every step stays under 1.5%.
+
+## Attempt 2: code 17 centred slow at tt
+
+From the figures of attempt 1, the best codes spread from about -1.7 (ff)
+to 28 (ss) in the fast range and from about -1.2 to 29 in the slow range:
+29.7 and 30.2 codes of the 31 steps there are. The generator
+(`circuits/timing_units.py`) now sizes both banks so that code 17 sits
+2.35 steps (fast range) and 1.6 steps (slow range) slow of target at tt,
+which puts the middle of each pair at code 15.5. Nothing else in the
+network changed; the step ratio is still 1.41% a code.
+
+The drift bench's trim search, run alone at each corner on the commit
+"Trim bench: read the logic shim's time-reversal line, centre code 17 slow at
+tt" (`signoff sim signoff/lectro.toml drift --corner C`), gives at 27 C,
+1.8 V:
+
+| corner | fast range | slow range |
+|---|---|---|
+| fast (ff) | code 0: -0.93%, code 1: +0.43% (best) | code 0: -0.51% (best) |
+| slow (ss) | code 30: -0.15% (best), code 31: +1.28% | code 30: -0.23% (best), code 31: +1.19% |
+
+Both ranges now reach within 1% at both process corners, with one code to
+spare at ss and none below code 0 at ff in the slow range (code 0 is 0.51%
+low there, so the row holds with 0.49% to spare).
