@@ -144,9 +144,12 @@ Review of the design as built
        code 0 lengthens the period only by 1.269, so neither range reaches
        within 1% at the fast corner. The units also lose their ratio to the
        base at the capacitor corners through the MIM edge term.
-     - Centre code 17 a few percent slow at tt, and size units with the edge
-       term. Open: the CI run confirmed it, with code 0 still 2.4% (fast
-       range) and 1.7% (slow range) high at the fast corner.
+     - Code 17 is centred 2.35 steps (fast range) and 1.6 steps (slow
+       range) slow of target at tt. At the fast corner code 1 and code 0 then
+       land 0.43% and 0.51% from target, and at the slow corner code 30 lands
+       within 0.25% in both ranges (attempt 2 of the trim-reach record). The
+       units are still sized without the edge term; the steps stay at 1.41
+       to 1.44%.
      - ``trim_reach_fast``, ``trim_reach_slow`` at the fast corner.
    * - R-2
      - medium

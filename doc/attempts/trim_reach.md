@@ -44,3 +44,21 @@ tt" (`signoff sim signoff/lectro.toml drift --corner C`), gives at 27 C,
 Both ranges now reach within 1% at both process corners, with one code to
 spare at ss and none below code 0 at ff in the slow range (code 0 is 0.51%
 low there, so the row holds with 0.49% to spare).
+
+The trim bench, run alone at each corner on the same commit
+(`signoff sim signoff/lectro.toml trim --corner C`), then met every trim row:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fast range: best error | 0.47% | 0.15% | 0.43% |
+| fast range: span down, up | 21.0%, 21.9% | 20.8%, 21.7% | 20.9%, 21.6% |
+| fast range: largest step | 1.44% | 1.43% | 1.42% |
+| slow range: best error | 0.42% | 0.23% | 0.51% |
+| slow range: span down, up | 21.2%, 21.7% | 21.3%, 21.8% | 21.1%, 21.4% |
+| slow range: largest step | 1.41% | 1.42% | 1.40% |
+
+At tt the reset code now gives 1.161 MHz and 146.5 kHz, inside the untrimmed
+rows (1.08 to 1.32 MHz, 135 to 165 kHz). The drift bench at the two process
+corners, run the same way, gave 1.32% and 0.86% at slow and 1.32% and 0.70%
+at fast (fast and slow range), inside 1.5% and 1.0%. The rows are met, so
+they left the pending list.
