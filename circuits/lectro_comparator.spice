@@ -1,52 +1,40 @@
-* LECTRO comparator: lvt PMOS pair on clamped resistor loads, clamped PMOS gain stage, NMOS gain
-* stage, two inverters, output forced high while unbiased
+* LECTRO comparator: lvt PMOS pair on resistor loads, clamped PMOS gain stage, NMOS gain stage,
+* two inverters, output forced high while unbiased
 
 .subckt lectro_comparator vdd vss inp inn ibias out
 
 * bias mirror
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/4 um, long for matching, takes the 2 uA reference
-xmt1 cs1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 10/4 um, 5 uA tail of the input pair
-xmt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 12/4 um, 6 uA for the second stage, which integrates on o
+xmt1 cs1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/4 um, 4 uA tail of the input pair
+xmt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/4 um, 4 uA for the second stage
 xmt3 p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/4 um, 1 uA load of the third stage
 
 * input pair
-* Junctions are for four fingers with the two drain strips inside, to keep d1 and d2 light.
-xm11 d1 inp cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=5.8 as=8.7 pd=1.16 ps=21.16
+xm11 d1 inp cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 60 um2 per side for 2 mV offset sigma, wide for weak inversion
-xm12 d2 inn cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=5.8 as=8.7 pd=1.16 ps=21.16
+xm12 d2 inn cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 60 um2 per side for 2 mV offset sigma, wide for weak inversion
-xr11 d1 vss vss sky130_fd_pr__res_high_po w=0.69 l=180
-* about 88 kohm, 0.22 V at balance at tt
-xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=180
-* about 88 kohm, 0.22 V at balance at tt
-
-* load clamp
-* With the sense node at 0 V the whole tail flows in one load, which alone would lift that drain
-* above the common source and put the device in triode. Its gate-drain capacitance would then
-* land on the sense node. The clamp holds each drain a little below the common source instead,
-* so the loads can be larger than the idle level alone would allow. It is off at balance.
-xfol vdd cs1 vcl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* standard threshold, shifts the common source down by about 0.65 V
-xfsink vcl bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* copy of the detector diode, 0.25 uA
-xcl1 vss vcl d1 d1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* small, little load on d1
-xcl2 vss vcl d2 d2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* small, little load on d2
+* The loads must stay small. With the sense node at 0 V the whole tail flows in one load, and
+* that drain must stay below the common source or the device enters triode and its gate-drain
+* capacitance lands on the sense node. The first-stage gain is capped at about I*R/(2*n*UT).
+xr11 d1 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
+* about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
+xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
+* about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
 
 * second stage
-xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 um2, small because its gate loads d1, standard threshold to stay saturated over the mirror
-xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 um2, small because its gate loads d2, standard threshold to stay saturated over the mirror
+xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 for offset, standard threshold to stay saturated over the mirror with its gate near 0.1 V
+xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 for offset, standard threshold to stay saturated over the mirror with its gate near 0.1 V
 xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/1.5 um mirror, 3 uA a side, lvt for a low level
+* 6/1.5 um mirror, 2 uA a side, lvt for a low level
 xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/1.5 um mirror, 3 uA a side, lvt for a low level
+* 6/1.5 um mirror, 2 uA a side, lvt for a low level
 
 * third stage and output
 xm31 p o vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,9 +55,9 @@ xct clamp_top ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 
 * 1/8 um, 0.25 uA
 xcr clamp_top clamp_top clamp_bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * replica of xcl, body effect included
-xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* xm31 at low density, for a clamp level below the trip point. At 16 um, o overshot the trip
-* point at slow when the detector released it, and out fell for 10 ns.
+xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* xm31 at low density, for a clamp level safely below the trip point (16 um let the output
+* fall at slow)
 xcl cs2 clamp_top o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * small, little load on o
 
