@@ -15,3 +15,54 @@ crossing the input is only 4.5 mV past vref. The failure notes on the
 comparator's delay and its output clamp give the waveforms. The delay moves
 by 2 ns over the corners, which is what reaches the drift; its constant part
 is trimmed out with the period.
+
+## Attempt 3: clamped first-stage loads and a lighter second stage
+
+Commit "Comparator: clamped first-stage loads for more gain, lighter second
+stage, delay 13.4 ns at tt" holds the netlist; the commit after it returns to
+the design of attempt 2. The first stage keeps resistor loads, now about
+88 kOhm on a 5 uA tail, with a small lvt PMOS on each drain whose gate sits a
+follower's drop below the common source, so the pair stays saturated while
+the sense node rests at 0 V. Its gain of about 3.5 let the second stage
+shrink to 4/0.5 um on a 6 uA tail. Runs are `signoff sim
+signoff/lectro.toml comparator|offset|sense --corner C` on that commit:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| delay (attempt 2 in brackets) | 13.4 ns (20.5) | 14.4 ns (21.8) | 12.4 ns (19.2) |
+| offset sigma A, B (30 samples) | 2.98, 2.88 mV | not run | 2.94, 2.86 mV |
+| input capacitance at the crossing | 53 fF (34) | 44 fF (32) | 74 fF (48) |
+| comparator current at balance | 14.7 uA (11.2) | 11.6 uA (8.8) | not read, see below |
+| sense-node Cp | 313 fF | 332 fF | 294 fF |
+
+Headroom and the idle output held at every corner. The current at the fast
+corner's balanced operating point (34 uA) is the first inverter conducting
+at exact balance, not a supply current. The whole oscillator's current was
+not run.
+
+It is not adopted. The delay is still over 12 ns at tt and slow, the offset
+sits at its 3 mV limit with nothing to spare, and the two comparators would
+add about 7 uA.
+
+Two other first stages were tried and dropped on the way:
+
+- NMOS diode loads cannot be biased. A 10/1 to 20/1 um lvt diode sits at
+  0.40 to 0.55 V at 4 uA, while the common source is only 0.32 V (fast) to
+  0.67 V (slow) with the sense node at 0 V, so the sense-side device is in
+  triode at every corner.
+- A cross-coupled lvt PMOS pair on the resistor loads raised the gain from
+  2.6 to 3.8, and with a shrunk second stage gave 13.1 ns at tt, but the
+  offset rose to 3.8 and 5.0 mV, because the pair's mismatch reaches the
+  input through about 0.35 to 0.4 of the input pair's gm.
+
+## Where the delay goes
+
+On a variant close to attempt 3, at tt, about 3.5 ns is first-stage lag,
+about 7 ns is the second stage carrying its output from the clamp to the
+third stage's trip point (about 0.2 V at gm/C of about 3e9 /s), and about 2 ns
+is the third stage and inverters. More first-stage gain alone lengthens the
+lag; it pays only through a smaller second stage, which offset now caps. The
+analysis points to more first-stage current (a 7 to 8 uA tail), which the
+supply-current row leaves room for only if the second stage gives some back.
+After three attempts the row stays unmet, with 19 to 22 ns in the design and
+12.4 to 14.4 ns as the best figure of a candidate.
