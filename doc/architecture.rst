@@ -38,6 +38,12 @@ size unit i so that every code step moves P by the same 1.41%. A and B are
 fitted per range from whole-oscillator runs at tt. The slow bank has its own
 sizes and ratio, because B is diluted eight times more there.
 
+Code 17 is not centred on target at tt. The fast process corner with low R
+and C runs about 30% fast and the slow one about 14% slow, so we size code 17
+2.35 steps slow in the fast range and 1.6 steps slow in the slow range. At
+tt the reset code then gives about 1.16 MHz and 146.5 kHz, and the best
+codes land between 0 and 1 at the fast corner and at 30 at the slow corner.
+
 Logic
 -----
 
