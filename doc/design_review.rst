@@ -157,8 +157,8 @@ Review of the design as built
        through their widths, and slow-range drift reaches about 0.75% at
        -20 C from the resistors alone, over its 0.65% share.
      - Wider resistors and ``a`` solved for the three corners. Not done: the
-       CI run named in the README measured 0.86% at the slow corner, inside
-       the 1.0% row, so the finding stands as a margin concern.
+       CI run named in the README measured 0.86% at the slow corner (code
+       30), inside the 1.0% row, so the finding stands as a margin concern.
      - ``drift_slow`` at the slow corner.
    * - R-3
      - medium

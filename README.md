@@ -68,47 +68,53 @@ The period, step and drift measurements of the command benches are Python
 
 ## Results
 
-The figures below come from two kinds of run, named in the last column.
-"CI" is one run of `.ci/run` in a fresh clone of commit f0b5f74 (the whole
-`signoff run`, all three corners). It took 5668 s and ended SIGNOFF FAIL:
-its trim bench stopped with an error (mended since, see below), and
-comparator_delay missed, which the pending list now holds. "sim" is a single
-`signoff sim signoff/lectro.toml BENCH --corner C` run on the commit named.
-Every figure is from schematic netlists at transistor level, with the logic in
-d_cosim; nothing here is from an extracted layout or from a model. Corners are
-tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff,
-1.98 V, 85 C, low R and C). What is unmet stands in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit
+a02c097 with an empty HOME (the whole `signoff run`, all three corners). It
+took 4476 s and ended SIGNOFF OPEN: everything that failed is on the pending
+list. The only measured row that missed is the design-review row
+comparator_delay. Every figure is from schematic netlists at transistor
+level, with the logic in d_cosim; nothing here is from an extracted layout or
+from a model. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R
+and C) and fast (ff, 1.98 V, 85 C, low R and C). What is unmet stands in
+`signoff/pending`.
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.2005 MHz | 1.0155 MHz | 1.5354 MHz | CI, osc |
-| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 149.80 kHz | 126.27 kHz | 192.15 kHz | CI, osc |
-| output swing, smaller range | at least 90% of vdd | 104.0% | 105.0% | 103.1% | CI, osc |
-| fast-range drift after trim | at most 1.5% | 1.13% (code 17) | 1.31% (code 28) | 1.37% (code 0) | CI, drift |
-| slow-range drift after trim | at most 1.0% | 0.63% (code 17) | 0.86% (code 29) | 0.70% (code 0) | CI, drift |
-| trim reach, fast and slow range | at most 1% | 0.04%, 0.13% (code 17) | 0.27%, 0.60% | 2.4%, 1.7% (code 0), unmet | CI, drift's trim search |
-| trim step, largest (fast; slow) | at most 1.5% | ; 1.41% | | 1.43%; | CI, trim waveforms (see below) |
-| trim span down and up (fast; slow) | at least 20% each | ; 21.2%, 21.7% | | 20.9%, 21.7%; | CI, trim waveforms (see below) |
-| comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.57, 2.46 mV | | 2.55, 2.41 mV | sim at 7751310 (tt), 8cd1704 (fast) |
-| comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns | sim at 7751310, unmet |
-| comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV | sim at 7751310 |
-| bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.40 us | 0.30 us | sim at 3fefb9a |
-| charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | | sim at 3fefb9a |
-| start-up, bias and first edge (worst corner) | at most 10 us | | 0.37 us, 3.89 us | | CI, startup |
-| supply current, fast range | at most 40 uA | 28.63 uA | | | CI, current |
-| offset sigma, worst of A and B over the corners | at most 3 mV | 2.57 mV (A) | 2.47 mV (B) | | CI, offset |
-| sense-node capacitance Cp, worst | at most 400 fF (review row) | | 331 fF | | CI, sense |
-| shortest clk pulse, en dropped 50 ns / range changed | at least 20 ns (review rows) | 51.9 ns | 298 ns | | CI, pulse |
-| estimated cycle jitter, worst (stretch) | at most 0.05% | | 0.095% | | CI, jitter, unmet |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.1614 MHz | 0.9832 MHz | 1.4859 MHz |
+| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 146.47 kHz | 123.47 kHz | 187.88 kHz |
+| output swing, smaller range | at least 90% of vdd | 104.0% | 105.0% | 103.1% |
+| trim reach, fast range (best code) | at most 1% | 0.47% | 0.15% | 0.43% |
+| trim reach, slow range (best code) | at most 1% | 0.42% | 0.23% | 0.51% |
+| trim span down, up, fast range | at least 20% each | 21.0%, 21.9% | 20.8%, 21.7% | 20.9%, 21.6% |
+| trim span down, up, slow range | at least 20% each | 21.2%, 21.7% | 21.3%, 21.8% | 21.1%, 21.4% |
+| trim step, largest, fast and slow range | at most 1.5% | 1.44%, 1.41% | 1.43%, 1.42% | 1.42%, 1.40% |
+| fast-range drift after trim | at most 1.5% | 1.12% (code 19) | 1.32% (code 30) | 1.32% (code 1) |
+| slow-range drift after trim | at most 1.0% | 0.63% (code 19) | 0.86% (code 30) | 0.70% (code 0) |
+| comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.56, 2.46 mV | 2.54, 2.48 mV | 2.55, 2.41 mV |
+| supply current, fast range | at most 40 uA at tt | 28.58 uA | | |
+| start-up, bias | at most 10 us | 0.29 us | 0.37 us | 0.25 us |
+| start-up, first edge (later range) | at most 10 us | 3.36 us | 3.98 us | 2.62 us |
+| estimated cycle jitter (stretch) | at most 0.05% | 0.078% | 0.099% | 0.063% |
+| comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV |
+| comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns |
+| comparator output while unbiased | at least 1.46 V (review row) | 1.80 V | 1.62 V | 1.98 V |
+| sense-node capacitance Cp | at most 400 fF (review row) | 312 fF | 331 fF | 292 fF |
+| charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | |
+| shortest clk pulse, en dropped for 50 ns | at least 20 ns (review row) | 51.9 ns | 101.1 ns | 52.0 ns |
+| shortest clk pulse, range changed while disabled | at least 20 ns (review row) | 3372 ns | 298 ns | 2625 ns |
+| bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.39 us | 0.29 us |
+| latch dead time | at least 0.3 ns (review row) | 0.95 ns | 1.54 ns | 0.66 ns |
 
-In that CI run the trim bench itself stopped with an error: its first
-window (code 0, just after enable) was too short to hold the dropped periods
-at tt in the fast range and at the slow corner (see the failure note on the
-trim bench's first window, since mended). The trim figures above were
-computed from the waveforms that the run left, by the bench's own code, for
-the two sweeps that finished (slow range at tt, fast range at the fast
-corner); they are not figures that signoff judged. Every other row of
-that run is met; its full table is signoff's `spec/table.md` of the run.
+The reset code sits slow of target at tt on purpose, so that the trim reaches
+both process corners (see the architecture notes). The drift rows are each
+range's own trim at 27 C and 1.8 V, then the worst of the nine conditions at
+that code. The comparator delay misses after three attempts, recorded in
+`doc/attempts/comparator_delay.md`. The jitter row is a stretch goal and an
+estimate from `.noise` that leaves out the comparator's own noise.
+
+Most of the CI time is the trim bench's two stepped transients at each corner,
+which take 45 to 60 minutes when the corners share the machine. The cause and
+the options are in `doc/failures/simulation-cost.md`.
 
 ## Running it
 

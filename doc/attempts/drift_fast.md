@@ -46,7 +46,7 @@ The range segment of R2 was lengthened from 350 to 500 um, which lowers ``a``
 in the fast range and tilts its temperature coefficient by about -60 ppm/C
 (estimated from a sweep of the network alone), and the trim units were
 re-sized for it. Every bench now runs with gear integration. The figures are
-those of the CI run named in the README.
+those of the CI run of commit f0b5f74 (5668 s).
 
 Result of attempt 3, from the drift bench of that CI run: 1.13% at tt
 (code 17), 1.31% at slow (code 28) and 1.37% at fast (code 0, the lowest,

@@ -6,7 +6,7 @@ each range within 1% of its target.
 ## Attempt 1: code 17 centred on target at tt
 
 The trim units were sized so that code 17 gives 1.2 MHz and 150 kHz at tt
-(the osc bench of the CI run named in the README gives 1.2005 MHz and
+(the osc bench of the CI run of commit f0b5f74 gives 1.2005 MHz and
 149.8 kHz), with 17 steps of 1.41% below and 14 above. The drift bench's trim
 search of the same run shows what happens at the corners: at ss the fast
 range needs code 28 and the slow range code 29, while at ff the lowest code,

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the CI run named in the README, the trim bench stopped at the slow corner
+In the CI run of commit f0b5f74, the trim bench stopped at the slow corner
 with "3 rising edges between 0.36 us and 4.7 us, and 4 are needed", and
 printed a Python traceback instead of a clean error. The waveform that the
 same run left for the fast range at tt is short in the same way.
@@ -20,5 +20,5 @@ waveform error was not one of the errors that the bench's driver reports.
 ## Fix
 
 The first window is now 5 nominal periods long, and the driver reports a
-waveform error like a failed simulation and exits non-zero. The fix has not
-been run at the slow corner within this change.
+waveform error like a failed simulation and exits non-zero. The CI run named
+in the README ran the trim bench to its end at all three corners with it.
