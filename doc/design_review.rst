@@ -68,7 +68,8 @@ First review of the plan
        and its delay moves with supply.
      - First stage on resistor loads with about 0.2 V of swing.
      - Row ``comparator_delay`` (comparator bench). Open: 19 to 22 ns
-       against 12 ns.
+       against 12 ns after three attempts; the best candidate (12.4 to
+       14.4 ns) left the offset at its limit and was not adopted.
    * - DR-8
      - medium
      - A range change while disabled is missed, and ``en`` falling just after
