@@ -1,5 +1,8 @@
 """Frequency of the whole oscillator at a given trim code, range and condition."""
 
+import importlib.util
+from pathlib import Path
+
 from .measure import settled_frequency
 from .simulate import Stimulus, transient
 
@@ -15,8 +18,11 @@ ENABLE_AT = 300e-9
 MARGIN = 1.3
 
 
-# code 17 is centred this many steps slow of target at tt (circuits/timing_units.py)
-CENTRE_STEPS = {"fast": 2.35, "slow": 1.6}
+# where code 17 sits, as the generator of the timing network sizes it
+_units_spec = importlib.util.spec_from_file_location("timing_units", Path(__file__).resolve().parent.parent / "circuits" / "timing_units.py")
+_units = importlib.util.module_from_spec(_units_spec)
+_units_spec.loader.exec_module(_units)
+CENTRE_STEPS = {"fast": _units.FAST_CENTRE_STEPS, "slow": _units.SLOW_CENTRE_STEPS}
 
 
 def nominal_period(band, code):
