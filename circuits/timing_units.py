@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes circuits/lectro_timing.spice: the timing network and its two capacitor arrays.
+"""Writes circuits/lectro_timing.spice (the timing network and its two capacitor arrays) and
+circuits/lectro_drivers.spice (the word buffers that drive its switches).
 
 Each trim unit is sized so that every code step moves the period by the same
 fraction. The half period is modelled as P = A*C + B, where B holds the parts
@@ -31,6 +32,10 @@ FAST_CENTRE_STEPS = 2.35
 SLOW_CENTRE_STEPS = 1.6
 UNITS = 31
 
+# fixed capacitors as arrays of equal units
+BASE_UNITS = 4
+RANGE_UNITS = 16
+
 # MIM: 2 fF/um2 and 0.15 um of edge growth in the kit's typical model
 MIM_FF_PER_UM2 = 2.0
 MIM_GROWTH_UM = 0.15
@@ -61,7 +66,7 @@ def mim_side_um(picofarad):
     return math.sqrt(picofarad * 1e3 / MIM_FF_PER_UM2) - MIM_GROWTH_UM
 
 
-def mos(name, drain, gate, source, bulk, model, width, length, note):
+def mos(name, drain, gate, source, bulk, model, width, length, note=""):
     diffusion = 0.29
     area = width * diffusion
     perimeter = 2 * (width + diffusion)
@@ -69,9 +74,14 @@ def mos(name, drain, gate, source, bulk, model, width, length, note):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}" + (f"\n* {note}" if note else ""))
 
 
-def mim(name, top, bottom, picofarad):
+def mim(name, top, picofarad):
     side = mim_side_um(picofarad)
-    return f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"
+    return f"x{name} {top} vss sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"
+
+
+def mim_array(name, top, picofarad, count):
+    """A fixed capacitor as equal units, because the kit's generator draws at most 30 um a side."""
+    return [mim(f"{name}{i}", top, picofarad / count) for i in range(count)]
 
 
 def resistor_chain(prefix, start, end, segments, length_um, kind):
@@ -81,10 +91,18 @@ def resistor_chain(prefix, start, end, segments, length_um, kind):
             lines.append(f"x{prefix}{i} {nodes[i]} {nodes[i + 1]} vss sky130_fd_pr__res_high_po w=1 l={length_um:g}")
         else:
             lines.append(f"x{prefix}{i} {nodes[i]} {nodes[i + 1]} sky130_fd_pr__res_generic_po w=1 l={length_um:g}")
-            # res_generic_po carries no body capacitance in the kit's model, so half of each
-            # segment's poly-to-substrate capacitance is placed at either end
-            for end_node, tag in ((nodes[i], "a"), (nodes[i + 1], "b")):
-                lines.append(f"x{prefix}{i}c{tag} {end_node} vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l={length_um / 2:g}")
+    return lines
+
+
+def switched(name, top, word, picofarad_units, switch_width, note=""):
+    """Units with their bottom plate on vss, a switch from each top plate to the capacitor top,
+    and a hold device that keeps an open top plate at vss."""
+    lines = []
+    for i, unit in enumerate(picofarad_units):
+        plate = f"t{name}{i}"
+        lines += [mim(f"c{name}{i}", plate, unit),
+                  mos(f"m{name}{i}", top, f"{word}{i}_on", plate, "vss", "nfet_01v8", switch_width, 0.15, note if i == 0 else ""),
+                  mos(f"h{name}{i}", plate, f"{word}{i}_n", "vss", "vss", "nfet_01v8", 0.42, 0.15)]
     return lines
 
 
@@ -94,55 +112,76 @@ def side(letter, base_fast, units_fast, range_pf, units_slow):
     lines += resistor_chain(f"r2{letter}range", f"m{letter}", top, 1, R2_RANGE_UM, "generic")
     lines.append(mos(f"mbypass{letter}", f"m{letter}", "rng_on", top, "vss", "nfet_01v8", 12, 0.15,
                      "12 um: at most 0.1% of R2 at ss, cold, 1.62 V"))
-    lines += [f"* side {letter.upper()}: base and range capacitors", mim(f"cbase{letter}", top, "vss", base_fast),
-              mim(f"crange{letter}", top, f"brange{letter}", range_pf),
-              mos(f"mrange{letter}", f"brange{letter}", "rng_on", "vss", "vss", "nfet_01v8", 20, 0.15,
-                  "20 um: 100 Ohm into 26 pF is a 3 ns pole, far below the slow half period")]
-    lines.append(f"* side {letter.upper()}: fast trim units")
-    for i, unit in enumerate(units_fast):
-        lines += [mim(f"cf{letter}{i}", top, f"bf{letter}{i}", unit),
-                  mos(f"mf{letter}{i}", f"bf{letter}{i}", f"tf{i}_on", "vss", "vss", "nfet_01v8", 0.42, 0.15, "")]
-    lines.append(f"* side {letter.upper()}: slow trim units")
-    for i, unit in enumerate(units_slow):
-        lines += [mim(f"cs{letter}{i}", top, f"bs{letter}{i}", unit),
-                  mos(f"ms{letter}{i}", f"bs{letter}{i}", f"ts{i}_on", "vss", "vss", "nfet_01v8", 1, 0.15, "")]
+    lines += [f"* side {letter.upper()}: base capacitor", *mim_array(f"cbase{letter}", top, base_fast, BASE_UNITS)]
+    lines += [f"* side {letter.upper()}: range capacitor", *mim_array(f"crange{letter}", f"trange{letter}", range_pf, RANGE_UNITS),
+              mos(f"mrange{letter}", top, "rng_on", f"trange{letter}", "vss", "nfet_01v8", 20, 0.15,
+                  "20 um: about 150 Ohm into 26 pF, a few ns against the slow half period"),
+              mos(f"hrange{letter}", f"trange{letter}", "rng_n", "vss", "vss", "nfet_01v8", 0.42, 0.15)]
+    lines += [f"* side {letter.upper()}: fast trim units", *switched(f"f{letter}", top, "tf", units_fast, 0.42)]
+    lines += [f"* side {letter.upper()}: slow trim units", *switched(f"s{letter}", top, "ts", units_slow, 1)]
     return lines
+
+
+def words():
+    return ["rng"] + PORTS_FAST + PORTS_SLOW
+
+
+def switch_gates():
+    return [f"{word}_{polarity}" for polarity in ("on", "n") for word in words()]
 
 
 def buffer(name):
     inner, out = f"{name}_n", f"{name}_on"
-    return [mos(f"mi{name}p", inner, name, "vdd", "vdd", "pfet_01v8", 0.42, 0.15, ""),
-            mos(f"mi{name}n", inner, name, "vss", "vss", "nfet_01v8", 0.42, 0.15, ""),
-            mos(f"mo{name}p", out, inner, "vdd", "vdd", "pfet_01v8", 0.84, 0.15, ""),
-            mos(f"mo{name}n", out, inner, "vss", "vss", "nfet_01v8", 0.42, 0.15, "")]
+    return [mos(f"mi{name}p", inner, name, "vdd", "vdd", "pfet_01v8", 0.42, 0.15),
+            mos(f"mi{name}n", inner, name, "vss", "vss", "nfet_01v8", 0.42, 0.15),
+            mos(f"mo{name}p", out, inner, "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
+            mos(f"mo{name}n", out, inner, "vss", "vss", "nfet_01v8", 0.42, 0.15)]
 
 
-def main():
+def drivers():
+    return [
+        "* LECTRO word drivers: the logic's words to the timing network's switch gates, on vdd",
+        "* Generated by circuits/timing_units.py; edit the generator, not this file.",
+        "",
+        f".subckt lectro_drivers vdd vss {' '.join(words())}",
+        f"+ {' '.join(switch_gates())}",
+        "",
+        "* minimum size: each inner inverter drives two hold gates and its output inverter,",
+        "* each output inverter two switch gates",
+        *[line for word in words() for line in buffer(word)],
+        ".ends lectro_drivers",
+    ]
+
+
+def timing():
     base_fast, units_fast = bank(FAST_MODEL, FAST_HALF_NS * STEP ** FAST_CENTRE_STEPS)
     base_slow, units_slow = bank(SLOW_MODEL, SLOW_HALF_NS * STEP ** SLOW_CENTRE_STEPS)
     range_pf = base_slow - base_fast
-    lines = [
+    return [
         "* LECTRO timing network: R1, R2a and R2b, two capacitor arrays",
         "* Generated by circuits/timing_units.py from its half-period model; edit the generator, not this file.",
         "",
-        f".subckt lectro_timing vdd vss x xa xb ya yb rng {' '.join(PORTS_FAST)} {' '.join(PORTS_SLOW)}",
+        ".subckt lectro_timing vdd vss x xa xb ya yb",
+        f"+ {' '.join(switch_gates())}",
         "",
         f"* R1, shared: {R1_SEGMENTS} x {R1_SEGMENT_UM:g} um of res_high_po, about 520 kOhm",
         *resistor_chain("r1", "vdd", "x", R1_SEGMENTS, R1_SEGMENT_UM, "high"),
         "",
-        "* word buffers on vdd: minimum size, each drives two switch gates",
-        *buffer("rng"),
-        *[line for port in PORTS_FAST + PORTS_SLOW for line in buffer(port)],
-        "",
         f"* fast base {base_fast:.3f} pF, units {units_fast[0] * 1e3:.1f} to {units_fast[-1] * 1e3:.1f} fF",
         f"* slow base {base_slow:.3f} pF, units {units_slow[0] * 1e3:.1f} to {units_slow[-1] * 1e3:.1f} fF",
-        "* trim switches on the bottom plates: their junction is all that an open unit adds",
+        "* Every switched unit has its bottom plate (metal3) on vss and its switch on the top plate,",
+        "* so an open unit hangs only a switch junction on the capacitor top, and its plate is held at vss.",
         *side("a", base_fast, units_fast, range_pf, units_slow),
         "",
         *side("b", base_fast, units_fast, range_pf, units_slow),
         ".ends lectro_timing",
     ]
-    Path(__file__).with_name("lectro_timing.spice").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = Path(__file__).parent
+    (folder / "lectro_timing.spice").write_text("\n".join(timing()) + "\n")
+    (folder / "lectro_drivers.spice").write_text("\n".join(drivers()) + "\n")
 
 
 if __name__ == "__main__":
