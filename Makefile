@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/lectro.toml
 CORNER ?= tt
 
-.PHONY: all rtl circuits netlists test osc signoff bench-%
+.PHONY: all rtl circuits netlists test osc signoff crossed bench-%
 
 all: rtl circuits netlists
 
@@ -38,3 +38,17 @@ bench-%: rtl netlists
 
 signoff: rtl netlists
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossed corners of benches/design.toml, outside CI;
+# run with make -j N crossed, the results are written up in doc/crossed_corners.md
+CROSSED_CORNERS = ss_cold_low_rc ff_hot_low_vdd ff_cold_high_rc ss_hot_high_rc sf_cold_low_vdd fs_cold_low_vdd
+CROSSED_BENCHES = comparator offset bias switch latch sense startup
+CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)-$(corner).log))
+
+crossed: $(CROSSED_LOGS)
+	@grep -H -E "missed|failed|exit code" $(CROSSED_LOGS) || echo "crossed corners: every row met"
+
+build/crossed/%.log: rtl netlists
+	@mkdir -p build/crossed
+	signoff sim benches/design.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --out build/crossed/$* > $@ 2>&1 || echo "exit code $$? of signoff sim" >> $@

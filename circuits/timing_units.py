@@ -11,25 +11,26 @@ comparator and latch delay). A and B come from full-oscillator runs at tt.
 import math
 from pathlib import Path
 
-# half-period model at tt, 27 C, 1.8 V, per range: (A in ns/pF, B in ns), from the periods at
-# codes 15 and 17 (fast) and 17 and 18 (slow) of whole-oscillator drift-bench runs at tt.
-# The fast range's A was then scaled by 0.906 for the longer range segment below, from
-# (R1 + R2) * ln(a / (1 - k)) with R1 = 520 kOhm, R2 = 166 and 174 kOhm, k = 0.32.
-FAST_MODEL = (71.9, 125.1)
-SLOW_MODEL = (90.8, 151.7)
+# half-period model at tt, 27 C, 1.8 V, per range: (A in ns/pF, B in ns), fitted to the periods
+# at codes 0, 17 and 31 of whole-oscillator runs at tt (lectro.refit, benches/design.toml) with
+# the plates on vss and R2's body capacitance in the netlist.
+FAST_MODEL = (73.81, 185.60)
+SLOW_MODEL = (91.58, 203.85)
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
 SLOW_HALF_NS = 1e3 / 0.15 / 2
-STEP = 1.0141          # period ratio per code step, inside the 1.32 to 1.5% window
+# period ratio per code step, inside the 1.32 to 1.5% window; above 1.41% to leave a code
+# spare at each end over the process corners
+STEP = 1.0146
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
-# the 32 codes. In whole-oscillator runs with code 17 on target, the best code was about -1.7
-# (fast range) and -1.2 (slow range) at ff, and 28 and 29 at ss: these shifts put the middle of
-# each pair at code 15.5.
-FAST_CENTRE_STEPS = 2.35
-SLOW_CENTRE_STEPS = 1.6
+# the 32 codes with a code to spare at each end. In whole-oscillator runs at codes 0, 17 and 31,
+# the fast corner runs 29.5% (fast range) and 28.9% (slow range) above tt at the same code, and
+# the slow corner about 15% below it: these shifts put the middle of the two best codes at 15.5.
+FAST_CENTRE_STEPS = 1.7
+SLOW_CENTRE_STEPS = 1.4
 UNITS = 31
 
 # fixed capacitors as arrays of equal units

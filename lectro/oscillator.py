@@ -9,7 +9,6 @@ from .simulate import Stimulus, transient
 TARGET_HZ = {"fast": 1.2e6, "slow": 150e3}
 RESET_CODE = 17
 CODES = range(32)
-STEP = 1.0141
 RESET_START = 20e-9
 RESET_END = 100e-9
 WRITE_AT = 150e-9
@@ -18,11 +17,12 @@ ENABLE_AT = 300e-9
 MARGIN = 1.3
 
 
-# where code 17 sits, as the generator of the timing network sizes it
+# where code 17 sits and the step, as the generator of the timing network sizes them
 _units_spec = importlib.util.spec_from_file_location("timing_units", Path(__file__).resolve().parent.parent / "circuits" / "timing_units.py")
 _units = importlib.util.module_from_spec(_units_spec)
 _units_spec.loader.exec_module(_units)
 CENTRE_STEPS = {"fast": _units.FAST_CENTRE_STEPS, "slow": _units.SLOW_CENTRE_STEPS}
+STEP = _units.STEP
 
 
 def nominal_period(band, code):
