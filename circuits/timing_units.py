@@ -3,34 +3,39 @@
 circuits/lectro_drivers.spice (the word buffers that drive its switches).
 
 Each trim unit is sized so that every code step moves the period by the same
-fraction. The half period is modelled as P = A*C + B, where B holds the parts
-that do not scale with the array (the sense node charging through R1, and the
-comparator and latch delay). A and B come from full-oscillator runs at tt.
+fraction. The half period is not proportional to the array capacitance C: the sense
+node charging through R1, R2's body capacitance and the comparator and latch delay
+add a part that does not scale with C, and in the fast range that part bends the curve.
+So the half period at tt is taken as the parabola through three whole-oscillator runs.
 """
 
 import math
 from pathlib import Path
 
-# half-period model at tt, 27 C, 1.8 V, per range: (A in ns/pF, B in ns), fitted to the periods
-# at codes 0, 17 and 31 of whole-oscillator runs at tt (lectro.refit, benches/design.toml) with
-# the plates on vss and R2's body capacitance in the netlist.
-FAST_MODEL = (73.81, 185.60)
-SLOW_MODEL = (91.58, 203.85)
+# half period at tt, 27 C, 1.8 V against array capacitance, per range: (pF, ns) at codes 0, 17
+# and 31 of the refit bench of benches/design.toml (lectro.refit) at tt, on the arrays that
+# steps of 1.46% and the linear model A = 73.81 ns/pF, B = 185.60 ns (fast), A = 91.58 ns/pF,
+# B = 203.85 ns (slow) gave, with the plates on vss and R2's body capacitance in the netlist
+FAST_MODEL = ((4.8881, 548.02), (3.2714, 427.91), (2.2087, 345.90))
+SLOW_MODEL = ((45.2970, 4352.03), (34.9183, 3402.24), (28.0964, 2776.93))
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
 SLOW_HALF_NS = 1e3 / 0.15 / 2
-# period ratio per code step, inside the 1.32 to 1.5% window; above 1.41% to leave a code
-# spare at each end over the process corners
-STEP = 1.0146
+# Period ratio per code step, inside the 1.32 to 1.5% window. The fast range's steps shrink by
+# about 2.5% of themselves at the slow and fast corners, where the spread has to be covered,
+# so the step sits near the top of the window.
+STEP = 1.0148
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
-# the 32 codes with a code to spare at each end. In whole-oscillator runs at codes 0, 17 and 31,
-# the fast corner runs 29.5% (fast range) and 28.9% (slow range) above tt at the same code, and
-# the slow corner about 15% below it: these shifts put the middle of the two best codes at 15.5.
-FAST_CENTRE_STEPS = 1.7
-SLOW_CENTRE_STEPS = 1.4
+# the 32 codes. In the refit runs at codes 0, 17 and 31, code 17 runs 29.5% (fast range) and
+# 28.9% (slow range) faster at the fast corner than at tt, and 17.3% and 16.2% slower at the
+# slow corner: these shifts put the middle of the two best codes at 15.5. The fast range's
+# spread is about 31 steps, so it has no code to spare at either end; the slow range's is
+# about 29, leaving one at each end.
+FAST_CENTRE_STEPS = 0.87
+SLOW_CENTRE_STEPS = 1.14
 UNITS = 31
 
 # fixed capacitors as arrays of equal units
@@ -52,9 +57,28 @@ PORTS_FAST = [f"tf{i}" for i in range(UNITS)]
 PORTS_SLOW = [f"ts{i}" for i in range(UNITS)]
 
 
+def half_period_ns(model, picofarad):
+    """The parabola through the model's three (pF, ns) points."""
+    total = 0.0
+    for i, (c_i, p_i) in enumerate(model):
+        term = p_i
+        for j, (c_j, _) in enumerate(model):
+            if j != i:
+                term *= (picofarad - c_j) / (c_i - c_j)
+        total += term
+    return total
+
+
 def capacitance_pf(model, half_ns, code):
-    slope, offset = model
-    return (half_ns * STEP ** (RESET_CODE - code) - offset) / slope
+    """The array capacitance that gives the code's half period, by bisection on the model."""
+    goal = half_ns * STEP ** (RESET_CODE - code)
+    low, high = 0.1 * min(c for c, _ in model), 2.0 * max(c for c, _ in model)
+    if not half_period_ns(model, low) < goal < half_period_ns(model, high):
+        raise ValueError(f"a half period of {goal:.1f} ns lies outside the model's reach")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if half_period_ns(model, middle) < goal else (low, middle)
+    return (low + high) / 2
 
 
 def bank(model, half_ns):

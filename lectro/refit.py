@@ -1,7 +1,8 @@
 """Design bench for the timing generator: frequency at codes 0, 17 and 31 in both ranges, at one corner.
 
-The half-period model P = A*C + B of circuits/timing_units.py is fitted to these three codes,
-and the code that would put each range on target is read off in log frequency.
+The points (array capacitance, half period) feed the half-period model of
+circuits/timing_units.py, and the code that would put each range on target is read off in log
+frequency. A straight line through them is printed for comparison.
 """
 
 import math
