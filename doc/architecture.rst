@@ -17,32 +17,43 @@ that a 12 um NMOS shorts in the slow range. The fast range therefore runs
 with a longer R2 (a smaller ``a``), because its Cp and delay terms need more
 of the zero to cancel.
 
-The kit's res_generic_po model has no body capacitance, and R2 carries about
-0.35 pF of it. We place the kit's poly-to-substrate capacitor model at both
-ends of every segment, so the sense-node term t_p includes it. res_high_po
+The kit's res_generic_po model has no body capacitance, and R2 carries
+about 0.74 pF of it per side (0.217 fF/um of area and edges, Magic's sky130A
+values). The schematic leaves it out, so that it matches the layout, and
+``circuits/body_capacitance.py`` adds it, half of each segment at either end
+and scaled by the kit's capacitor corner, to the netlist that is simulated:
+the schematic until the cell is drawn, Magic's extraction after. res_high_po
 carries its own in the kit's model.
 
 Capacitor arrays
 ----------------
 
-Each side has a base capacitor (about 2.6 pF), a range capacitor (about
-26 pF, switched in by ``rng``), and two banks of 31 trim units, one for each
-range. Every unit is a cap_mim_m3_1 whose bottom plate goes to ``vss``
-through its own NMOS switch. The fast bank is used only in the fast range and
-the slow bank only in the slow range; the other bank's switches are open.
+Each side has a base capacitor of four equal units (about 2.2 pF), a range
+capacitor of sixteen (about 26 pF, switched in by ``rng``), and two banks of
+31 trim units, one for each range. Every switched unit has its bottom plate
+(metal3) on ``vss`` and its switch between its top plate and ``ya`` or
+``yb``, and a 0.42 um hold NMOS keeps an open top plate at ``vss``. An open
+unit then adds only a switch junction to the capacitor top, and its metal3
+plate's capacitance to the substrate is shorted. The fast bank is used only
+in the fast range and the slow bank only in the slow range; the other bank's
+switches are open.
 
-The unit sizes are not a geometric series. We model the half period of each
-range as P = A*C + B, where B holds the parts that do not scale with the
-array (the sense node charging through R1, comparator and latch delay), and
-size unit i so that every code step moves P by the same 1.41%. A and B are
-fitted per range from whole-oscillator runs at tt. The slow bank has its own
-sizes and ratio, because B is diluted eight times more there.
+The unit sizes are not a geometric series. The half period of each range is
+not proportional to the array capacitance: the sense node charging through
+R1, R2's body capacitance and the comparator and latch delay add a part that
+does not scale, and in the fast range it bends the curve. We take the half
+period at tt as the parabola through whole-oscillator runs at codes 0, 17 and
+31 (the refit bench of ``benches/design.toml``) and size unit i so that every
+code step moves it by the same 1.48%. The slow bank has its own sizes,
+because the fixed part is diluted eight times more there.
 
 Code 17 is not centred on target at tt. The fast process corner with low R
-and C runs about 30% fast and the slow one about 14% slow, so we size code 17
-2.35 steps slow in the fast range and 1.6 steps slow in the slow range. At
-tt the reset code then gives about 1.16 MHz and 146.5 kHz, and the best
-codes land between 0 and 1 at the fast corner and at 30 at the slow corner.
+and C runs about 29% fast and the slow one about 17% slow, so we size code 17
+0.87 steps slow in the fast range and 1.14 steps slow in the slow range, which
+puts the middle of the two corners' best codes at 15.5. The fast range spans
+about 31 steps between its corners, so its best codes land at the two ends of
+the code range; the slow range spans about 29 and keeps a code in hand at
+each end.
 
 Logic
 -----
@@ -51,8 +62,11 @@ Logic
 decoder is one thermometer table per range: 31 minus the code units are
 switched in, so code 31 is the fastest. Its outputs are ``rng``,
 ``tf[30:0]`` (fast bank) and ``ts[30:0]`` (slow bank); each reaches its
-switch gates through a buffer of two inverters on ``vdd`` in the timing
-block, shared by both sides. ``rng`` loads ``range`` asynchronously while
+switch gates through a buffer of two inverters on ``vdd`` in the driver
+block ``lectro_drivers``, shared by both sides. The inner inverter gives the
+complement that drives the hold devices, the outer one the switches. The
+drivers sit outside the drawn timing cell, which holds only resistors,
+capacitors and switches. ``rng`` loads ``range`` asynchronously while
 ``en`` is low and through two flops on ``clk`` while running; ``rst_n``
 clears it.
 

@@ -188,3 +188,95 @@ period between the old and new codes, never a runt). The review's estimate of
 the CPU time of the longest run (a few minutes a corner) was not borne out:
 with the logic in d_cosim the slow-range trim sweep takes far longer, as the
 README's run times show.
+
+Review of the first cut
+-----------------------
+
+The design as built was reviewed again for what layout, extraction, the
+corners and mode changes will expose, and for the cost of its simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - high
+     - CI took 4476 s on the schematic alone. Extraction, the model, four
+       faults and the logic flow would take it past its 120-minute limit.
+     - A budget of 60 minutes on 8 cores for CI, no ngspice run over 15
+       minutes of one core, long transients split into runs that go side by
+       side, and a cheaper setting only where every bench's figures move by
+       at most 0.02% of the period at every corner.
+     - The cost table and the settings comparison in ``doc/``; the CI time
+       in the README.
+   * - RV-2
+     - high
+     - Switched MIM units with the switch on the metal3 bottom plate hang
+       about 0.4 pF of floating plate on ``ya`` at code 17, which takes the
+       fast range below its untrimmed floor and its spans below 20%.
+     - Bottom plates on ``vss``, switch between the top plate and
+       ``ya``/``yb``, open top plates held at ``vss`` by a hold device on
+       the complement word. Units refitted with the new netlist.
+     - ``untrimmed_fast``, ``trim_span_*``, ``trim_reach_*`` on the
+       extracted timing cell at every corner.
+   * - RV-3
+     - high
+     - R2's body capacitance is in no simulated netlist once the cell is
+       drawn, and the schematic's ``cap_p2ps`` cards fail LVS and carry only
+       the area term.
+     - The schematic holds no body capacitance. ``circuits/body_capacitance.py``
+       adds 0.217 fF/um (area and edges, Magic's sky130A values, scaled by
+       the kit's capacitor corner) to what is simulated, the schematic
+       before layout and Magic's extraction after it.
+     - ``trim_reach_fast`` at the fast corner on the extracted cell; LVS of
+       the timing cell.
+   * - RV-4
+     - medium
+     - Each 10 fF on a sense node costs about 0.63% of the fast period, and
+       10 fF between ``xa`` and ``xb`` about 1%.
+     - Comparators beside the R2 ends, sense terminals at the comparator
+       side of the timing cell, a ``vss`` shield between the two sense
+       routes. The undrawn top-level routes carry their floorplan estimate
+       (5 fF each, no coupling).
+     - ``sense_cp`` and ``untrimmed_fast`` on the extracted netlist.
+   * - RV-5
+     - medium
+     - The offset sigma is about 2.58 mV by the kit's constants, and a
+       30-sample estimate with fresh draws after extraction fails the 3 mV
+       row with 11 to 19% probability.
+     - Comparator resized for a true sigma near 2.2 mV.
+     - ``offset_a``, ``offset_b`` on the extracted comparator at every
+       corner.
+   * - RV-6
+     - medium
+     - Changing ``range`` from slow to fast while running drives the open
+       plates below 0 V and shortens side B's half periods for
+       microseconds.
+     - Top-plate switching with held plates (RV-2), and a bench that
+       changes the range both ways while running.
+     - Rows ``range_change_pulse`` (at least 20 ns) and
+       ``range_change_settle`` (at most 2 periods), range bench.
+   * - RV-7
+     - medium
+     - The best codes run from 0 to 30 of 31, so nothing is left for layout
+       or mismatch.
+     - Steps of 1.48% and code 17 re-centred; the trim bench prints the
+       codes to spare at each end.
+     - Rows ``trim_spare_fast`` and ``trim_spare_slow``.
+   * - RV-8
+     - low
+     - ``make test`` stops on a fresh machine with no pytest.
+     - The test target installs what it needs.
+     - CI calls the README's test command in a clean clone with an empty
+       HOME.
+   * - RV-9
+     - low
+     - The osc bench caps every step at 2 ns, so ``make osc`` takes about 10
+       minutes.
+     - A step cap set for accuracy.
+     - Run time of ``make osc``.
