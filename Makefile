@@ -19,7 +19,10 @@ circuits:
 	$(PYTHON) circuits/timing_units.py
 	git diff --exit-code -- circuits/lectro_timing.spice
 
+# pytest is installed on first use, so that a fresh machine needs nothing else
 test: rtl
+	@$(PYTHON) -c "import pytest" 2>/dev/null || \
+	  PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole oscillator at the typical corner, both ranges
