@@ -67,6 +67,16 @@ def largest_step_pct(frequencies):
     return max((max(pair) / min(pair) - 1) * 100 for pair in zip(frequencies, frequencies[1:]))
 
 
+def spare_codes(table, target, codes):
+    """How many codes lie between the one nearest the target and the nearer end of codes."""
+    codes = list(codes)
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise WaveformError(f"no frequency for code {missing[0]} of {codes[0]} to {codes[-1]}")
+    best = min(codes, key=lambda code: abs(table[code] / target - 1))
+    return min(best - codes[0], codes[-1] - best)
+
+
 def largest_deviation_pct(frequencies, reference):
     """The largest distance from the reference, in percent, on either side."""
     if not frequencies:

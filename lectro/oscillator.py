@@ -57,8 +57,8 @@ def frequency(setting, band, code, temp=None, vdd=None, name=None):
     return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
 
 
-def stepped(setting, band, temp=27, vdd=1.8):
-    """One transient that writes every code in turn while running; {code: frequency}.
+def stepped(setting, band, codes, temp=27, vdd=1.8):
+    """One transient from enable that writes each of codes in turn while running; {code: frequency}.
 
     Each code is measured over one whole period after the one that holds its write. In the
     whole-oscillator runs so far, successive settled periods agreed within 0.01%, so a second
@@ -66,22 +66,34 @@ def stepped(setting, band, temp=27, vdd=1.8):
     """
     stimulus = Stimulus(vdd)
     prepare(stimulus, band)
-    windows, time = [], WRITE_AT
-    for code in CODES:
-        write(stimulus, time, code)
-        if code == CODES[0]:
-            stimulus.set("en", ENABLE_AT, 1)
-            time = ENABLE_AT
+    write(stimulus, WRITE_AT, codes[0])
+    stimulus.set("en", ENABLE_AT, 1)
+    windows, time = [], ENABLE_AT
+    for code in codes:
+        if code != codes[0]:
+            write(stimulus, time, code)
         # the first window also holds the start-up and the long first period while vref settles
-        periods = 5.0 if code == CODES[0] else 2.0
+        periods = 5.0 if code == codes[0] else 2.0
         end = time + periods * nominal_period(band, code) * MARGIN
         windows.append((code, time + 60e-9, end))
         time = end
-    edges = transient(setting, f"{band}_stepped", stimulus, time, temp, vdd, _longest_step(band))
+    edges = transient(setting, f"{band}_codes{codes[0]}to{codes[-1]}", stimulus, time, temp, vdd, _longest_step(band))
     # The period that holds the write is cut off by starting after it; the next one is whole.
     # After enable, the first window also drops two periods while vref settles.
-    return {code: settled_frequency(edges, start, end, discard=2 if code == CODES[0] else 0, count=1)
+    return {code: settled_frequency(edges, start, end, discard=2 if code == codes[0] else 0, count=1)
             for code, start, end in windows}
+
+
+def chunks(codes, count):
+    """codes cut into count runs of consecutive codes, as equal as they come."""
+    codes = list(codes)
+    size, extra = divmod(len(codes), count)
+    cut, start = [], 0
+    for index in range(count):
+        end = start + size + (index < extra)
+        cut.append(codes[start:end])
+        start = end
+    return cut
 
 
 def _longest_step(band):

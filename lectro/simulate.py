@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from .measure import WaveformError, read_table, rising_edges
@@ -116,6 +116,16 @@ def log_problems(text):
     return problems
 
 
+# CPU seconds of each finished ngspice run, by run name
+cpu_seconds = {}
+
+
+def cpu_lines():
+    """Comment lines for the bench's log: the CPU time of each run and their sum."""
+    lines = [f"* cpu {name}: {seconds:.1f} s" for name, seconds in sorted(cpu_seconds.items())]
+    return lines + [f"* cpu total: {sum(cpu_seconds.values()):.1f} s in {len(cpu_seconds)} runs"]
+
+
 def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9):
     """Run the whole oscillator, and return the rising edges of clk at half the supply."""
     vdd = setting.vdd if vdd is None else vdd
@@ -143,11 +153,16 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
     ]
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
-    (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    problems = log_problems(done.stdout + done.stderr)
-    if done.returncode or problems:
-        raise SimulationError(f"ngspice failed in {name}: {(problems or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    log = setting.folder / f"{name}.log"
+    with log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=setting.folder, stdout=output, stderr=subprocess.STDOUT)
+        # reaped here rather than by Popen, so that the run's own CPU time can be read
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+    problems = log_problems(log.read_text())
+    if process.returncode or problems:
+        raise SimulationError(f"ngspice failed in {name}: {(problems or ['exit code %d' % process.returncode])[0]}; see {name}.log")
     if not waveform.exists():
         raise SimulationError(f"ngspice wrote no waveform in {name}; see {name}.log")
     try:
@@ -160,17 +175,32 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
     return edges
 
 
-def both_ranges(bench, work):
-    """Run work(setting, band) for the fast and slow range side by side, one ngspice thread each.
+# ngspice runs at once in one command bench, each on one thread
+WORKERS = 4
 
-    work returns the lines to print. Returns the exit code: 1 when a simulation failed.
+
+def in_parallel(work, items):
+    """work(item) for every item, WORKERS at a time; the results in the order of items.
+
+    The first failure cancels the runs that have not started and is raised once the running ones end.
     """
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in futures if future.done() and not future.cancelled() and future.exception()]
+        if failed:
+            for future in futures:
+                future.cancel()
+            raise failed[0].exception()
+        return [future.result() for future in futures]
+
+
+def run_bench(bench, work):
+    """Print the lines that work(setting) returns; the exit code is 1 when a simulation failed."""
     try:
-        setting = Setting()
-        with ThreadPoolExecutor(2) as pool:
-            found = list(pool.map(lambda band: work(setting, band), ("fast", "slow")))
+        lines = work(Setting())
     except (SimulationError, WaveformError) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
-    print("\n".join(line for lines in found for line in lines))
+    print("\n".join(lines))
     return 0

@@ -1,10 +1,16 @@
-"""Trim bench: one stepped-code transient per range, with the corner's process at 27 C and 1.8 V."""
+"""Trim bench: every code of both ranges, with the corner's process at 27 C and 1.8 V."""
 
 import sys
 
-from .measure import largest_step_pct
-from .oscillator import RESET_CODE, TARGET_HZ, stepped
-from .simulate import both_ranges
+from .measure import largest_step_pct, spare_codes
+from .oscillator import CODES, RESET_CODE, TARGET_HZ, chunks, stepped
+from .simulate import cpu_lines, in_parallel, run_bench
+
+# slow first, so that the longest runs start first
+BANDS = ("slow", "fast")
+# Each range's 32 codes run as four transients side by side, each from enable with its own
+# start-up window, so that no single run is the bench's whole time.
+CHUNKS = 4
 
 
 def figures(band, table):
@@ -16,14 +22,24 @@ def figures(band, table):
         f"{band}_span_down_pct": (1 - min(below) / reset) * 100,
         f"{band}_span_up_pct": (max(above) / reset - 1) * 100,
         f"{band}_step_pct": largest_step_pct([table[code] for code in sorted(table)]),
+        f"{band}_spare_codes": spare_codes(table, TARGET_HZ[band], CODES),
     }
 
 
-def sweep(setting, band):
-    table = stepped(setting, band)
-    lines = [f"* {band} code {code}: {table[code] / 1e3:.3f} kHz" for code in sorted(table)]
-    return lines + [f"{name} = {value:.4f}" for name, value in figures(band, table).items()]
+def sweep(setting):
+    runs = [(band, codes) for band in BANDS for codes in chunks(CODES, CHUNKS)]
+    tables = {band: {} for band in BANDS}
+    for (band, _), table in zip(runs, in_parallel(lambda run: stepped(setting, *run), runs)):
+        tables[band].update(table)
+
+    lines = []
+    for band in reversed(BANDS):
+        table = tables[band]
+        lines += [f"* {band} code {code}: {table[code] / 1e3:.3f} kHz" for code in sorted(table)]
+        lines += [f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}"
+                  for name, value in figures(band, table).items()]
+    return lines + cpu_lines()
 
 
 if __name__ == "__main__":
-    sys.exit(both_ranges("trim", sweep))
+    sys.exit(run_bench("trim", sweep))

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from lectro.measure import (WaveformError, largest_deviation_pct, largest_step_pct, periods, read_table, rising_edges,
-                            settled_frequency, shortest_pulse)
+                            settled_frequency, shortest_pulse, spare_codes)
+from lectro.oscillator import chunks
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
@@ -95,3 +96,25 @@ def test_pulse_cut_by_window_is_left_out():
     # the window opens 10 ns before a falling edge; that 10 ns piece is not a pulse
     width = shortest_pulse(table["time"], table["v(clk)"], 0.9, 0.741e-6, 6e-6)
     assert width == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def codes_of(name):
+    rows = (line.split() for line in (CASES / name).read_text().splitlines())
+    return {int(code): float(frequency) for code, frequency in rows}
+
+
+@pytest.mark.parametrize("name", ["trim_best_29.txt", "trim_best_2_falling.txt"])
+def test_spare_codes_either_end(name):
+    assert spare_codes(codes_of(name), 1.2e6, range(32)) == 2
+
+
+def test_spare_codes_missing_code_fails():
+    with pytest.raises(WaveformError, match="code 31"):
+        spare_codes(codes_of("trim_code_missing.txt"), 1.2e6, range(32))
+
+
+def test_chunks_cover_every_code_once():
+    cut = chunks(range(32), 4)
+    assert [len(part) for part in cut] == [8, 8, 8, 8]
+    assert [code for part in cut for code in part] == list(range(32))
+    assert [len(part) for part in chunks(range(32), 3)] == [11, 11, 10]

@@ -64,6 +64,17 @@ def main():
     lines[100] = "1.000000000e-07 Note: timestep too small, trying again"
     (HERE / "garbled.txt").write_text("\n".join(lines) + "\n")
 
+    # trim tables, code and frequency: 1.41% steps with the best code 29 for 1.2 MHz, the same
+    # values with the codes reversed, and a table with its last code missing
+    table = [1.2e6 * 1.0141 ** (code - 29) * 1.002 for code in range(32)]
+    write_codes("trim_best_29.txt", enumerate(table))
+    write_codes("trim_best_2_falling.txt", enumerate(reversed(table)))
+    write_codes("trim_code_missing.txt", list(enumerate(table))[:31])
+
+
+def write_codes(name, rows):
+    (HERE / name).write_text("".join(f"{code} {frequency:.6f}\n" for code, frequency in rows))
+
 
 if __name__ == "__main__":
     main()
