@@ -21,7 +21,7 @@ rtrim4 trim_src trim4 1k
 rwe trim_src trim_we 1k
 rtrange trim_src trim_range 1k
 
-.tran 2n 45u 0 20n
+.tran 2n 45u 0 10n
 
 * one period discarded, two measured, in each range
 .meas tran fast_first when v(clk)='vdd/2' rise=2 td=300n
