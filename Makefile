@@ -25,7 +25,10 @@ netlists: build/netlist/lectro_timing.spice
 build/netlist/lectro_timing.spice: circuits/lectro_timing.spice circuits/body_capacitance.py
 	$(PYTHON) circuits/body_capacitance.py $< $@
 
+# pytest is installed on first use, so that a fresh machine needs nothing else
 test: rtl
+	@$(PYTHON) -c "import pytest" 2>/dev/null || \
+	  PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole oscillator at the typical corner, both ranges
