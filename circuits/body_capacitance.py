@@ -61,7 +61,9 @@ def body_cards(line):
     width, length = micrometres(params["w"]), micrometres(params["l"])
     multiplier = float(params.get("m", params.get("mult", "1")))
     half_farad = 0.5 * multiplier * length * (width * AREA_AF_PER_UM2 + 2 * EDGE_AF_PER_UM) * 1e-18
-    return [f"cbody_{name}_{end} {node} {GROUND} {{{half_farad:.6g}*sw_fox_poly_cap}}"
+    # The value stays a plain number, which signoff reads in an extracted netlist, and the corner
+    # comes in through the capacitor's scale factor.
+    return [f"cbody_{name}_{end} {node} {GROUND} {half_farad:.6g} scale={{sw_fox_poly_cap}}"
             for end, node in (("a", first), ("b", second))]
 
 
