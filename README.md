@@ -116,6 +116,42 @@ Most of the CI time is the trim bench's two stepped transients at each corner,
 which take 45 to 60 minutes when the corners share the machine. The cause and
 the options are in `doc/failures/simulation-cost.md`.
 
+## Timing cell layout
+
+![timing cell](doc/lectro_timing.png)
+
+The timing cell is drawn by `layout/lectro_timing.py`, which reads
+`circuits/lectro_timing.spice` and places the devices that Magic's kit
+generators draw, joined by straight wires. R1 runs down the middle, with the
+R2 strips of both sides interdigitated around it (A B B A, the two chains
+mirror images of each other), and the range and base capacitors sit over the
+resistor field. Each trim word has its A and B units side by side in one row
+of the blocks on either side, and the words alternate between the two blocks
+from the middle out, so both sides share a centroid and a code's units stay
+near the base. The switches and holds sit in strips along the two side edges,
+where the word ports are. `xa`, `xb`, `x` and `vdd` leave at the bottom edge,
+each sense route with a vss line either side, and `ya` and `yb` at the top.
+Every bottom plate is on vss.
+
+`make layout` draws it into `build/layout`, and `make extraction` writes
+Magic's extraction (capacitance only) and adds R2's body capacitance, which is
+what `signoff/lectro.toml` simulates for this block. `make picture` redraws
+the image above.
+
+One run of `signoff run signoff/lectro_timing.toml` at commit 04765a6 ended
+SIGNOFF PASS in 42 s:
+
+| item | tt | slow | fast |
+|---|---|---|---|
+| size | 254.46 x 528.66 um | | |
+| DRC (KLayout deck, Magic full rules), LVS | clean, match | | |
+| capacitance at `ya`, `yb`, fast range at the reset code | 5.146, 5.153 pF | 5.759, 5.765 pF | 4.569, 4.575 pF |
+| side mismatch (at most 0.5%) | 0.13% | 0.11% | 0.14% |
+
+The capacitances include R2's body, seen with the sense nodes at AC ground.
+In the extraction the wiring adds 2.5 fF to each sense node and none between
+them, 438 fF to `ya` and 441 fF to `yb`, and 18 fF between `ya` and `yb`.
+
 ## Running it
 
 The project needs ngspice with d_cosim, Icarus Verilog, Python 3 with
