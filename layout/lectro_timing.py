@@ -227,7 +227,7 @@ def build(ports, devices, cells, shapes):
     fast_slot = max(width(n) for n in fast["a"] + fast["b"])
     slow_slot = max(width(n) for n in slow["a"] + slow["b"])
     unit_height = max(height(n) for n in fast["a"] + fast["b"] + slow["a"] + slow["b"])
-    row = ROW_CHANNEL + unit_height + 1.2
+    row = max(ROW_CHANNEL + unit_height + 1.2, 4 * PAIR + 3.0)
     block = U_UNITS + 2 * fast_slot + 2 * slow_slot + 3 * GAP + SPINE
     base = {side: t.chain(f"cbase{side}") for side in "ab"}
     ranges = {side: t.chain(f"crange{side}") for side in "ab"}
