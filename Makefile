@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG ?= signoff/lectro.toml
 CORNER ?= tt
 
-.PHONY: all rtl circuits netlists test osc signoff crossed bench-%
+.PHONY: all rtl circuits layout extraction picture test osc signoff crossed bench-%
 
-all: rtl circuits netlists
+all: rtl circuits layout extraction
 
 rtl: build/lectro_ctrl.vvp
 
@@ -19,11 +19,24 @@ circuits:
 	$(PYTHON) circuits/timing_units.py
 	git diff --exit-code -- circuits/lectro_timing.spice circuits/lectro_drivers.spice
 
-# what is simulated of the timing network carries R2's body capacitance
-netlists: build/netlist/lectro_timing.spice
+# the timing cell, drawn by Magic's device generators from its schematic
+layout: build/layout/lectro_timing.gds
 
-build/netlist/lectro_timing.spice: circuits/lectro_timing.spice circuits/body_capacitance.py
+build/layout/lectro_timing.gds: layout/lectro_timing.py circuits/lectro_timing.spice
+	$(PYTHON) layout/lectro_timing.py build/layout
+
+# Magic's extraction, capacitance only, then R2's body capacitance; signoff/lectro_timing.toml
+# names the second file, which does not exist while the first is written
+extraction: build/extracted/lectro_timing_body.spice
+
+build/extracted/lectro_timing.spice: build/layout/lectro_timing.gds signoff/lectro_timing.toml
+	signoff extract -D body= signoff/lectro_timing.toml lectro_timing
+
+build/extracted/lectro_timing_body.spice: build/extracted/lectro_timing.spice circuits/body_capacitance.py
 	$(PYTHON) circuits/body_capacitance.py $< $@
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/lectro_timing.gds doc/lectro_timing.png
 
 # pytest is installed on first use, so that a fresh machine needs nothing else
 test: rtl
@@ -32,14 +45,14 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole oscillator at the typical corner, both ranges
-osc: rtl netlists
+osc: rtl extraction
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner, e.g. make bench-trim CORNER=slow
-bench-%: rtl netlists
+bench-%: rtl extraction
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-signoff: rtl netlists
+signoff: rtl extraction
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossed corners of benches/design.toml, outside CI;
@@ -51,7 +64,7 @@ CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_COR
 crossed: $(CROSSED_LOGS)
 	@grep -H -E "missed|failed|exit code" $(CROSSED_LOGS) || echo "crossed corners: every row met"
 
-build/crossed/%.log: rtl netlists
+build/crossed/%.log: rtl extraction
 	@mkdir -p build/crossed
 	signoff sim benches/design.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
 	  --out build/crossed/$* > $@ 2>&1 || echo "exit code $$? of signoff sim" >> $@
