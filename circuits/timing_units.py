@@ -13,19 +13,19 @@ import math
 from pathlib import Path
 
 # half period at tt, 27 C, 1.8 V against array capacitance, per range: (pF, ns) at codes 0, 17
-# and 31 of the refit bench of benches/design.toml (lectro.refit) at tt, on the arrays that
-# steps of 1.46% and the linear model A = 73.81 ns/pF, B = 185.60 ns (fast), A = 91.58 ns/pF,
-# B = 203.85 ns (slow) gave, with the plates on vss and R2's body capacitance in the netlist
-FAST_MODEL = ((4.8881, 548.02), (3.2714, 427.91), (2.2087, 345.90))
-SLOW_MODEL = ((45.2970, 4352.03), (34.9183, 3402.24), (28.0964, 2776.93))
+# and 31 of the refit bench of benches/design.toml (lectro.refit) at tt on the drawn and extracted
+# timing cell with R2's body capacitance, on the arrays of the 1.48% steps and the parabola
+# through the schematic's runs (run build/runs/refit4_tt of commit f9281f5)
+FAST_MODEL = ((4.8019, 601.74), (3.1941, 470.43), (2.1789, 383.20))
+SLOW_MODEL = ((45.2892, 4638.99), (34.7807, 3613.11), (27.9061, 2937.74))
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
 SLOW_HALF_NS = 1e3 / 0.15 / 2
 # Period ratio per code step, inside the 1.32 to 1.5% window. The fast range's steps shrink by
 # about 2.5% of themselves at the slow and fast corners, where the spread has to be covered,
-# so the step sits near the top of the window.
-STEP = 1.0148
+# so the step sits near the top of the window, with a little room left for the steps' spread.
+STEP = 1.0147
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
@@ -34,8 +34,8 @@ RESET_CODE = 17
 # slow corner: these shifts put the middle of the two best codes at 15.5. The fast range's
 # spread is about 31 steps, so it has no code to spare at either end; the slow range's is
 # about 29, leaving one at each end.
-FAST_CENTRE_STEPS = 0.87
-SLOW_CENTRE_STEPS = 1.14
+FAST_CENTRE_STEPS = 0.89
+SLOW_CENTRE_STEPS = 1.16
 UNITS = 31
 
 # fixed capacitors as arrays of equal units
