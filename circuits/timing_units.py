@@ -14,10 +14,10 @@ from pathlib import Path
 
 # half period at tt, 27 C, 1.8 V against array capacitance, per range: (pF, ns) at codes 0, 17
 # and 31 of the refit bench of benches/design.toml (lectro.refit) at tt on the drawn and extracted
-# timing cell with R2's body capacitance, on the arrays of the 1.48% steps and the parabola
-# through the schematic's runs (run build/runs/refit4_tt of commit f9281f5)
-FAST_MODEL = ((4.8019, 601.74), (3.1941, 470.43), (2.1789, 383.20))
-SLOW_MODEL = ((45.2892, 4638.99), (34.7807, 3613.11), (27.9061, 2937.74))
+# timing cell with R2's body capacitance (run build/runs/refit5_tt, on the arrays of the
+# commit "Timing units refitted on the extracted cell, 1.47% steps")
+FAST_MODEL = ((4.0450, 543.99), (2.6270, 425.64), (1.7362, 347.00))
+SLOW_MODEL = ((42.2676, 4350.85), (32.5083, 3396.74), (26.1409, 2770.04))
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
@@ -25,17 +25,17 @@ SLOW_HALF_NS = 1e3 / 0.15 / 2
 # Period ratio per code step, inside the 1.32 to 1.5% window. The fast range's steps shrink by
 # about 2.5% of themselves at the slow and fast corners, where the spread has to be covered,
 # so the step sits near the top of the window, with a little room left for the steps' spread.
-STEP = 1.0147
+STEP = 1.0148
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
-# the 32 codes. In the refit runs at codes 0, 17 and 31, code 17 runs 29.5% (fast range) and
-# 28.9% (slow range) faster at the fast corner than at tt, and 17.3% and 16.2% slower at the
-# slow corner: these shifts put the middle of the two best codes at 15.5. The fast range's
-# spread is about 31 steps, so it has no code to spare at either end; the slow range's is
-# about 29, leaving one at each end.
-FAST_CENTRE_STEPS = 0.89
-SLOW_CENTRE_STEPS = 1.16
+# the 32 codes. In the refit runs at codes 0, 17 and 31 on the extracted cell (build/runs/refit5_*),
+# code 17 runs 27.5% (fast range) and 27.9% (slow range) faster at the fast corner than at tt,
+# and 16.4% and 15.6% slower at the slow corner: these shifts put the middle of the two best
+# codes at 15.5. The fast range then spans about 29.3 codes between its corners and the slow
+# range about 28.3, which leaves one code to spare at each end.
+FAST_CENTRE_STEPS = 0.71
+SLOW_CENTRE_STEPS = 1.09
 UNITS = 31
 
 # fixed capacitors as arrays of equal units
