@@ -32,9 +32,11 @@ RESET_CODE = 17
 # the 32 codes. In the refit runs at codes 0, 17 and 31 on the extracted cell (build/runs/refit5_*),
 # code 17 runs 27.5% (fast range) and 27.9% (slow range) faster at the fast corner than at tt,
 # and 16.4% and 15.6% slower at the slow corner: these shifts put the middle of the two best
-# codes at 15.5. The fast range then spans about 29.3 codes between its corners and the slow
-# range about 28.3, which leaves one code to spare at each end.
-FAST_CENTRE_STEPS = 0.71
+# codes at 15.5 (the fast range's centre was then moved 0.1 step faster, after the runs of
+# build/runs/refit6_* found its corners' best codes at 0.87 and 30.34). The fast range spans
+# about 29.5 codes between its corners and the slow range about 28.4, which leaves one code to
+# spare at each end.
+FAST_CENTRE_STEPS = 0.61
 SLOW_CENTRE_STEPS = 1.09
 UNITS = 31
 
