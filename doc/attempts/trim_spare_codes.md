@@ -53,3 +53,28 @@ corner on top of the RC corner, while in the slow range it is eight times
 diluted. At the corners the fast range's steps also shrink to about 1.45%,
 so covering its spread with a code in hand at each end would take steps of
 about 1.54% at tt, over the 1.5% limit.
+
+## Attempt 3: refitted on the extracted timing cell
+
+Once the timing cell was drawn, Magic's extraction added about 0.44 pF of
+wiring on each capacitor top and some on every unit, and code 17 fell from
+1184 to 1063 kHz in the fast range (refit run `build/runs/refit4_tt`, commit
+f9281f5). The wiring capacitance does not move with the kit's capacitor
+corner, so the spread between the corners shrank. The units were refitted
+twice from refit runs on the extracted cell, with steps of 1.47% and then
+1.48%, and code 17 was centred from the corners' best codes. Refit runs
+`build/runs/refit6_*` (commit "Timing units: second refit on the extracted
+cell, 1.48% steps, code 17 centred between the corners"):
+
+| corner | fast range, code on target | slow range, code on target |
+|---|---|---|
+| tt | 17.78 | 18.08 |
+| slow | 30.34 | 29.65 |
+| fast | 0.87 | 1.27 |
+
+Every best code is 1 or 30, so one code is left at each end in both ranges,
+though the fast range keeps only 0.16 code of margin at the slow corner.
+The fast range's centre was then moved 0.1 step faster to even out its two
+margins. The fast range's steps at tt are 1.476% below code 17 and 1.479%
+above it. The figures that count are the trim bench's at every corner in
+the sign-off run.
