@@ -120,12 +120,19 @@ cw_vref vref 0 30f
 cw_reset reset_n 0 10f
 cw_set set_n 0 10f
 
-* capacitor top held so that xa sits within a few mV of vref at tt
-vya ya 0 {0.105 * vdd}
+* capacitor top held so that xa sits at vref: a first guess, then two corrections through
+* the divider that R1 and R2 form (xa moves by about 0.75 of ya)
+vya ya 0 {0.1 * vdd}
 vyb yb 0 0
 iprobe 0 xa dc 0 ac 1
 
 .control
+op
+let ya_level = v(ya) - (v(xa) - v(vref)) / 0.75
+alter vya dc = ya_level
+op
+let ya_level = v(ya) - (v(xa) - v(vref)) / 0.75
+alter vya dc = ya_level
 op
 let offset_mv = (v(xa) - v(vref)) * 1000
 echo "crossing_offset_mv = $&offset_mv"
