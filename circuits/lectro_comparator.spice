@@ -27,14 +27,17 @@ xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
 * about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
 
 * second stage
-xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um2 for offset, standard threshold to stay saturated over the mirror with its gate near 0.1 V
-xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um2 for offset, standard threshold to stay saturated over the mirror with its gate near 0.1 V
-xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/1.5 um mirror, 2 uA a side, lvt for a low level
-xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/1.5 um mirror, 2 uA a side, lvt for a low level
+* The pair and the mirror are referred to the input through a first-stage gain of only about 2.2,
+* so at 8 and 9 um2 they gave 1.35 and 1.56 mV of the 2.87 mV offset sigma. Their area costs
+* delay, the pair's most, because its gate loads the first-stage outputs.
+xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 24 um2, 0.78 mV at the input, standard threshold to stay saturated over the mirror
+xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 24 um2, 0.78 mV at the input, standard threshold to stay saturated over the mirror
+xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/6 um, 0.56 mV at the input, square for a low gm per area, lvt for a low level
+xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/6 um, 0.56 mV at the input, square for a low gm per area, lvt for a low level
 
 * third stage and output
 xm31 p o vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -78,6 +81,9 @@ xdinvp bias_on bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 a
 * minimum inverter, standard threshold for low leakage
 xdinvn bias_on bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum inverter
+xdclamp clamp_top bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Holds the clamp off while unbiased. Otherwise it drains the whole second-stage tail into the
+* held output, the mirror starves, and at release o overshoots past the trip point.
 xdoffo o bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum, little load on the second-stage output
 xdoffp p bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
