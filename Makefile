@@ -4,9 +4,12 @@ PYTHON ?= python3
 CONFIG ?= signoff/lectro.toml
 CORNER ?= tt
 
-.PHONY: all rtl circuits test osc signoff bench-%
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 
-all: rtl circuits
+.PHONY: all rtl circuits layout test osc signoff bench-%
+
+all: rtl circuits layout
 
 rtl: build/lectro_ctrl.vvp
 
@@ -18,6 +21,13 @@ build/lectro_ctrl.vvp: rtl/lectro_ctrl.sv
 circuits:
 	$(PYTHON) circuits/timing_units.py
 	git diff --exit-code -- circuits/lectro_timing.spice
+
+# drawn comparator; the script takes a second, so it always runs
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lectro_comparator.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lectro_comparator.tcl < /dev/null > build/layout/lectro_comparator.log 2>&1
+	test -s build/layout/lectro_comparator.gds
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -21,10 +21,17 @@ xm12 d2 inn cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80
 * The loads must stay small. With the sense node at 0 V the whole tail flows in one load, and
 * that drain must stay below the common source or the device enters triode and its gate-drain
 * capacitance lands on the sense node. The first-stage gain is capped at about I*R/(2*n*UT).
-xr11 d1 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
-* about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
-xr12 d2 vss vss sky130_fd_pr__res_high_po w=0.69 l=143
-* about 70 kohm, 0.27 V at idle and 0.13 V at balance at tt
+* About 68 kohm a side, 0.27 V at idle and 0.13 V at balance at tt. Each load is four series
+* segments, interleaved with the other side's in the layout. A segment of 34.915 um keeps the
+* total of one 143 um body, the extra contact heads included.
+xr11a d1 ra1 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr11b ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr11c ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr11d ra3 vss vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr12a d2 rb1 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr12b rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr12c rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+xr12d rb3 vss vss sky130_fd_pr__res_high_po w=0.69 l=34.915
 
 * second stage
 * The pair and the mirror are referred to the input through a first-stage gain of only about 2.2,
