@@ -42,6 +42,12 @@ rxb xb 0 100k
 xcompa vddcomp vss vref xin ib_a reset_n lectro_comparator
 xcompb vdd vss vref xb ib_b set_n lectro_comparator
 
+* replica of comparator A's tail, gate and drain set to its levels in .control
+* The extracted comparator renumbers its own devices, so their saturation voltage can't be read.
+vrepg repg 0 0
+vrepd repd 0 0
+xreplica repd repg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * latch inputs and their wires
 xlna latch_a reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlpa latch_a reset_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,13 +58,19 @@ cwb set_n 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(xin) v(xa) v(vref) v(reset_n) v(set_n) i(vmeter) i(vddcomp)
+save v(vdd) v(en) v(xin) v(xa) v(vref) v(reset_n) v(set_n) i(vmeter) i(vddcomp) v(ib_a) v(xcompa.cs1)
 
 * balanced at the threshold, bias running
 op
-let headroom_mv = 1000*(@m.xcompa.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcompa.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let idd_balanced_ua = -1e6*i(vddcomp)
-print headroom_mv idd_balanced_ua
+print idd_balanced_ua
+let tail_gate = v(ib_a)
+let tail_drain = v(xcompa.cs1)
+alter vrepg dc=$&tail_gate
+alter vrepd dc=$&tail_drain
+op
+let headroom_mv = 1000*(@m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print headroom_mv
 
 * input capacitance at the crossing and with the sense node discharged
 ac lin 1 1meg 1meg

@@ -22,7 +22,7 @@ cw out 0 10f
 .control
 set num_threads=1
 save v(vdd) v(out)
-dc vdelta -15m 15m 0.05m
+dc vdelta -10m 10m 0.1m
 let half = v(vdd)[0]/2
 meas dc trip when v(out)=$&half fall=1
 let offset_mv = 1000*trip

@@ -1,7 +1,7 @@
 # LECTRO comparator layout, drawn with the PDK's device generators and straight metal
 #
 # Matched groups sit in two-row common-centroid blocks with their wiring on metal2 tracks
-# across the fingers. The other devices sit in an NMOS row and a PMOS row between wiring
+# across the fingers. The other devices sit in a PMOS row and an NMOS row between wiring
 # channels: sources and drains drop on metal1 into the channel below, gates and guard rings
 # rise on metal3 into the channel above. Every channel track runs right to a metal3 spine
 # of its net.
@@ -110,8 +110,8 @@ proc rowdevice {name type w l nf x y columns gate ring below above} {
 }
 
 # A two-row common-centroid block of nf = 6 fingers a row, dummies at both ends. Columns and
-# gates are wired by metal2 tracks across the row; the outer columns, the dummy gates and the
-# guard ring are joined on metal1 above the fingers to the bulk net.
+# gates are wired by metal2 tracks across the row. The dummy gates are joined on metal1 to the
+# outer columns, and the guard ring above the row has a track of its own to the bulk net.
 proc pairrow {name type w l x y columns gates bottom top body bulk} {
     set nf 6
     place $name $type $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100
@@ -120,22 +120,34 @@ proc pairrow {name type w l x y columns gates bottom top body bulk} {
     foreach k {0 6} finger {0 5} side {-1 1} {
         set cx [expr {$x + [colx $l $nf $k]}]
         set gx [expr {$x + [gatex $l $nf $finger]}]
-        rect metal1 [expr {$cx + $side * 0.115}] [expr {$y + $w / 2.0 - 0.05}] $gx [expr {$y + $ry + 0.115}]
+        rect metal1 [expr {$cx + $side * 0.115}] [expr {$y + $w / 2.0 - 0.05}] $gx [expr {$y + $py + 0.115}]
     }
+    set ringtrack [expr {$x + [colx $l $nf 0] - 0.3}]
+    via1 $ringtrack [expr {$y + $ry}]
+    lappend ::blocktracks [list $bulk $ringtrack [expr {$y + $ry}]]
+    # each track starts at its leftmost via, to keep the fast nets short
     foreach {net offset} $body {
         set ty [expr {$y + $offset}]
-        lappend ::blocktracks [list $net [expr {$x + [colx $l $nf 0] - 0.3}] $ty]
+        set start {}
         for {set k 0} {$k <= $nf} {incr k} {
-            if {[lindex $columns $k] eq $net} { via1 [expr {$x + [colx $l $nf $k]}] $ty }
+            if {[lindex $columns $k] eq $net} {
+                via1 [expr {$x + [colx $l $nf $k]}] $ty
+                if {$start eq ""} { set start [expr {$x + [colx $l $nf $k] - 0.3}] }
+            }
         }
+        lappend ::blocktracks [list $net $start $ty]
     }
     foreach {net side} [list $bottom -1 $top 1] {
         if {$net eq ""} continue
         set ty [expr {$y + $side * $py}]
-        lappend ::blocktracks [list $net [expr {$x + [gatex $l $nf 0] - 0.3}] $ty]
+        set start {}
         for {set f 0} {$f < $nf} {incr f} {
-            if {[lindex $gates $f] eq $net} { via1 [expr {$x + [gatex $l $nf $f]}] $ty }
+            if {[lindex $gates $f] eq $net} {
+                via1 [expr {$x + [gatex $l $nf $f]}] $ty
+                if {$start eq ""} { set start [expr {$x + [gatex $l $nf $f] - 0.3}] }
+            }
         }
+        lappend ::blocktracks [list $net $start $ty]
     }
 }
 set blocktracks {}
@@ -147,55 +159,67 @@ set pitch 0.8
 
 # NMOS row: name type w l nf columns gate
 set nmos {
-    xm31    nfet_01v8_lvt 2    0.5  1 {vss p}                 o
-    xi1n    nfet_01v8     0.42 0.15 1 {vss q}                 p
-    xi2n    nfet_01v8     1    0.15 1 {vss out}               q
-    xcr     nfet_01v8_lvt 0.42 0.5  1 {clamp_bottom clamp_top} clamp_top
-    xcb     nfet_01v8_lvt 8    0.5  8 {vss clamp_bottom}      clamp_bottom
-    xcl     nfet_01v8_lvt 1    0.5  1 {o cs2}                 clamp_top
     xddio   nfet_01v8     0.42 4    1 {vss bias_tap}          bias_tap
     xdsink  nfet_01v8     0.84 4    1 {vss bias_off}          bias_tap
     xdinvn  nfet_01v8     0.42 0.15 1 {vss bias_on}           bias_off
-    xdoffo  nfet_01v8     0.42 0.15 1 {vss o}                 bias_off
     xdclamp nfet_01v8     0.42 0.15 1 {vss clamp_top}         bias_off
+    xcr     nfet_01v8_lvt 0.42 0.5  1 {clamp_bottom clamp_top} clamp_top
+    xcb     nfet_01v8_lvt 8    0.5  8 {vss clamp_bottom}      clamp_bottom
+    xdoffo  nfet_01v8     0.42 0.15 1 {vss o}                 bias_off
+    xcl     nfet_01v8_lvt 1    0.5  1 {o cs2}                 clamp_top
+    xm31    nfet_01v8_lvt 2    0.5  1 {vss p}                 o
+    xi1n    nfet_01v8     0.42 0.15 1 {vss q}                 p
+    xi2n    nfet_01v8     1    0.15 1 {vss out}               q
 }
 set pmos {
     xmref   pfet_01v8_lvt 4    4    1 {vdd ibias}     ibias
+    xi2p    pfet_01v8     2    0.35 1 {vdd out}       q
+    xi1p    pfet_01v8     1    0.35 1 {vdd q}         p
+    xmt3    pfet_01v8_lvt 2    4    1 {vdd p}         ibias
     xmt1    pfet_01v8_lvt 8    4    1 {vdd cs1}       ibias
     xmt2    pfet_01v8_lvt 8    4    1 {vdd cs2}       ibias
-    xmt3    pfet_01v8_lvt 2    4    1 {vdd p}         ibias
     xct     pfet_01v8_lvt 1    8    1 {vdd clamp_top} ibias
-    xdtap   pfet_01v8_lvt 1    8    1 {vdd bias_tap}  ibias
-    xi1p    pfet_01v8     1    0.35 1 {vdd q}         p
-    xi2p    pfet_01v8     2    0.35 1 {vdd out}       q
-    xdpull  pfet_01v8     0.42 16   1 {vdd bias_off}  bias_tap
-    xdinvp  pfet_01v8     0.42 0.35 1 {vdd bias_on}   bias_off
     xdoffp  pfet_01v8     0.42 0.35 1 {vdd p}         bias_on
+    xdinvp  pfet_01v8     0.42 0.35 1 {vdd bias_on}   bias_off
+    xdtap   pfet_01v8_lvt 1    8    1 {vdd bias_tap}  ibias
+    xdpull  pfet_01v8     0.42 16   1 {vdd bias_off}  bias_tap
 }
 
-# channel 0, NMOS row, channel 1, PMOS row, channel 2, then the matched blocks
-set ch0_top 9.0
-set nrow_y [expr {$ch0_top + 0.5 + 4.0 + 1.3}]
-set x 0.0
-foreach {name type w l nf columns gate} $nmos {
-    set half [expr {[ringx $l $nf] + 0.3}]
-    set x [expr {$x + $half}]
-    rowdevice $name $type $w $l $nf $x $nrow_y $columns $gate vss ch0 ch1
-    set x [expr {$x + $half + $ngap}]
+# The spines run up a corridor right of the matched blocks, which is kept clear of devices.
+# The fast nets come first, nearest the blocks, each between two quiet ones.
+set nets {d1 vss d2 vdd o cs1 m cs2 inp ibias inn clamp_bottom p clamp_top q bias_tap out bias_off bias_on}
+set spine_pitch 1.4
+set corridor_left [expr {2 * [ringx 6 6] + 3.0}]
+set corridor_right [expr {$corridor_left + [llength $nets] * $spine_pitch + 0.6}]
+proc skip_corridor {x width} {
+    if {$x < $::corridor_right && $x + $width > $::corridor_left - 0.8} {
+        return [expr {$::corridor_right + 0.8}]
+    }
+    return $x
 }
-set nrow_right $x
-set ch1_bottom [expr {$nrow_y + 4.0 + 1.3 + 1.0}]
-set ch1_top [expr {$ch1_bottom + 12.0}]
-set prow_y [expr {$ch1_top + 0.5 + 4.0 + 1.3}]
+
+# channel 0, PMOS row, channel 1, NMOS row, channel 2, then the matched blocks, so that the
+# NMOS devices on o sit next to the mirror
+set ch0_top 9.0
+set prow_y [expr {$ch0_top + 0.5 + 4.0 + 1.3}]
 set x 0.0
 foreach {name type w l nf columns gate} $pmos {
     set half [expr {[ringx $l $nf] + 0.3}]
-    set x [expr {$x + $half}]
-    rowdevice $name $type $w $l $nf $x $prow_y $columns $gate vdd ch1 ch2
+    set x [expr {[skip_corridor $x [expr {2 * $half}]] + $half}]
+    rowdevice $name $type $w $l $nf $x $prow_y $columns $gate vdd ch0 ch1
     set x [expr {$x + $half + $pgap}]
 }
-set prow_right $x
-set ch2_bottom [expr {$prow_y + 4.0 + 1.3 + 1.0}]
+set ch1_bottom [expr {$prow_y + 4.0 + 1.3 + 1.0}]
+set ch1_top [expr {$ch1_bottom + 12.0}]
+set nrow_y [expr {$ch1_top + 0.5 + 4.0 + 1.3}]
+set x 0.0
+foreach {name type w l nf columns gate} $nmos {
+    set half [expr {[ringx $l $nf] + 0.3}]
+    set x [expr {[skip_corridor $x [expr {2 * $half}]] + $half}]
+    rowdevice $name $type $w $l $nf $x $nrow_y $columns $gate vss ch1 ch2
+    set x [expr {$x + $half + $ngap}]
+}
+set ch2_bottom [expr {$nrow_y + 4.0 + 1.3 + 1.0}]
 set ch2_top [expr {$ch2_bottom + 7.0}]
 
 # mirror: 6/6 um a side as 4 fingers of 1.5/6 um
@@ -203,8 +227,8 @@ set y [expr {$ch2_top + 3.0}]
 set w 1.5
 set l 6
 set step [expr {2 * [ringy nfet_01v8_lvt $w]}]
-pairrow xm2324a nfet_01v8_lvt $w $l [expr {[ringx $l 6] + 1.0}] $y {vss vss m vss o vss vss} {vss m m m m vss} {} m {vss -0.5 m 0 o 0.5} vss
-pairrow xm2324b nfet_01v8_lvt $w $l [expr {[ringx $l 6] + 1.0}] [expr {$y + $step}] {vss vss o vss m vss vss} {vss m m m m vss} {} m {vss -0.5 o 0 m 0.5} vss
+pairrow xm2324a nfet_01v8_lvt $w $l [expr {[ringx $l 6] + 1.0}] $y {vss vss m vss o vss vss} {vss m m m m vss} {} m {o -0.5 vss 0 m 0.5} vss
+pairrow xm2324b nfet_01v8_lvt $w $l [expr {[ringx $l 6] + 1.0}] [expr {$y + $step}] {vss vss o vss m vss vss} {vss m m m m vss} {} m {o -0.5 vss 0 m 0.5} vss
 set y [expr {$y + $step + [ringy nfet_01v8_lvt $w] + 2.5}]
 
 # second-stage pair: 12/2 um a side as 4 fingers of 3/2 um
@@ -212,7 +236,7 @@ set w 3
 set l 2
 set y [expr {$y + [ringy pfet_01v8 $w]}]
 set step [expr {2 * [ringy pfet_01v8 $w]}]
-pairrow xm2122a pfet_01v8 $w $l [expr {[ringx $l 6] + 1.0}] $y {cs2 cs2 m cs2 o cs2 cs2} {cs2 d1 d1 d2 d2 cs2} d1 d2 {cs2 -1.0 m 0 o 1.0} cs2
+pairrow xm2122a pfet_01v8 $w $l [expr {[ringx $l 6] + 1.0}] $y {cs2 cs2 m cs2 o cs2 cs2} {cs2 d1 d1 d2 d2 cs2} d1 d2 {cs2 -1.0 o 0 m 1.0} cs2
 pairrow xm2122b pfet_01v8 $w $l [expr {[ringx $l 6] + 1.0}] [expr {$y + $step}] {cs2 cs2 o cs2 m cs2 cs2} {cs2 d2 d2 d1 d1 cs2} d2 d1 {cs2 -1.0 o 0 m 1.0} cs2
 set y [expr {$y + $step + [ringy pfet_01v8 $w] + 2.0}]
 
@@ -257,12 +281,11 @@ via1 $ringleft $y
 lappend blocktracks [list vss $ringleft $y]
 
 # spines, one a net, right of everything
-set nets {vdd vss inp inn ibias out cs1 cs2 d1 d2 m o p q clamp_top clamp_bottom bias_tap bias_off bias_on}
-set xs [expr {max($nrow_right, $prow_right) + 2.0}]
+set xs [expr {$corridor_left + 0.6}]
 set spine [dict create]
 foreach net $nets {
     dict set spine $net $xs
-    set xs [expr {$xs + 1.0}]
+    set xs [expr {$xs + $spine_pitch}]
 }
 set spany [dict create]
 proc spanto {net y} {
@@ -278,14 +301,21 @@ proc spanto {net y} {
 # channel tracks: one y a net, from the leftmost drop to the spine
 set chbase [dict create ch0 [expr {$ch0_top - 0.5}] ch1 [expr {$ch1_top - 0.5}] ch2 [expr {$ch2_top - 0.5}]]
 set trackys [dict create]
-foreach key [lsort [dict keys $tracks]] {
+# tracks in the spines' order, so that a fast net has quiet neighbours in the channels too
+set keys {}
+foreach net $nets {
+    foreach channel {ch0 ch1 ch2} {
+        if {[dict exists $tracks $channel,$net]} { lappend keys $channel,$net }
+    }
+}
+foreach key $keys {
     lassign [split $key ,] channel net
-    if {$channel eq "block"} continue
     set ty [dict get $chbase $channel]
     dict set chbase $channel [expr {$ty - $pitch}]
     dict set trackys $key $ty
-    set xmin [tcl::mathfunc::min {*}[dict get $tracks $key]]
-    hwire metal2 [expr {$xmin - 0.3}] [dict get $spine $net] $ty
+    set xmin [tcl::mathfunc::min {*}[dict get $tracks $key] [dict get $spine $net]]
+    set xmax [tcl::mathfunc::max {*}[dict get $tracks $key] [dict get $spine $net]]
+    hwire metal2 [expr {$xmin - 0.3}] [expr {$xmax + 0.3}] $ty
     via2 [dict get $spine $net] $ty
     spanto $net $ty
 }
@@ -322,6 +352,12 @@ foreach net {vdd vss inp inn ibias out} {
     port make $index
     incr index
 }
+
+# the benches probe the first-stage tail
+lassign [dict get $spany cs1] lo hi
+set sx [dict get $spine cs1]
+box [grid [expr {$sx - 0.2}]]um [grid $hi]um [grid [expr {$sx + 0.2}]]um [grid [expr {$hi + 0.6}]]um
+label cs1 c metal3
 
 select top cell
 box 0 0 0 0
