@@ -173,13 +173,13 @@ set nmos {
 }
 set pmos {
     xmref   pfet_01v8_lvt 4    4    1 {vdd ibias}     ibias
-    xi2p    pfet_01v8     2    0.35 1 {vdd out}       q
-    xi1p    pfet_01v8     1    0.35 1 {vdd q}         p
-    xmt3    pfet_01v8_lvt 2    4    1 {vdd p}         ibias
+    xct     pfet_01v8_lvt 1    8    1 {vdd clamp_top} ibias
     xmt1    pfet_01v8_lvt 8    4    1 {vdd cs1}       ibias
     xmt2    pfet_01v8_lvt 8    4    1 {vdd cs2}       ibias
-    xct     pfet_01v8_lvt 1    8    1 {vdd clamp_top} ibias
+    xmt3    pfet_01v8_lvt 2    4    1 {vdd p}         ibias
     xdoffp  pfet_01v8     0.42 0.35 1 {vdd p}         bias_on
+    xi1p    pfet_01v8     1    0.35 1 {vdd q}         p
+    xi2p    pfet_01v8     2    0.35 1 {vdd out}       q
     xdinvp  pfet_01v8     0.42 0.35 1 {vdd bias_on}   bias_off
     xdtap   pfet_01v8_lvt 1    8    1 {vdd bias_tap}  ibias
     xdpull  pfet_01v8     0.42 16   1 {vdd bias_off}  bias_tap
