@@ -118,10 +118,11 @@ the options are in `doc/failures/simulation-cost.md`.
 
 ## Running it
 
-The project needs ngspice with d_cosim, Icarus Verilog, Python 3 with
-pytest, and `signoff`, the project's sign-off command. Only a run of
-`signoff run` whose last line is SIGNOFF PASS is signed off. Items not met
-yet are listed, with their reasons, in `signoff/pending`.
+The project needs ngspice with d_cosim, Icarus Verilog, Magic with the
+sky130A PDK, Python 3 with pytest, and `signoff`, the project's sign-off
+command. Only a run of `signoff run` whose last line is SIGNOFF PASS is
+signed off. Items not met yet are listed, with their reasons, in
+`signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -129,5 +130,8 @@ Two commands do all the set-up on a fresh machine:
     make test    # the measurement code's tests
 
 `make bench-NAME CORNER=slow` runs one bench at one corner, and
-`make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything,
+`make signoff` runs the whole sign-off. `make layout` draws the comparator
+with Magic into `build/layout/lectro_comparator.gds` (the benches of
+`signoff/lectro.toml` simulate its extraction, so it must be built first), and
+`signoff run signoff/lectro_comparator.toml` signs off that cell alone. CI (`.ci/run`) builds everything,
 runs the tests, and then `signoff run` on every configuration in `signoff/`.

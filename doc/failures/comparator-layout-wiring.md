@@ -37,3 +37,25 @@ the mirror's output fingers next to the corridor, and wider spacing between
 signoff's LVS compares the summed length of series resistors: four segments of
 34.915 um drawn for one 143 um body were refused. The schematic now lists the
 same four segments.
+
+## Effect on the oscillator
+
+`signoff sim signoff/lectro.toml osc --corner tt` at commit 2e253b7, once with
+the extracted comparators and once with `--schematic`:
+
+| figure | schematic comparator | extracted comparator | row |
+|---|---|---|---|
+| f_fast_mhz | 1.1396 | 1.0673 | 1.08 to 1.32 |
+| f_slow_khz | 146.08 | 190.72 | 135 to 165 |
+| swing_pct | 104.02 | 104.01 | at least 90 |
+
+The fast period grows from 877.5 to 937.0 ns. The comparator's extra delay,
+about 21 ns on each half period, accounts for most of it, and untrimmed_fast
+misses its floor. The slow range
+should move the same way, by less than 1%, not rise by 30%. Its first measured
+edge comes at 7.71 us against 14.31 us with the schematic, which suggests an
+extra clk edge near the range change rather than a shorter period. This was
+not looked into further, and neither the pulse bench nor the other corners
+were run with the extracted comparator. Both rows were met before the
+comparator was drawn, so this layout must not stand as it is: the wiring on
+`o` has to come down first.
