@@ -25,7 +25,7 @@ track starts at its first via, the fast nets (`d1`, `d2`, `o`, `m`) have quiet
 neighbours in the corridor and in the channels, and the NMOS row with the
 devices on `o` sits next to the mirror. This brought the wiring on `o` from
 112 fF to 36 fF and the delay to 50.5 ns at tt (53.1 ns at slow, 48.7 ns at
-fast), commit 2e253b7.
+fast), commit 2e253b7. After the PMOS row was reordered for short `p` and `q` it was 49.7, 52.3 and 48.0 ns (commit 906d7e0).
 
 What is left to try: the devices on `o` (`xm31`, `xcl`, `xdoffo`) placed
 between the mirror and the second-stage pair with `o` on a short metal3 strap,

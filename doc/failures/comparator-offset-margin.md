@@ -71,10 +71,28 @@ Runs of `signoff sim signoff/lectro.toml offset|comparator --corner tt`, schemat
 | tail headroom | 523.6 mV | 523.6 mV |
 | idle output (lowest) | 1.80 V | 1.80 V |
 
-At slow and fast (same netlist, scratch runs of the candidate) the delay went
-from 21.8 to 30.2 ns and from 19.2 to 28.0 ns. Its spread over the corners,
-which is what reaches the drift, stayed at about 2 ns. The constant part moves
-the untrimmed frequency down and is trimmed out.
+The same benches at slow and fast, schematic (`--schematic`, commit 906d7e0,
+where the loads are split as below), gave delays of 30.1 and 28.0 ns against
+21.8 and 19.2 ns before. Their spread over the corners, which is what reaches
+the drift, stayed at about 2 ns. The constant part moves the untrimmed
+frequency down: the osc bench at tt gave 1.1396 MHz with the schematic
+comparator, against 1.1614 MHz in the README's run of the first cut.
+
+On the extracted comparator (commit 906d7e0, `signoff sim signoff/lectro.toml
+offset comparator --corner C`):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| offset sigma A, B (30 samples) | 2.09, 1.68 mV | 2.11, 1.71 mV | 2.07, 1.67 mV |
+| delay | 49.7 ns | 52.3 ns | 48.0 ns |
+| comparator current at balance | 11.52 uA | 9.21 uA | 15.29 uA |
+| tail headroom | 522.7 mV | 295.8 mV | 736.0 mV |
+| idle output (lowest) | 1.80 V | 1.62 V | 1.98 V |
+
+The comparator alone, drawn and extracted, gave an offset sigma of 1.94, 1.85
+and 2.07 mV at tt, slow and fast in `signoff run
+signoff/lectro_comparator.toml` at the same commit. The delay on the extracted
+comparator is the subject of the note on the comparator layout's wiring.
 
 The load resistors were later split into four series segments of 34.915 um a
 side, which keeps each load's total of 67.88 kohm with the extra contact heads,
