@@ -4,7 +4,10 @@ PYTHON ?= python3
 CONFIG ?= signoff/lectro.toml
 CORNER ?= tt
 
-.PHONY: all rtl circuits layout extraction picture test osc signoff crossed bench-%
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all rtl circuits layout layout-comparator extraction picture test osc signoff crossed bench-%
 
 all: rtl circuits layout extraction
 
@@ -19,8 +22,8 @@ circuits:
 	$(PYTHON) circuits/timing_units.py
 	git diff --exit-code -- circuits/lectro_timing.spice circuits/lectro_drivers.spice
 
-# the timing cell, drawn by Magic's device generators from its schematic
-layout: build/layout/lectro_timing.gds
+# the drawn cells
+layout: build/layout/lectro_timing.gds layout-comparator
 
 build/layout/lectro_timing.gds: layout/lectro_timing.py circuits/lectro_timing.spice
 	$(PYTHON) layout/lectro_timing.py build/layout
@@ -37,6 +40,15 @@ build/extracted/lectro_timing_body.spice: build/extracted/lectro_timing.spice ci
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/lectro_timing.gds doc/lectro_timing.png
+
+# pytest is installed on first use, so that a fresh machine needs nothing else
+# the comparator's script takes a second, so it always runs
+layout-comparator:
+	mkdir -p build/layout
+	rm -f build/layout/lectro_comparator.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lectro_comparator.tcl < /dev/null > build/layout/lectro_comparator.log 2>&1
+	test -s build/layout/lectro_comparator.gds
+
 
 # pytest is installed on first use, so that a fresh machine needs nothing else
 test: rtl
