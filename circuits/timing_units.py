@@ -14,10 +14,11 @@ from pathlib import Path
 
 # half period at tt, 27 C, 1.8 V against array capacitance, per range: (pF, ns) at codes 0, 17
 # and 31 of the refit bench of benches/design.toml (lectro.refit) at tt on the drawn and extracted
-# timing cell with R2's body capacitance (run build/runs/refit5_tt, on the arrays of the
-# commit "Timing units refitted on the extracted cell, 1.47% steps")
-FAST_MODEL = ((4.0450, 543.99), (2.6270, 425.64), (1.7362, 347.00))
-SLOW_MODEL = ((42.2676, 4350.85), (32.5083, 3396.74), (26.1409, 2770.04))
+# timing cell with R2's body capacitance and the comparator resized for offset margin (run
+# build/runs/refit7_tt, on the arrays of the commit "Timing units: fast range centred 0.1 step
+# faster after the third refit")
+FAST_MODEL = ((3.9917, 548.50), (2.5667, 428.95), (1.6837, 350.36))
+SLOW_MODEL = ((42.2395, 4355.17), (32.4105, 3395.06), (26.0133, 2765.85))
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
@@ -29,15 +30,14 @@ STEP = 1.0148
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
-# the 32 codes. In the refit runs at codes 0, 17 and 31 on the extracted cell (build/runs/refit5_*),
-# code 17 runs 27.5% (fast range) and 27.9% (slow range) faster at the fast corner than at tt,
-# and 16.4% and 15.6% slower at the slow corner: these shifts put the middle of the two best
-# codes at 15.5 (the fast range's centre was then moved 0.1 step faster, after the runs of
-# build/runs/refit6_* found its corners' best codes at 0.87 and 30.34). The fast range spans
-# about 29.5 codes between its corners and the slow range about 28.4, which leaves one code to
-# spare at each end.
-FAST_CENTRE_STEPS = 0.61
-SLOW_CENTRE_STEPS = 1.09
+# the 32 codes. In the refit runs at codes 0, 17 and 31 on the extracted cell with the resized
+# comparator (build/runs/refit7_*), the slow corner's best code lies 12.6 (fast range) and 11.6
+# (slow range) codes above tt's, and the fast corner's 16.7 and 16.8 codes below it: these
+# shifts put the middle of the two corners' best codes at 15.5. The fast range spans about
+# 29.4 codes between its corners and the slow range about 28.3, which leaves one code to spare
+# at each end.
+FAST_CENTRE_STEPS = 0.55
+SLOW_CENTRE_STEPS = 1.11
 UNITS = 31
 
 # fixed capacitors as arrays of equal units
