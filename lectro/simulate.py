@@ -22,7 +22,8 @@ class SimulationError(RuntimeError):
 class Setting:
     """What signoff gives a command bench: its folder, the corner's header and the cells' netlist."""
 
-    def __init__(self):
+    def __init__(self, options=""):
+        self.options = options
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -136,6 +137,7 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         f"* LECTRO {name}",
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
+        *([f".option {setting.options}"] if setting.options else []),
         top_level(setting.folder, name),
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
@@ -195,10 +197,13 @@ def in_parallel(work, items):
         return [future.result() for future in futures]
 
 
-def run_bench(bench, work):
-    """Print the lines that work(setting) returns; the exit code is 1 when a simulation failed."""
+def run_bench(bench, work, options=""):
+    """Print the lines that work(setting) returns; the exit code is 1 when a simulation failed.
+
+    options are spice options of this bench's own, added after those of the configuration.
+    """
     try:
-        lines = work(Setting())
+        lines = work(Setting(options))
     except (SimulationError, WaveformError) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
