@@ -45,7 +45,7 @@ cw_phi_b phi_b 0 10f
 cload clk 0 50f
 
 .save v(en) v(phi_a) v(phi_b) v(clk) v(set_n) v(reset_n) i(vsup)
-.tran 0.1n 5.4u
+.tran 0.1n 5.4u 0 0.1n
 
 * dead time at every phase swap, 10% of vdd on both phases
 .meas tran a_off1 when v(phi_a)={0.1*vdd} fall=1 td=1.4u
