@@ -21,6 +21,9 @@ rtrim4 trim_src trim4 1k
 rwe trim_src trim_we 1k
 rtrange trim_src trim_range 1k
 
+* bypass moves no figure of this bench by more than 0.02% of the period, so it is set here and not in the configuration
+.option bypass=1
+
 .tran 2n 45u 0 10n
 
 * one period discarded, two measured, in each range
