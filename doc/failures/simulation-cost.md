@@ -1,12 +1,11 @@
-# Simulation: CI far above its 30-minute aim
+# Simulation: CI far above its time budget
 
 ## What was seen
 
 The whole CI run takes 75 to 95 minutes, nearly all of it in the trim
 bench's stepped transients (45 to 60 minutes a corner when the three corners
-share the machine). Every run of the whole oscillator takes about three times
-the time points per switching event of the same circuit with its trim words
-tied.
+share the machine). A variant of the same circuit with its trim words tied
+seemed to take a third of the time points per switching event.
 
 ## Cause
 
@@ -24,17 +23,21 @@ reach: attempt 2 record":
 | reltol 3e-4 | 2829 | 1090.16 to 1090.25 ns |
 | reltol 1e-3 | 1152 | 1050 to 1068 ns |
 
-The extra time points come with the dac_bridge outputs, not with the logic's
-clock input: every event of the oscillator costs about 440 time points with
-the bridges in place and about 150 to 220 without them. Why the variant with
-tied words neither settles nor agrees with the one held by the bridges was
-not found; its count of time points is only a rough guide. Tighter abstol and
-vntol, or trtol = 1, did not bring reltol 1e-3 back to the right period.
+The variant with tied words is not cheaper, it is under-resolved: its
+periods (820 to 842 ns) are off by 2 to 5% and never settle. The tools
+notes (section "Simulation cost of the whole oscillator") repeat the run at
+equal accuracy, and there a variant without the bridges takes as many time
+points as one with them. The bridges are not the cost, and the earlier
+reading here, that they triple the time points, came from that variant.
+What costs is the whole oscillator itself (536 MOSFETs) at reltol 1e-4,
+about 1400 time points a fast period.
 
 ## Fix
 
-Not made yet. The benches keep gear and reltol 1e-4 (see the notes on
-trapezoidal ringing in the latch and on the period error at reltol 1e-3).
-reltol 3e-4 would save about a third of the time at 0.02% of period, and the
-bridge cost needs another way for the logic's words to reach the switch
-buffers. Both stay for the next change of the benches.
+Measured per bench and corner in the simulation cost page. The trim bench
+runs each range as four transients side by side, and the drift bench its
+independent runs side by side, four at a time. The oscillator bench has an
+explicit 10 ns step cap. `bypass=1` is set in the benches where it moved
+no figure by more than 0.02% of the period (simulation settings page), and
+reltol stays at 1e-4 because 3e-4 failed on the trim, oscillator, current,
+start-up and bias benches (see the note on reltol 3e-4).
