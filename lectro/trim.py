@@ -11,6 +11,8 @@ BANDS = ("slow", "fast")
 # Each range's 32 codes run as four transients side by side, each from enable with its own
 # start-up window, so that no single run is the bench's whole time.
 CHUNKS = 4
+# bypass moved no figure and no code by more than 0.02% of the period at any corner
+OPTIONS = "bypass=1"
 
 
 def figures(band, table):
@@ -42,4 +44,4 @@ def sweep(setting):
 
 
 if __name__ == "__main__":
-    sys.exit(run_bench("trim", sweep))
+    sys.exit(run_bench("trim", sweep, OPTIONS))
