@@ -34,10 +34,11 @@ about 1400 time points a fast period.
 
 ## Fix
 
-Measured per bench and corner in the simulation cost page. The trim bench
-runs each range as four transients side by side, and the drift bench its
-independent runs side by side, four at a time. The oscillator bench has an
-explicit 10 ns step cap. `bypass=1` is set in the benches where it moved
-no figure by more than 0.02% of the period (simulation settings page), and
-reltol stays at 1e-4 because 3e-4 failed on the trim, oscillator, current,
-start-up and bias benches (see the note on reltol 3e-4).
+The cost of every bench at each corner is on the Simulation cost page. The
+trim bench runs each range as four transients, and the drift bench its
+independent runs, side by side, four at a time. The oscillator bench has an
+explicit 10 ns step cap. `bypass=1` is set in the oscillator, supply-current
+and trim benches, where it moved no figure by more than 0.02% of the period
+(Simulation settings page). reltol stays at 1e-4, because 3e-4 failed on
+the trim, oscillator, current, start-up and bias benches (see the note on
+reltol 3e-4).
