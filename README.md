@@ -112,20 +112,22 @@ that code. The comparator delay misses after three attempts, recorded in
 `doc/attempts/comparator_delay.md`. The jitter row is a stretch goal and an
 estimate from `.noise` that leaves out the comparator's own noise.
 
-Most of the CI time is the trim bench's two stepped transients at each corner,
-which take 45 to 60 minutes when the corners share the machine. The cause and
-the options are in `doc/failures/simulation-cost.md`.
+Nearly all of the CI time is transients of the whole oscillator. The CPU
+time of each bench at each corner, and what is left of the CI budget, are in
+`doc/simulation_cost.md`. The simulation settings, and the comparison that
+each looser setting had to pass, are in `doc/simulation_settings.md`.
 
 ## Running it
 
-The project needs ngspice with d_cosim, Icarus Verilog, Python 3 with
-pytest, and `signoff`, the project's sign-off command. Only a run of
+The project needs ngspice with d_cosim, Icarus Verilog, Python 3 and
+`signoff`, the project's sign-off command. `make test` installs pytest with
+pip when it is missing. Only a run of
 `signoff run` whose last line is SIGNOFF PASS is signed off. Items not met
 yet are listed, with their reasons, in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
-    make osc     # the whole oscillator at the typical corner, both ranges, prints f_fast_mhz and f_slow_khz
+    make osc     # the whole oscillator at the typical corner, both ranges, about two minutes; prints f_fast_mhz and f_slow_khz
     make test    # the measurement code's tests
 
 `make bench-NAME CORNER=slow` runs one bench at one corner, and
