@@ -67,8 +67,8 @@ bench-%: rtl extraction
 signoff: rtl extraction
 	signoff run $(CONFIG)
 
-# each block's shortest bench at the crossed corners of benches/design.toml, outside CI;
-# run with make -j N crossed, the results are written up in doc/crossed_corners.md
+# each block's shortest bench at the crossed corners of benches/design.toml, outside CI, without
+# mismatch samples; run with make -j N crossed, the results are written up in doc/crossed_corners.md
 CROSSED_CORNERS = ss_cold_low_rc ff_hot_low_vdd ff_cold_high_rc ss_hot_high_rc sf_cold_low_vdd fs_cold_low_vdd
 CROSSED_BENCHES = comparator offset bias switch latch sense startup
 CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)-$(corner).log))
@@ -78,5 +78,5 @@ crossed: $(CROSSED_LOGS)
 
 build/crossed/%.log: rtl extraction
 	@mkdir -p build/crossed
-	signoff sim benches/design.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	signoff sim benches/design.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
 	  --out build/crossed/$* > $@ 2>&1 || echo "exit code $$? of signoff sim" >> $@

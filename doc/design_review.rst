@@ -249,9 +249,15 @@ corners and mode changes will expose, and for the cost of its simulations.
      - The offset sigma is about 2.58 mV by the kit's constants, and a
        30-sample estimate with fresh draws after extraction fails the 3 mV
        row with 11 to 19% probability.
-     - Comparator resized for a true sigma near 2.2 mV.
-     - ``offset_a``, ``offset_b`` on the extracted comparator at every
-       corner.
+     - Second-stage pair 12/2 um and mirror 6/6 um. A sensitivity sweep of
+       each matched device weighted by the kit's mismatch constants put the
+       first cut at 2.87 mV (above the review's 2.58 mV) and the resized
+       comparator at 2.21, 2.15 and 2.18 mV (tt, slow, fast). It costs
+       delay: 28.6 ns against 20.5 ns at tt on the schematic, and 0.4 uA.
+     - ``offset_a``, ``offset_b`` at every corner, and the offset row of
+       the comparator's own configuration on its extracted cell. Open: the
+       oscillator's configuration still simulates the comparator's
+       schematic, because the drawn cell's wiring slows it.
    * - RV-6
      - medium
      - Changing ``range`` from slow to fast while running drives the open
@@ -265,9 +271,12 @@ corners and mode changes will expose, and for the cost of its simulations.
      - medium
      - The best codes run from 0 to 30 of 31, so nothing is left for layout
        or mismatch.
-     - Steps of 1.48% and code 17 re-centred; the trim bench prints the
-       codes to spare at each end.
-     - Rows ``trim_spare_fast`` and ``trim_spare_slow``.
+     - Steps of 1.48%, the half period taken as a parabola through three
+       runs, and code 17 centred between the corners' best codes, refitted
+       on the extracted timing cell (three attempts in the record of the
+       spare-code attempts). The trim bench prints the codes to spare at
+       each end.
+     - Rows ``trim_spare_fast`` and ``trim_spare_slow`` at every corner.
    * - RV-8
      - low
      - ``make test`` stops on a fresh machine with no pytest.
