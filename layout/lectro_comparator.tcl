@@ -90,10 +90,11 @@ proc place {name device x y args} {
     identify $name
 }
 
-# metal2 segments of each net, joined later to the net's trunk
+# metal2 segments of each net, joined later to the net's trunk or to another named trunk
 set segments {}
-proc segment {net x1 x2 y} {
-    lappend ::segments [list $net [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y]
+proc segment {net x1 x2 y {key ""}} {
+    if {$key eq ""} { set key $net }
+    lappend ::segments [list $net [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y $key]
 }
 
 # channel tracks, one y for each channel and net
@@ -146,7 +147,7 @@ proc row {devices x0 y ring below above gap} {
 # A two-row common-centroid block of nf = 6 fingers a row, dummies at both ends. Columns and
 # gates are joined by metal2 tracks across the row. The dummy gates are joined on metal1 to
 # the outer columns, and the guard ring above the row is reached from its left end.
-proc pairrow {name type w l x y columns gates bottom top body bulk} {
+proc pairrow {name type w l x y columns gates bottom top body bulk {ringkey ""}} {
     set nf 6
     place $name $type $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100
     set py [pady $type $w]
@@ -159,7 +160,7 @@ proc pairrow {name type w l x y columns gates bottom top body bulk} {
     set ::net $bulk
     set ringx [expr {$x + [colx $l $nf 0] - 0.3}]
     via1 $ringx [expr {$y + $ry}]
-    segment $bulk $ringx $ringx [expr {$y + $ry}]
+    segment $bulk $ringx $ringx [expr {$y + $ry}] $ringkey
     foreach {net offset} $body {
         set ::net $net
         set ty [expr {$y + $offset}]
@@ -367,28 +368,27 @@ foreach d $drops {
 # segments to their trunks
 set span [dict create]
 foreach s $segments {
-    lassign $s net x1 x2 ty
+    lassign $s net x1 x2 ty key
     set ::net $net
-    set tx [dict get $trunk $net]
+    set tx [dict get $trunk $key]
     hwire metal2 [expr {min($x1, $tx) - 0.17}] [expr {max($x2, $tx) + 0.17}] $ty
     via2 $tx $ty
-    if {![dict exists $span $net]} {
-        dict set span $net [list $ty $ty]
+    if {![dict exists $span $key]} {
+        dict set span $key [list $net $ty $ty]
     } else {
-        lassign [dict get $span $net] lo hi
-        dict set span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+        lassign [dict get $span $key] net lo hi
+        dict set span $key [list $net [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
     }
 }
-dict for {net range} $span {
-    set ::net $net
-    lassign $range lo hi
-    vwire metal3 [dict get $trunk $net] [expr {$lo - 0.35}] [expr {$hi + 0.35}] 0.4
+dict for {key range} $span {
+    lassign $range ::net lo hi
+    vwire metal3 [dict get $trunk $key] [expr {$lo - 0.35}] [expr {$hi + 0.35}] 0.4
 }
 
 # ports, labelled on the trunks in the top cell
 set index 1
 foreach net {vdd vss inp inn ibias out cs1} {
-    lassign [dict get $span $net] lo hi
+    lassign [dict get $span $net] - lo hi
     set sx [dict get $trunk $net]
     set ::net $net
     rect metal3 [expr {$sx - 0.2}] [expr {$hi + 0.2}] [expr {$sx + 0.2}] [expr {$hi + 1.0}]
