@@ -70,8 +70,9 @@ row's track runs 14.5 um to the trunk on the right, so the next step is an `o`
 trunk on the blocks' centre line, with the `o` devices placed under the
 second-stage pair.
 
-`signoff run signoff/lectro_comparator.toml -j 1` at commit 9232a8c ended
-SIGNOFF PASS in 12 min 9 s. DRC is clean in KLayout and Magic, LVS matches,
+`signoff run signoff/lectro_comparator.toml -j 1`, started at commit 114695b,
+ended SIGNOFF PASS in 12 min 9 s. Its fault check ran on the patch as
+rewritten in commit 9232a8c, whose layout script draws the same cell. DRC is clean in KLayout and Magic, LVS matches,
 and the offset sigma over 30 samples is 2.44, 2.38 and 2.54 mV at tt, slow and
 fast (limit 3 mV). The planted finger fault is caught by LVS. The offset is
 higher than the 1.94, 1.85 and 2.07 mV of the earlier layout. Wiring
