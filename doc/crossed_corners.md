@@ -33,6 +33,8 @@ extracted netlist with R2's body capacitance.
 | charge_switch_ron at -20 and 85 C (at most 260 Ohm) | 152.5, 177.2 | 152.4, 177.1 | 76.4, 135.5 | 48.1, 91.1 | 105.4, 134.4 | 138.7, 169.1 |
 | sense_cp (at most 400 fF) | 358.3 | 386.9 | 359.3 | 387.1 | 372.4 | 386.6 |
 | latch_dead_time (at least 0.3 ns) | 1.54 | 1.60 | 0.97 | 0.57 | 1.42 | 1.00 |
+| startup_bias (at most 10 us) | 0.45 | 0.48 | 0.17 | 0.52 | 0.36 | 0.36 |
+| startup_edge, the later range (at most 10 us) | 2.30 | 3.91 | 2.60 | 4.40 | 3.34 | 3.33 |
 
 Every block works at every crossing, and every row that is met at the
 locked corners is met here too. The comparator delay misses its review row

@@ -52,3 +52,34 @@ Result of attempt 3, from the drift bench of that CI run: 1.13% at tt
 (code 17), 1.31% at slow (code 28) and 1.37% at fast (code 0, the lowest,
 where the trim runs out). The row is met at every corner, with less than
 0.2% to spare at fast.
+
+## Attempt 4: the network with its layout parasitics
+
+The first cut met the row with R2's body capacitance at its area term only
+and the switched plates left out. With the plates on `vss`, R2's body
+capacitance at its full area and edge value, the extracted timing cell and
+the comparator resized for offset margin, the drift bench of the sign-off
+run of commit aaa5c62 (`build/signoff/lectro/spec/drift`) gave, for the
+fast range:
+
+| corner | code | -20 C (1.62 / 1.8 / 1.98 V) | 27 C (1.62 / 1.98 V) | 85 C (1.62 / 1.8 / 1.98 V) | worst |
+|---|---|---|---|---|---|
+| tt | 18, 1205.5 kHz | -0.17 / +0.29 / +0.67% | -0.46 / +0.38% | -2.30 / -1.88 / -1.52% | 2.30% |
+| slow | 30, 1199.5 kHz | -0.20 / +0.35 / +0.81% | -0.53 / +0.45% | -2.23 / -1.72 / -1.29% | 2.23% |
+
+The fast corner's drift did not finish in that run. The slow range stayed
+at 0.75% at the slow corner.
+
+Result: missed at tt and slow. The frequency now falls by about 1.9% from
+27 to 85 C, where it fell by about 1.2% in attempt 3. Most of the new slope
+is the body capacitance, which charges through R2 and so takes R2's
++892 ppm/C: with 0.74 pF per side its share of the half period is a few
+tens of ns. The comparator's own delay, 28 ns against 20 ns before the
+resize, adds about 0.3% over the range. Fitted at tt and 1.8 V, the
+frequency goes as -0.018%/C with a curvature of -2.5e-4 %/C2, so a linear
+term set again by minimax (about +0.021%/C) would leave about 0.7% over
+temperature and about 1.1% with the supply. That is the next attempt: the
+fast range's R2 segment lengthened (attempt 3 found about -60 ppm/C per
+150 um of it), set over the three corners on the extracted cell, with the
+units refitted after it. It was not made here, because each step needs a
+refit and a drift run at three corners.
