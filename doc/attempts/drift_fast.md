@@ -71,11 +71,13 @@ The fast corner's drift did not finish in that run. The slow range stayed
 at 0.75% at the slow corner.
 
 Result: missed at tt and slow. The frequency now falls by about 1.9% from
-27 to 85 C, where it fell by about 1.2% in attempt 3. Most of the new slope
-is the body capacitance, which charges through R2 and so takes R2's
-+892 ppm/C: with 0.74 pF per side its share of the half period is a few
-tens of ns. The comparator's own delay, 28 ns against 20 ns before the
-resize, adds about 0.3% over the range. Fitted at tt and 1.8 V, the
+27 to 85 C, where it fell by about 1.2% in attempt 3. By a hand estimate,
+not separated by simulation, most of the new slope is the body
+capacitance, which charges through R2 and so takes R2's +892 ppm/C (R2 times
+half of 0.74 pF is about 60 ns of the half period). The comparator's own
+delay grows by 2.1 ns from -20 to 85 C (comparator bench at tt), against
+0.7 ns before the resize, which adds about 0.3%. The comparator's idle input
+capacitance at 85 C is 52 fF before and after the resize. Fitted at tt and 1.8 V, the
 frequency goes as -0.018%/C with a curvature of -2.5e-4 %/C2, so a linear
 term set again by minimax (about +0.021%/C) would leave about 0.7% over
 temperature and about 1.1% with the supply. That is the next attempt: the
