@@ -74,13 +74,25 @@ Comparator
 ----------
 
 A pfet_01v8_lvt pair of 40/1.5 um (60 um2 per device) on res_high_po loads
-of about 70 kOhm, a PMOS gain stage with an NMOS mirror load and a clamp on
-its output, an NMOS gain stage and two inverters. The first stage takes 4 uA
-and the comparator about 11 uA in all, from a 2 uA reference sunk by the
-bias block. The loads are kept small so that the sense-side device stays out
-of triode while its sense node idles at 0 V; otherwise its gate-drain
-capacitance lands on the sense node and grows with temperature. A detector on
-the reference mirror holds the output high while no bias current flows.
+of about 70 kOhm (four series segments each, so that the layout can
+interleave them), a PMOS gain stage of 12/2 um with a 6/6 um NMOS mirror load
+and a clamp on its output, an NMOS gain stage and two inverters. The second
+stage and mirror are large because they are referred to the input through a
+first-stage gain of only about 2.2, and they set a third of the offset. The
+first stage takes 4 uA and the comparator about 11.5 uA in all, from a 2 uA
+reference sunk by the bias block. The loads are kept small so that the
+sense-side device stays out of triode while its sense node idles at 0 V;
+otherwise its gate-drain capacitance lands on the sense node and grows with
+temperature. A detector on the reference mirror holds the output high, and
+the clamp off, while no bias current flows.
+
+The comparator is drawn as one cell (``layout/lectro_comparator.tcl``) with
+its input pair, second-stage pair and mirror each in a two-row common
+centroid with dummies at the ends, and its loads interleaved. The top level
+places it twice, mirrored, beside the R2 ends of the timing cell. Its
+extracted wiring still slows it (about 38 ns against 28.5 ns on the
+schematic at tt) and delays its power-down detector, so the oscillator's
+configuration simulates its schematic for now.
 
 Latch
 -----
