@@ -122,41 +122,50 @@ time of each bench at each corner, and what is left of the CI budget, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that
 each looser setting had to pass, are in `doc/simulation_settings.md`.
 
-## Timing cell layout
+## Layout
+
+Both cells are drawn by short scripts with Magic's kit generators and
+straight wiring, and each has its own sign-off configuration of kind analog
+(DRC in the KLayout deck and Magic's full rules, LVS, extraction with Magic
+for capacitance only, and one row on the cell alone). The figures below are
+from the CI run named under Results.
+
+| cell | size | DRC, LVS | row on the cell alone | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| `lectro_timing` | 244.88 x 522.56 um (127,820 um2) | clean, match | capacitance at `ya` against `yb`, fast range at code 17 (at most 0.5%) | 0.18% | 0.16% | 0.20% |
+| `lectro_comparator` | 88.9 x 86.0 um (7,651 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 2.44 mV | 2.38 mV | 2.54 mV |
 
 ![timing cell](doc/lectro_timing.png)
 
-The timing cell is drawn by `layout/lectro_timing.py`, which reads
-`circuits/lectro_timing.spice` and places the devices that Magic's kit
-generators draw, joined by straight wires. R1 runs down the middle, with the
-R2 strips of both sides interdigitated around it (A B B A, the two chains
-mirror images of each other), and the range and base capacitors sit over the
-resistor field. Each trim word has its A and B units side by side in one row
-of the blocks on either side, and the words alternate between the two blocks
-from the middle out, so both sides share a centroid and a code's units stay
-near the base. The switches and holds sit in strips along the two side edges,
-where the word ports are. `xa`, `xb`, `x` and `vdd` leave at the bottom edge,
-each sense route with a vss line either side, and `ya` and `yb` at the top.
-Every bottom plate is on vss.
+The timing cell is drawn by `layout/lectro_timing.py`, which reads every
+device and size from `circuits/lectro_timing.spice`, so a refit of the units
+redraws it. R1 runs down the middle, with the R2 strips of both sides
+interdigitated around it (A B B A, the two chains mirror images of each
+other), and the range and base capacitors sit over the resistor field. Each
+trim word has its A and B units side by side in one row of the blocks on
+either side, and the words alternate between the two blocks from the middle
+out, so both sides share a centroid and a code's units stay near the base.
+The switches and holds sit in strips along the two side edges, where the
+word ports are. `xa`, `xb`, `x` and `vdd` leave at the bottom edge, each
+sense route with a vss line either side, and `ya` and `yb` at the top. Every
+bottom plate is on vss. In the extraction the wiring adds about 2.5 fF to
+each sense node and none between them, and about 0.44 pF to each capacitor
+top. The cell is about twice the plan's area, because the trim blocks leave
+height unused and MIM covers only the middle of the resistor field.
 
-`make layout` draws it into `build/layout`, and `make extraction` writes
-Magic's extraction (capacitance only) and adds R2's body capacitance, which is
-what `signoff/lectro.toml` simulates for this block. `make picture` redraws
-the image above.
+![comparator](doc/lectro_comparator_layout.png)
 
-One run of `signoff run signoff/lectro_timing.toml` at commit 04765a6 ended
-SIGNOFF PASS in 42 s:
+The comparator is drawn by `layout/lectro_comparator.tcl`. Its input pair,
+second-stage pair and mirror are each a two-row common centroid with dummies
+at the ends, and its load resistors are interleaved. The blocks sit in
+signal order above the mirror, with short trunks for the fast nets. Its
+wiring still adds 15.8 fF to the second-stage output and delays the
+power-down detector, so the oscillator's configuration simulates the
+comparator's schematic for now (see `signoff/pending`).
 
-| item | tt | slow | fast |
-|---|---|---|---|
-| size | 254.46 x 528.66 um | | |
-| DRC (KLayout deck, Magic full rules), LVS | clean, match | | |
-| capacitance at `ya`, `yb`, fast range at the reset code | 5.146, 5.153 pF | 5.759, 5.765 pF | 4.569, 4.575 pF |
-| side mismatch (at most 0.5%) | 0.13% | 0.11% | 0.14% |
-
-The capacitances include R2's body, seen with the sense nodes at AC ground.
-In the extraction the wiring adds 2.5 fF to each sense node and none between
-them, 438 fF to `ya` and 441 fF to `yb`, and 18 fF between `ya` and `yb`.
+`make layout` draws both cells into `build/layout`, `make extraction` writes
+the timing cell's extraction with R2's body capacitance, and `make picture`
+redraws the timing cell's image (`layout/plot.py` draws the comparator's).
 
 ## Running it
 
