@@ -213,7 +213,10 @@ corners and mode changes will expose, and for the cost of its simulations.
        side, and a cheaper setting only where every bench's figures move by
        at most 0.02% of the period at every corner.
      - The cost table and the settings comparison in ``doc/``; the CI time
-       in the README.
+       in the README. Open: the design as built (drivers, hold devices and
+       the extracted timing cell) costs about twice the first cut per time
+       point, and the CI run named in the README took longer than 60
+       minutes.
    * - RV-2
      - high
      - Switched MIM units with the switch on the metal3 bottom plate hang
@@ -223,7 +226,7 @@ corners and mode changes will expose, and for the cost of its simulations.
        ``ya``/``yb``, open top plates held at ``vss`` by a hold device on
        the complement word. Units refitted with the new netlist.
      - ``untrimmed_fast``, ``trim_span_*``, ``trim_reach_*`` on the
-       extracted timing cell at every corner.
+       extracted timing cell at every corner; the range bench.
    * - RV-3
      - high
      - R2's body capacitance is in no simulated netlist once the cell is
@@ -234,7 +237,10 @@ corners and mode changes will expose, and for the cost of its simulations.
        the kit's capacitor corner) to what is simulated, the schematic
        before layout and Magic's extraction after it.
      - ``trim_reach_fast`` at the fast corner on the extracted cell; LVS of
-       the timing cell.
+       the timing cell (``signoff/lectro_timing.toml``). The body
+       capacitance's temperature term moved the fast range's drift, which
+       misses at tt and slow until its linear term is set again (attempt 4
+       of the drift record).
    * - RV-4
      - medium
      - Each 10 fF on a sense node costs about 0.63% of the fast period, and
@@ -242,8 +248,11 @@ corners and mode changes will expose, and for the cost of its simulations.
      - Comparators beside the R2 ends, sense terminals at the comparator
        side of the timing cell, a ``vss`` shield between the two sense
        routes. The undrawn top-level routes carry their floorplan estimate
-       (5 fF each, no coupling).
-     - ``sense_cp`` and ``untrimmed_fast`` on the extracted netlist.
+       (5 fF each, no coupling). Magic finds 2.5 fF on each sense node
+       inside the timing cell and none between them.
+     - ``sense_cp`` and ``untrimmed_fast`` on the extracted netlist. The
+       sense bench now sets the capacitor top so that ``xa`` sits at
+       ``vref`` at every corner.
    * - RV-5
      - medium
      - The offset sigma is about 2.58 mV by the kit's constants, and a
@@ -282,10 +291,12 @@ corners and mode changes will expose, and for the cost of its simulations.
      - ``make test`` stops on a fresh machine with no pytest.
      - The test target installs what it needs.
      - CI calls the README's test command in a clean clone with an empty
-       HOME.
+       HOME; ``make osc`` and ``make test`` were run that way.
    * - RV-9
      - low
      - The osc bench caps every step at 2 ns, so ``make osc`` takes about 10
        minutes.
-     - A step cap set for accuracy.
-     - Run time of ``make osc``.
+     - A step cap of 10 ns, the longest within 0.02% of the 2 ns run at
+       every corner (simulation settings page).
+     - Run time of ``make osc``: about 5 minutes of CPU in a fresh clone,
+       with the build of the drawn timing cell.
