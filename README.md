@@ -74,53 +74,67 @@ The period, step and drift measurements of the command benches are Python
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-a02c097 with an empty HOME (the whole `signoff run`, all three corners). It
-took 4476 s and ended SIGNOFF OPEN: everything that failed is on the pending
-list. The only measured row that missed is the design-review row
-comparator_delay. Every figure is from schematic netlists at transistor
-level, with the logic in d_cosim; nothing here is from an extracted layout or
-from a model. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R
-and C) and fast (ff, 1.98 V, 85 C, low R and C). What is unmet stands in
-`signoff/pending`.
+9ac1764 with an empty HOME (the whole `signoff run` on every configuration).
+Both drawn cells' configurations ended SIGNOFF PASS. The oscillator's ended
+SIGNOFF FAIL, because three rows that missed there (the largest fast-range
+step and the codes to spare at the fast corner, and the clk pulse when `en`
+drops) were not yet on the pending list; they are now, with the figures
+below, and nothing else failed.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and
+fast (ff, 1.98 V, 85 C, low R and C).
+
+Every figure is at transistor level with the logic in d_cosim. The timing
+network is its drawn layout, extracted by Magic with R2's body capacitance
+added; every other block, the comparators included, is its schematic, with
+estimated wire loads from the floorplan (see the pending list for why the
+drawn comparator is not in these runs yet). Nothing here is from a model.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.1614 MHz | 0.9832 MHz | 1.4859 MHz |
-| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 146.47 kHz | 123.47 kHz | 187.88 kHz |
+| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.1879 MHz | 0.9942 MHz | 1.5039 MHz |
+| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 147.55 kHz | 124.55 kHz | 188.45 kHz |
 | output swing, smaller range | at least 90% of vdd | 104.0% | 105.0% | 103.1% |
-| trim reach, fast range (best code) | at most 1% | 0.47% | 0.15% | 0.43% |
-| trim reach, slow range (best code) | at most 1% | 0.42% | 0.23% | 0.51% |
-| trim span down, up, fast range | at least 20% each | 21.0%, 21.9% | 20.8%, 21.7% | 20.9%, 21.6% |
-| trim span down, up, slow range | at least 20% each | 21.2%, 21.7% | 21.3%, 21.8% | 21.1%, 21.4% |
-| trim step, largest, fast and slow range | at most 1.5% | 1.44%, 1.41% | 1.43%, 1.42% | 1.42%, 1.40% |
-| fast-range drift after trim | at most 1.5% | 1.12% (code 19) | 1.32% (code 30) | 1.32% (code 1) |
-| slow-range drift after trim | at most 1.0% | 0.63% (code 19) | 0.86% (code 30) | 0.70% (code 0) |
-| comparator offset sigma, A and B (30 samples) | at most 3 mV | 2.56, 2.46 mV | 2.54, 2.48 mV | 2.55, 2.41 mV |
-| supply current, fast range | at most 40 uA at tt | 28.58 uA | | |
+| trim reach, fast and slow range (best code) | at most 1% | 0.46%, 0.18% | 0.04%, 0.20% | 0.04%, 0.12% |
+| trim span down, up, fast range | at least 20% each | 22.0%, 22.8% | 21.3%, 21.7% | 22.2%, 23.1% |
+| trim span down, up, slow range | at least 20% each | 22.1%, 22.8% | 22.1%, 22.8% | 22.1%, 22.8% |
+| trim step, largest, fast and slow range | at most 1.5% | 1.497%, 1.482% | 1.439%, 1.480% | **1.513%**, 1.481% |
+| codes to spare, fast and slow range (project row) | at least 1 | 13, 13 | 1, 2 | **0**, 1 |
+| fast-range drift after trim | at most 1.5% | **2.30%** (code 18) | **2.23%** (code 30) | **2.39%** (code 0) |
+| slow-range drift after trim | at most 1.0% | 0.75% (code 18) | 0.75% (code 29) | 0.81% (code 1) |
+| comparator offset sigma, A and B (30 samples) | at most 3 mV | 1.96, 2.13 mV | 1.97, 2.14 mV | 1.93, 2.10 mV |
+| supply current, fast range | at most 40 uA at tt | 28.66 uA | | |
 | start-up, bias | at most 10 us | 0.29 us | 0.37 us | 0.25 us |
-| start-up, first edge (later range) | at most 10 us | 3.36 us | 3.98 us | 2.62 us |
-| estimated cycle jitter (stretch) | at most 0.05% | 0.078% | 0.099% | 0.063% |
+| start-up, first edge (later range) | at most 10 us | 3.32 us | 3.93 us | 2.60 us |
+| estimated cycle jitter (stretch) | at most 0.05% | 0.059% | 0.075% | 0.049% |
 | comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV |
-| comparator delay on the ramp | at most 12 ns (review row) | 20.5 ns | 21.8 ns | 19.2 ns |
+| comparator delay on the ramp | at most 12 ns (review row) | **28.5 ns** | **30.1 ns** | **28.0 ns** |
 | comparator output while unbiased | at least 1.46 V (review row) | 1.80 V | 1.62 V | 1.98 V |
-| sense-node capacitance Cp | at most 400 fF (review row) | 312 fF | 331 fF | 292 fF |
+| sense-node capacitance Cp at the crossing | at most 400 fF (review row) | 379 fF | 390 fF | 359 fF |
 | charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | |
-| shortest clk pulse, en dropped for 50 ns | at least 20 ns (review row) | 51.9 ns | 101.1 ns | 52.0 ns |
-| shortest clk pulse, range changed while disabled | at least 20 ns (review row) | 3372 ns | 298 ns | 2625 ns |
+| shortest clk pulse, en dropped for 50 ns | at least 20 ns (review row) | **0.67 ns** | **0.86 ns** | 40.1 ns |
+| shortest clk pulse, range changed while disabled | at least 20 ns (review row) | 3331 ns | 313 ns | 2603 ns |
+| shortest clk pulse, range changed while running | at least 20 ns (review row) | 421 ns | 503 ns | 332 ns |
+| periods to settle after a range change while running | at most 2 (review row) | 0 | 0 | 0 |
 | bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.39 us | 0.29 us |
 | latch dead time | at least 0.3 ns (review row) | 0.95 ns | 1.54 ns | 0.66 ns |
 
-The reset code sits slow of target at tt on purpose, so that the trim reaches
-both process corners (see the architecture notes). The drift rows are each
-range's own trim at 27 C and 1.8 V, then the worst of the nine conditions at
-that code. The comparator delay misses after three attempts, recorded in
-`doc/attempts/comparator_delay.md`. The jitter row is a stretch goal and an
-estimate from `.noise` that leaves out the comparator's own noise.
+Figures in bold miss their limit and stand in `signoff/pending` with their
+reasons. The fast range's drift misses at every corner since the timing
+network carries R2's whole body capacitance: its linear term must be set
+again (the record of drift_fast attempts, attempt 4). The runt pulse when
+`en` drops for 50 ns is new with the resized comparator and its cause is not
+found yet (with the first cut's comparator netlist in place of today's, the pulse
+bench gives 51.9 ns at tt). The fast corner's largest fast-range step and its codes
+to spare miss by a little. The jitter row is a stretch goal and an estimate from
+`.noise`. The crossed corners, run outside CI, are in
+`doc/crossed_corners.md`.
 
-Nearly all of the CI time is transients of the whole oscillator. The CPU
-time of each bench at each corner, and what is left of the CI budget, are in
-`doc/simulation_cost.md`. The simulation settings, and the comparison that
-each looser setting had to pass, are in `doc/simulation_settings.md`.
+The whole CI run took 3961 s (66 minutes), over the 60-minute budget. Nearly all of
+it is transients of the whole oscillator, which cost more per time point
+with the drivers, the hold devices and the extracted timing cell than the
+first cut did. The CPU time of each bench, and what is left of the budget,
+are in `doc/simulation_cost.md`. The simulation settings, and the comparison
+that each looser setting had to pass, are in `doc/simulation_settings.md`.
 
 ## Layout
 

@@ -98,3 +98,30 @@ spending it.
 - The CPU times were measured on a machine shared with other work. Two runs
   of the trim bench at the fast corner that gave identical waveforms took
   1950 s and 2125 s, so a figure here is good to about 10%.
+
+## The design as built: the CI run of commit 9ac1764
+
+With the word drivers in their own block, a hold device on every switched
+unit and the timing cell simulated as Magic's extraction (about 1,600
+wiring capacitors among 278 nets, with R2's body capacitance), the whole
+`.ci/run` in a fresh clone took 3961 s, over the 60-minute budget. The
+command benches print each ngspice run's CPU time in their logs, and the
+plain decks print their elapsed time, here on a machine running every
+corner and configuration side by side:
+
+| bench | tt | slow | fast | from |
+|---|---|---|---|---|
+| trim, CPU | 7641 s | 6660 s | 9304 s | `* cpu` lines of the command log |
+| drift, CPU | 4964 s | 4606 s | 6301 s | `* cpu` lines of the command log |
+| osc, elapsed | 923 s | 827 s | 1144 s | ngspice's total elapsed time |
+| latch, elapsed | 25 s | 28 s | 28 s | ngspice's total elapsed time |
+
+Trim and drift cost about 4.5 times what they cost on the first cut's
+netlists in the table above. How much of that is the denser matrix of the
+extracted cell, how much the 126 hold devices, and how much the slowdown of
+CPU time on a machine holding three processes a core, was not separated.
+The other benches' own times were not read from this run. Nothing is left
+of the budget for the model bench, the logic flow and two more faults until
+the cost per time point comes down; the first things to measure are the
+extracted cell's coupling capacitors below a threshold taken to ground, and
+the hold devices' share.
