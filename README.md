@@ -191,8 +191,12 @@ yet are listed, with their reasons, in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
-    make osc     # the whole oscillator at the typical corner, both ranges, about two minutes; prints f_fast_mhz and f_slow_khz
+    make osc     # the whole oscillator at the typical corner, both ranges; prints f_fast_mhz and f_slow_khz
     make test    # the measurement code's tests
+
+In a fresh clone with an empty HOME, `make osc` took 4 minutes 50 seconds of
+CPU, most of it the simulation and a minute and a half the drawing and
+extraction of the timing cell, and printed 1.1879 MHz and 147.55 kHz.
 
 `make bench-NAME CORNER=slow` runs one bench at one corner, and
 `make signoff` runs the whole sign-off. `make layout` draws both cells with
