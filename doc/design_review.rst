@@ -275,7 +275,9 @@ corners and mode changes will expose, and for the cost of its simulations.
      - Top-plate switching with held plates (RV-2), and a bench that
        changes the range both ways while running.
      - Rows ``range_change_pulse`` (at least 20 ns) and
-       ``range_change_settle`` (at most 2 periods), range bench.
+       ``range_change_settle`` (at most 2 periods), range bench: 332 to
+       503 ns and 0 periods at every corner in the CI run named in the
+       README.
    * - RV-7
      - medium
      - The best codes run from 0 to 30 of 31, so nothing is left for layout
@@ -286,6 +288,8 @@ corners and mode changes will expose, and for the cost of its simulations.
        spare-code attempts). The trim bench prints the codes to spare at
        each end.
      - Rows ``trim_spare_fast`` and ``trim_spare_slow`` at every corner.
+       Open: the fast range has no code to spare at the fast corner in the
+       CI run named in the README, and its largest step there is 1.513%.
    * - RV-8
      - low
      - ``make test`` stops on a fresh machine with no pytest.
