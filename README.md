@@ -162,9 +162,9 @@ out, so both sides share a centroid and a code's units stay near the base.
 The switches and holds sit in strips along the two side edges, where the
 word ports are. `xa`, `xb`, `x` and `vdd` leave at the bottom edge, each
 sense route with a vss line either side, and `ya` and `yb` at the top. Every
-bottom plate is on vss. In the extraction the wiring adds about 2.5 fF to
-each sense node and none between them, and about 0.44 pF to each capacitor
-top. The cell is about twice the plan's area, because the trim blocks leave
+bottom plate is on vss. In the CI run's extraction the wiring adds 2.4 fF to
+each sense node and none between them, and 361 and 364 fF to the two
+capacitor tops. The cell is about twice the plan's area, because the trim blocks leave
 height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)
@@ -173,7 +173,8 @@ The comparator is drawn by `layout/lectro_comparator.tcl`. Its input pair,
 second-stage pair and mirror are each a two-row common centroid with dummies
 at the ends, and its load resistors are interleaved. The blocks sit in
 signal order above the mirror, with short trunks for the fast nets. Its
-wiring still adds 15.8 fF to the second-stage output and delays the
+wiring still adds 15.8 fF to the second-stage output (its extraction at
+commit 114695b) and delays the
 power-down detector, so the oscillator's configuration simulates the
 comparator's schematic for now (see `signoff/pending`).
 
@@ -194,7 +195,7 @@ Two commands do all the set-up on a fresh machine:
     make osc     # the whole oscillator at the typical corner, both ranges; prints f_fast_mhz and f_slow_khz
     make test    # the measurement code's tests
 
-In a fresh clone with an empty HOME, `make osc` took 4 minutes 50 seconds of
+In a fresh clone of commit 1e5cb24 with an empty HOME, `make osc` took 4 minutes 50 seconds of
 CPU, most of it the simulation and a minute and a half the drawing and
 extraction of the timing cell, and printed 1.1879 MHz and 147.55 kHz.
 
