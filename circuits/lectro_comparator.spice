@@ -95,4 +95,17 @@ xdoffo o bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * minimum, little load on the second-stage output
 xdoffp p bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum, little load on the third-stage output
+* fast drop detector
+* xdfast sees the bias line at once, while xdmem copies the tap current through bias_tap, which
+* lags behind it. When the bias stops, bias_steady falls and xdkick sets bias_off within about
+* 100 ns, in time for a 50 ns enable drop. The release waits for xdsink, so the output stays
+* held until the second-stage mirror has recovered from the restart.
+xdfast bias_steady ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twice the current of xdmem, so bias_steady stays high under mismatch and trips at half
+xdmem bias_steady bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* as xdsink, 0.5 uA while the bias runs; half of that let bias_steady fall too late at slow
+xdhold vss bias_tap vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MOS capacitor, about 130 fF, so bias_tap remembers the bias current for over 100 ns
+xdkick bias_off bias_steady vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lvt to turn on at slow with bias_steady half down, 1 um long as 0.35 um leaked bias_off high at fast
 .ends lectro_comparator

@@ -290,12 +290,14 @@ set bias_pmos {
     xdtap   pfet_01v8_lvt 1    8    1 {vdd bias_tap}  ibias
     xdinvp  pfet_01v8     0.42 0.35 1 {vdd bias_on}   bias_off
     xdpull  pfet_01v8     0.42 16   1 {vdd bias_off}  bias_tap
+    xdkick  pfet_01v8_lvt 0.42 1    1 {vdd bias_off}  bias_steady
+    xdfast  pfet_01v8_lvt 4    8    1 {vdd bias_steady} ibias
 }
 set top_base [expr {max($loads_top, [dict get $channels cpt]) + 1.0}]
-dict set channels cb1 [expr {$top_base + 0.5 + 7 * 0.8 + 0.5}]
+dict set channels cb1 [expr {$top_base + 0.5 + 8 * 0.8 + 0.5}]
 set ty [expr {[dict get $channels cb1] + 0.5 + 2.0 + 1.3}]
 set top_end [row $bias_pmos 3.0 $ty vdd cb1 ctop 1.6]
-dict set channels ctop [expr {$ty + 2.0 + 1.3 + 1.0 + 3 * 0.8 + 0.5}]
+dict set channels ctop [expr {$ty + 2.0 + 1.3 + 1.0 + 4 * 0.8 + 0.5}]
 
 set bias_nmos {
     xcr     nfet_01v8_lvt 0.42 0.5  1 {clamp_bottom clamp_top} clamp_top
@@ -304,6 +306,8 @@ set bias_nmos {
     xddio   nfet_01v8     0.42 4    1 {vss bias_tap}          bias_tap
     xdsink  nfet_01v8     0.84 4    1 {vss bias_off}          bias_tap
     xdinvn  nfet_01v8     0.42 0.15 1 {vss bias_on}           bias_off
+    xdmem   nfet_01v8     0.84 4    1 {vss bias_steady}       bias_tap
+    xdhold  nfet_01v8     4    4    1 {vss vss}               bias_tap
 }
 dict set channels cm [expr {$mirror_bottom - 1.2}]
 set by [expr {[dict get $channels cm] - 0.5 - 4 * 0.8 - 1.0 - 2.0 - 1.3}]
@@ -313,7 +317,7 @@ dict set channels cbot [expr {$by - 2.0 - 1.3 - 0.5}]
 # trunks of the fast nets between the blocks, spines of the quiet ones on the right
 set trunk [dict create inn 0.5 inp 1.5 cs1 2.5 d1 17.0 d2 18.0 cs2 30.2 m [expr {$xc - 0.8}] o 47.0]
 set xs [expr {max($right_end, $top_end, $bottom_end) + 0.6}]
-foreach net {vss vdd ibias clamp_top clamp_bottom bias_tap bias_off bias_on} {
+foreach net {vss vdd ibias clamp_top clamp_bottom bias_tap bias_off bias_on bias_steady} {
     dict set trunk $net $xs
     set xs [expr {$xs + 1.0}]
 }
@@ -341,7 +345,7 @@ foreach net {p q out} name {xm31 xi1n xi2n} {
 }
 
 # channel tracks, from the top of each channel down, fast nets first
-set order {o p q out cs1 cs2 d1 d2 m inp inn vss vdd ibias clamp_top clamp_bottom bias_tap bias_off bias_on}
+set order {o p q out cs1 cs2 d1 d2 m inp inn vss vdd ibias clamp_top clamp_bottom bias_tap bias_off bias_on bias_steady}
 set trackys [dict create]
 dict for {channel top} $channels {
     set ty [expr {$top - 0.5}]
