@@ -9,13 +9,42 @@ cut gave 51.9 ns at tt.
 
 ## Cause
 
-Not found yet. Two runs of the pulse bench at tt narrow it down: with the
-first cut's comparator netlist (commit fb2d94c) in today's oscillator the
-pulse is 51.9 ns again, and with today's comparator less the device that
-holds its clamp off while unbiased it is 1.0 ns. So it comes with the
-resized second stage (12/2 um pair, 6/6 um mirror), whose slower internal
-nodes change how the comparators recover when the bias stops for 50 ns.
+The pulse deck was rerun by hand at tt (ngspice on a copy of the deck with
+the comparator and latch nodes saved, run folder `build/runs/pulse_probe_tt`,
+from `signoff sim signoff/lectro.toml pulse --corner tt`, run
+`build/runs/pulse_base_tt`). It is the comparators, not the latch.
+
+En falls at 2.50 us. The bias block pulls `ng` low at once, but the comparator
+mirrors run down slowly, because only the reference diode's own current
+charges the `ibias` line. The bias core needs about 130 ns after en returns to
+start again, so `ib_a` rises from 1.045 V to 1.29 V over about 180 ns. Over
+that time the second-stage mirror node `m` sags from 0.54 V to 0.42 V. The
+power-down detector does not see the drop at all (`bias_off` stays under
+0.06 V), because its pull-up is weak and `bias_tap` follows the tap current
+down only slowly.
+
+When the bias restarts (2.68 us), the tails of both stages come back
+together. The first stage outputs `d1` and `d2` are both near 0 V, so both
+second-stage devices conduct, and `o` rises faster than the 72 um2 mirror
+gate `m` can recharge. In both comparators `o` reaches 0.64 V, past the
+third stage's trip point, and `reset_n` and `set_n` fall together at
+2.73 us. The latch takes this as a phase change and clk falls at 2.726 us,
+rises and falls again 0.67 ns later. With the first cut's smaller second
+stage (8/1 um pair) the mirror node recovered in time.
+
+A reduced testbench with the bias, the threshold block and both comparators
+(sense A 45 mV below vref, en low for 50 ns and for 0.5 us,
+`build/runs/detector_probe`, a few seconds a run) shows the same overshoot
+with the schematic at tt and slow, and on the extracted comparator after the
+0.5 us pulse as well.
 
 ## Fix
 
-Not made. The row stands in the pending list with these figures.
+The comparator now has a fast drop detector, described in "Comparator output
+low while unbiased", section "Short enable drops". It sets `bias_off` when the
+bias current falls to half of its recent value and holds the output until the
+mirror has recovered after the restart. The latch was left unchanged. A
+blanking time after en in the latch would have to cover the bias restart at
+every corner and still let the latch bench's comparator pulse 417 ns after
+en through.
+
