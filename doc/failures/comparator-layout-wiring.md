@@ -138,6 +138,23 @@ margin in the layout, but a detector that must catch a short enable-low pulse
 needs a faster pull-up or a release tied to en, which is a change of the
 schematic.
 
+## Fast drop detector in the layout
+
+The fast drop detector (`xdfast` and `xdkick` at the end of the top PMOS row,
+`xdmem` and `xdhold` at the end of the bottom NMOS row) was added to the layout
+script, and `bias_steady` runs on its own spine on the right like the other
+detector nets. After `signoff extract signoff/lectro_comparator.toml`, the
+wiring is 58.3 fF on `bias_tap`, 51.8 fF on `bias_off` and 24.1 fF on
+`bias_steady` (`o` is unchanged at 15.8 fF). The detector nets still run long,
+so the detector was checked on this extraction and not on the schematic.
+
+`signoff sim signoff/lectro.toml osc --corner tt` on the extracted comparator
+(run `build/runs/osc_ext_tt`) gives 1.153 MHz and 146.45 kHz, and the slow
+range's first measured edge comes at 14.27 us (14.31 us with the schematic),
+so the extra edge after enable is gone. `signoff sim signoff/lectro.toml
+comparator --corner tt` (run `build/runs/comparator_ext_tt`) gives a delay of
+38.02 ns and `idle_out_v` of 1.80 V.
+
 ## LVS of the load resistors
 
 signoff's LVS compares the summed length of series resistors: four segments of
