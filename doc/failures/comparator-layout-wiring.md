@@ -148,6 +148,12 @@ wiring is 58.3 fF on `bias_tap`, 51.8 fF on `bias_off` and 24.1 fF on
 `bias_steady` (`o` is unchanged at 15.8 fF). The detector nets still run long,
 so the detector was checked on this extraction and not on the schematic.
 
+`signoff run signoff/lectro_comparator.toml -j 1` on this layout ended SIGNOFF
+PASS (run log `build/runs/comparator_signoff.log`). DRC is clean, LVS
+matches, the planted finger fault is still caught by LVS, and the offset sigma
+over 30 samples is 2.20, 2.12 and 2.32 mV at tt, slow and fast. The cell grew
+from 7,651 to 9,391 um2, because the two detector rows are longer.
+
 `signoff sim signoff/lectro.toml osc --corner tt` on the extracted comparator
 (run `build/runs/osc_ext_tt`) gives 1.153 MHz and 146.45 kHz, and the slow
 range's first measured edge comes at 14.27 us (14.31 us with the schematic),
