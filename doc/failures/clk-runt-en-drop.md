@@ -48,3 +48,9 @@ blanking time after en in the latch would have to cover the bias restart at
 every corner and still let the latch bench's comparator pulse 417 ns after
 en through.
 
+With the extracted comparator, `signoff sim signoff/lectro.toml pulse` gives:
+
+| corner | en_drop_ns | range_ns | run |
+|---|---|---|---|
+| tt | 229.25 | 3356.7 | `build/runs/pulse_ext_tt` |
+| slow | 51.74 | 3975.5 | `build/runs/pulse_ext_slow` |
