@@ -54,3 +54,4 @@ With the extracted comparator, `signoff sim signoff/lectro.toml pulse` gives:
 |---|---|---|---|
 | tt | 229.25 | 3356.7 | `build/runs/pulse_ext_tt` |
 | slow | 51.74 | 3975.5 | `build/runs/pulse_ext_slow` |
+| fast | 51.99 | 2625.3 | `build/runs/pulse_ext_fast` |
