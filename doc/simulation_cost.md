@@ -111,17 +111,118 @@ corner and configuration side by side:
 
 | bench | tt | slow | fast | from |
 |---|---|---|---|---|
-| trim, CPU | 7641 s | 6660 s | 9304 s | `* cpu` lines of the command log |
-| drift, CPU | 4964 s | 4606 s | 6301 s | `* cpu` lines of the command log |
+| trim, CPU | 3820 s | 3330 s | 4652 s | `* cpu total` line of the command log |
+| drift, CPU | 2482 s | 2303 s | 3150 s | `* cpu total` line of the command log |
 | osc, elapsed | 923 s | 827 s | 1144 s | ngspice's total elapsed time |
 | latch, elapsed | 25 s | 28 s | 28 s | ngspice's total elapsed time |
 
-Trim and drift cost about 4.5 times what they cost on the first cut's
-netlists in the table above. How much of that is the denser matrix of the
-extracted cell, how much the 126 hold devices, and how much the slowdown of
-CPU time on a machine holding three processes a core, was not separated.
-The other benches' own times were not read from this run. Nothing is left
-of the budget for the model bench, the logic flow and two more faults until
-the cost per time point comes down; the first things to measure are the
-extracted cell's coupling capacitors below a threshold taken to ground, and
-the hold devices' share.
+The trim and drift figures first given here (7641 s and so on) were twice
+these, because the `* cpu total` line was added to the runs that it sums.
+In this run trim and drift cost 2.2 to 2.4 times what they cost on the
+first cut's netlists in the table above, and most of that is the shared
+machine, not the circuit (next section).
+
+## The design as built, one bench at a time
+
+The same benches were run again on commit 87d2827, one `signoff sim` at a
+time, on a machine that other work kept at a load of 8 to 10 on its 8
+cores. Their figures equal the CI run's to the last printed digit, so they
+simulated the same time points.
+
+| bench at tt | CPU | first cut | CI run | run |
+|---|---|---|---|---|
+| osc | 171 s | 119 s | 923 s elapsed | `ngspice -b` of the bench's deck, `build/scratch/osc_base3` |
+| trim | 2206 s | 1586 s | 3820 s | `signoff sim signoff/lectro.toml trim --corner tt -j 1 --out build/runs/base/trim-tt` |
+| drift | 1656 s | 1049 s | 2482 s | `signoff sim signoff/lectro.toml drift --corner tt -j 1 --out build/runs/base/drift-tt` |
+| startup | 102 s | 66 s | | `signoff sim signoff/lectro.toml startup --corner tt -j 1 --out build/runs/base/startup-tt` |
+| pulse | 190 s | 105 s | | `signoff sim signoff/lectro.toml pulse --corner tt -j 1 --out build/runs/base/pulse-tt` |
+| range | 417 s | no bench | | `signoff sim signoff/lectro.toml range --corner tt -j 1 --out build/runs/base/range-tt` |
+
+The trim and drift figures are the sums of their `* cpu` lines, the others
+were measured around the whole call (user and system), and osc is the
+hand run of the next section, which differs from the bench's own deck only
+in `.option acct`, a `.save` line and the raw file it writes.
+
+The circuit itself costs 1.4 to 1.8 times the first cut's (trim 1.39,
+osc 1.44, startup 1.55, drift 1.58, pulse 1.81). The CI run took another
+1.5 to 1.7 times as much CPU for the same runs (trim 1.73, drift 1.50),
+because it held about three ngspice processes a core, and on this machine
+a run's CPU time grows with the load.
+
+## What a time point of the whole oscillator costs
+
+The oscillator bench's deck at tt was run by hand with `.option acct`
+(ngspice's own statistics) from a copy of its `signoff sim` folder, with
+the timing cell as built and with scratch variants of the extracted
+netlist under `build/scratch`. The variants are not the design. They only
+show where the cost sits. The three runs of each group ran side by side,
+so the CPU times compare within a group and to about 10% across groups.
+Points per period are the accepted time points between rising edges of
+clk, in the fast range between 1.5 and 7 us and in the slow range
+between 12 and 45 us.
+
+| timing cell | fast period | points per fast period | points per slow period | time points (rejected) | Newton iterations | CPU | CPU per time point | group |
+|---|---|---|---|---|---|---|---|---|
+| as built (`osc_base3`) | 841.7 ns | 911 | 1484 | 21685 (5289) | 69416 | 171 s | 7.9 ms | A |
+| couplings between nets removed (`osc_nocouple`) | 811.6 ns | 910 | 1480 | 21706 (5283) | 69470 | 144 s | 6.6 ms | A |
+| couplings lumped to vss at both ends (`osc_lumped`) | 837.8 ns | 912 | 1482 | 21682 (5289) | 69374 | 167 s | 7.7 ms | A |
+| 126 hold devices removed (`osc_nohold`) | 840.9 ns | 911 | 1485 | 21694 (5290) | 69422 | 148 s | 6.8 ms | B |
+| both removed (`osc_nocouple_nohold`) | 810.8 ns | 910 | 1478 | 21773 (5338) | 69669 | 114 s | 5.2 ms | B |
+| no capacitor at all, as the schematic (`osc_nocaps`) | 477.8 ns | 886 | 1419 | 29291 (7671) | 95528 | 196 s | 6.7 ms | B |
+
+The extraction does not add time points. Every variant takes about 910
+points a fast period and 1480 a slow one, and the schematic's 886 and 1419
+are within 5% of that. The extracted cell's periods are longer, so the
+same 45 us window holds fewer of them, and each of its time points costs
+more. Without the couplings between nets a time point costs 16% less,
+without the hold devices 14% less (across groups), and without both 34%
+less. Lumping the couplings to vss costs as much as keeping
+them, although the matrix then has the same non-zeros as without them
+(20717 against 23389), so the cost is the capacitance on those nets and
+not the fill of the matrix.
+
+The matrix has 3904 equations, of which 664 MOSFETs bring five internal
+nodes each (the kit's models set rbodymod and give every device drain and
+source resistance). Removing the hold devices takes 630 equations away.
+Of the as-built run's analysis time (`osc_base`), ngspice spent 57% loading the matrix (device
+evaluation), 22% factoring it and 7% solving it, with 3.2 Newton
+iterations a time point and a quarter of the time points rejected.
+
+## Exact reductions of the extracted netlist
+
+None is worth building. Magic already merges parallel capacitors (no two
+of its 1623 join the same pair of nets), the body capacitors keep their
+own corner scale and cannot be merged into a plain value, and only one
+capacitor joins two static supplies (1.1 fF from vdd to vss). Lumping
+couplings to a supply is neither exact nor cheaper (above).
+
+## Budget of the design as built
+
+The budget is 60 minutes on 8 cores, 28,800 core-seconds. An estimate of
+the lectro configuration as built, from the runs above on cores that are
+not shared, follows. Each whole-oscillator bench's tt figure is taken to
+the slow and fast corners with the corner ratios of the CI run (trim,
+drift, osc) or of the first cut (startup, pulse, range), and the benches
+that were not rerun keep the first cut's figures.
+
+| bench | tt | slow | fast | sum |
+|---|---|---|---|---|
+| trim | 2206 | 1923 | 2686 | 6816 |
+| drift | 1656 | 1537 | 2102 | 5294 |
+| range | 417 | 405 | 540 | 1362 |
+| pulse | 190 | 185 | 246 | 621 |
+| osc | 171 | 153 | 212 | 536 |
+| startup | 102 | 94 | 141 | 337 |
+| current | about 70 (the first cut's 48 s, scaled as osc) | no row | no row | 70 |
+| offset and the six short benches | | | | 2370 |
+| total | | | | about 17,400 |
+
+That is 60% of the budget, 36 minutes of the 8-core machine, and leaves
+about 11,400 core-seconds (24 minutes) for the timing and comparator
+configurations, the build, the tests and the work to come, provided the
+runs do not share cores. CI runs every corner and configuration side by
+side, about three ngspice processes a core, and at that load the same
+runs took 1.5 to 1.7 times the CPU (section above). At that rate the
+present work alone fills the budget, which is what the CI run of commit
+9ac1764 showed. The cheapest lever left is therefore not in the netlist
+but in how many runs share a core, which was not tried.

@@ -245,6 +245,29 @@ why it acts at tt only in that bench; the oscillator bench does change at
 all three corners. Its saving on the trim bench is therefore small, and it
 is taken because it passed, not because it matters.
 
+## KLU: not taken
+
+ngspice solves the matrix with Sparse 1.3 here, which its log names at
+the start of every run. With `.option klu` added to the oscillator
+bench's deck at tt, the transient took the same time points (21731
+against 21685) and 25% less CPU, but the clock swing moved by more than
+0.02 points of vdd. Both runs are `ngspice -b run.sp` with `.option acct`
+in copies of the bench's `signoff sim` folder (`build/scratch/osc_base`
+and `build/scratch/osc_klu`), run side by side.
+
+| figure | Sparse 1.3 | KLU | move | allowed | verdict |
+|---|---|---|---|---|---|
+| osc.f_fast_mhz | 1.18788 | 1.18788 | +0 | 0.02% of value | within |
+| osc.f_slow_khz | 147.546 | 147.548 | +0.002 | 0.02% of value | within |
+| osc.swing_pct | 104.032 | 104.006 | -0.026 | 0.02 points | **outside** |
+| CPU | 169.7 s | 126.8 s | -25% | | |
+
+Because it failed on the first bench and corner, KLU was not run on the
+other benches or corners. No variant of the timing cell's extracted
+netlist is taken either, because none was found that is exact and
+cheaper (Simulation cost page, section "Exact reductions of the extracted
+netlist").
+
 ## Not compared
 
 - The offset bench runs at the configuration's settings, and no lever was
@@ -253,6 +276,7 @@ is taken because it passed, not because it matters.
 - reltol 3e-4 was not run on the drift bench, nor on the trim bench at the
   slow and fast corners, once it had failed at tt.
 - Bypass on the drift bench was run at tt only.
+- KLU was run on the oscillator bench at tt only.
 - The combination of reltol 3e-4 and bypass was run on the six cheap
   benches only.
 - The split trim bench was not run against the former single-run bench.
