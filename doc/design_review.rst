@@ -214,9 +214,9 @@ corners and mode changes will expose, and for the cost of its simulations.
        at most 0.02% of the period at every corner.
      - The cost table and the settings comparison in ``doc/``; the CI time
        in the README. Open: the design as built (drivers, hold devices and
-       the extracted timing cell) costs about twice the first cut per time
-       point, and the CI run named in the README took longer than 60
-       minutes.
+       the extracted timing cell) costs 1.4 to 1.8 times the first cut per
+       bench, CI's sharing of cores adds 1.5 to 1.7 times to every run, and
+       the CI run named in the README took longer than 60 minutes.
    * - RV-2
      - high
      - Switched MIM units with the switch on the metal3 bottom plate hang
