@@ -6,38 +6,38 @@ Each trim unit is sized so that every code step moves the period by the same
 fraction. The half period is not proportional to the array capacitance C: the sense
 node charging through R1, R2's body capacitance and the comparator and latch delay
 add a part that does not scale with C, and in the fast range that part bends the curve.
-So the half period at tt is taken as the parabola through three whole-oscillator runs.
+So the half period at tt is taken as the least-squares cubic through five whole-oscillator runs.
 """
 
 import math
 from pathlib import Path
 
-# half period at tt, 27 C, 1.8 V against array capacitance, per range: (pF, ns) at codes 0, 17
-# and 31 of the refit bench of benches/design.toml (lectro.refit) at tt on the drawn and extracted
-# timing cell with R2's body capacitance and the comparator resized for offset margin (run
-# build/runs/refit7_tt, on the arrays of the commit "Timing units: fast range centred 0.1 step
-# faster after the third refit")
-FAST_MODEL = ((3.9917, 548.50), (2.5667, 428.95), (1.6837, 350.36))
-SLOW_MODEL = ((42.2395, 4355.17), (32.4105, 3395.06), (26.0133, 2765.85))
+# half period at tt, 27 C, 1.8 V against array capacitance, per range: (pF, ns) at codes 0, 8, 17,
+# 24 and 31 of the refit bench of benches/design.toml (lectro.refit) at tt, on the drawn and
+# extracted timing cell with R2's body capacitance and a 960 um range segment, and the drawn
+# comparator's extraction (run build/runs/refit9_tt). The model is the least-squares cubic through
+# them, which leaves 0.03 ns; a parabola through three of them is off by 0.37 ns between.
+FAST_MODEL = ((5.1932, 542.46), (4.1765, 483.79), (3.1986, 425.76), (2.5393, 385.34), (1.9552, 348.19))
+SLOW_MODEL = ((41.5083, 4326.38), (36.6966, 3855.61), (31.9278, 3387.28), (28.6355, 3062.62), (25.6676, 2768.90))
 
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
 SLOW_HALF_NS = 1e3 / 0.15 / 2
-# Period ratio per code step, inside the 1.32 to 1.5% window. The fast range's steps shrink by
-# about 2.5% of themselves at the slow and fast corners, where the spread has to be covered,
-# so the step sits near the top of the window, with a little room left for the steps' spread.
-STEP = 1.0148
+# Period ratio per code step, inside the 1.32 to 1.5% window. The steps are largest at tt: in the
+# refit runs they are about 6% smaller at the slow corner and 4% smaller at the fast corner, which
+# widens the spread of the best codes. The step sits a little below the top of the window, for the
+# odd and even units' spread of about 0.01 points.
+STEP = 1.0146
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
-# the 32 codes. In the refit runs at codes 0, 17 and 31 on the extracted cell with the resized
-# comparator (build/runs/refit7_*), the slow corner's best code lies 12.6 (fast range) and 11.6
-# (slow range) codes above tt's, and the fast corner's 16.7 and 16.8 codes below it: these
-# shifts put the middle of the two corners' best codes at 15.5. The fast range spans about
-# 29.4 codes between its corners and the slow range about 28.3, which leaves one code to spare
-# at each end.
-FAST_CENTRE_STEPS = 0.55
-SLOW_CENTRE_STEPS = 1.11
+# the 32 codes. In the refit runs at the three corners (build/runs/refit9_tt, refit9b_slow and
+# refit9_fast), the slow corner's best code lies 11.9 (fast range) and 11.7 (slow range) codes of
+# this step above tt's, and the fast corner's 17.1 and 16.9 below it, which puts the middle of the
+# two corners' best codes at 15.5. The fast range spans about 29.0 codes between its corners and
+# the slow range about 28.6, which leaves about one code to spare at each end.
+FAST_CENTRE_STEPS = 1.067
+SLOW_CENTRE_STEPS = 1.126
 UNITS = 31
 
 # fixed capacitors as arrays of equal units
@@ -53,22 +53,36 @@ R1_SEGMENTS = 4
 R1_SEGMENT_UM = 400.0      # res_high_po, 1 um wide: 4 x 130 kOhm
 R2_SEGMENTS = 8
 R2_MAIN_UM = 2900.0        # res_generic_po, 1 um wide, slow-range length
-R2_RANGE_UM = 500.0        # added in the fast range, where Cp and delay need more zero
+R2_RANGE_SEGMENTS = 3
+R2_RANGE_UM = 960.0        # added in the fast range, where Cp, delay and R2's body need more zero
 
 PORTS_FAST = [f"tf{i}" for i in range(UNITS)]
 PORTS_SLOW = [f"ts{i}" for i in range(UNITS)]
 
 
+def polynomial(model):
+    """Least-squares coefficients of the half period in pF, lowest power first: a parabola
+    through three points, a cubic through more."""
+    degree = min(3, len(model) - 1)
+    size = degree + 1
+    matrix = [[sum(c ** (i + j) for c, _ in model) for j in range(size)] for i in range(size)]
+    vector = [sum(p * c ** i for c, p in model) for i in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda row: abs(matrix[row][col]))
+        matrix[col], matrix[pivot] = matrix[pivot], matrix[col]
+        vector[col], vector[pivot] = vector[pivot], vector[col]
+        for row in range(col + 1, size):
+            factor = matrix[row][col] / matrix[col][col]
+            matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[col])]
+            vector[row] -= factor * vector[col]
+    coefficients = [0.0] * size
+    for row in reversed(range(size)):
+        coefficients[row] = (vector[row] - sum(matrix[row][k] * coefficients[k] for k in range(row + 1, size))) / matrix[row][row]
+    return coefficients
+
+
 def half_period_ns(model, picofarad):
-    """The parabola through the model's three (pF, ns) points."""
-    total = 0.0
-    for i, (c_i, p_i) in enumerate(model):
-        term = p_i
-        for j, (c_j, _) in enumerate(model):
-            if j != i:
-                term *= (picofarad - c_j) / (c_i - c_j)
-        total += term
-    return total
+    return sum(a * picofarad ** i for i, a in enumerate(polynomial(model)))
 
 
 def capacitance_pf(model, half_ns, code):
@@ -136,7 +150,7 @@ def switched(name, top, word, picofarad_units, switch_width, note=""):
 def side(letter, base_fast, units_fast, range_pf, units_slow):
     sense, top = f"x{letter}", f"y{letter}"
     lines = [f"* side {letter.upper()}: R2", *resistor_chain(f"r2{letter}", sense, f"m{letter}", R2_SEGMENTS, R2_MAIN_UM / R2_SEGMENTS, "generic")]
-    lines += resistor_chain(f"r2{letter}range", f"m{letter}", top, 1, R2_RANGE_UM, "generic")
+    lines += resistor_chain(f"r2{letter}range", f"m{letter}", top, R2_RANGE_SEGMENTS, R2_RANGE_UM / R2_RANGE_SEGMENTS, "generic")
     lines.append(mos(f"mbypass{letter}", f"m{letter}", "rng_on", top, "vss", "nfet_01v8", 12, 0.15,
                      "12 um: at most 0.1% of R2 at ss, cold, 1.62 V"))
     lines += [f"* side {letter.upper()}: base capacitor", *mim_array(f"cbase{letter}", top, base_fast, BASE_UNITS)]

@@ -200,15 +200,18 @@ def build(ports, devices, cells, shapes):
     d = t.draw
     r1 = t.chain("r1")
     r2 = {side: t.chain(f"r2{side}") for side in "ab"}
+    extra = {side: t.chain(f"r2{side}range") for side in "ab"}
     segments = len(r2["a"])
 
     # resistor strips: R1 in the middle, the two R2 chains interdigitated ABBA around it
     left = ["a" if i % 4 in (0, 3) else "b" for i in range(segments)]
     right = ["b" if i % 4 in (0, 3) else "a" for i in range(segments)]
-    # Chain A runs from the right to its range segment at the far left, chain B the mirror image,
-    # so the two chains' jumpers are equal and each sense end sits on its own side.
-    slots = ["ra"] + left + ["r1"] * len(r1) + right + ["rb"]
-    order = ["r2arange0"] + [None] * (len(slots) - 2) + ["r2brange0"]
+    # Chain A runs from the right to its range segments at the far left, chain B the mirror image,
+    # so the two chains' jumpers are equal and each sense end sits on its own side. The first range
+    # segment is the outermost strip, because the bypass reaches it from the corner along its track.
+    outer = len(extra["a"])
+    slots = ["ra"] * outer + left + ["r1"] * len(r1) + right + ["rb"] * outer
+    order = extra["a"] + [None] * (len(slots) - 2 * outer) + list(reversed(extra["b"]))
     r1_slots = [i for i, slot in enumerate(slots) if slot == "r1"]
     for name, i in zip(r1, r1_slots):
         order[i] = name
@@ -251,7 +254,7 @@ def build(ports, devices, cells, shapes):
 
     links = {"bottom": [], "top": []}
     pins = {}
-    for names, first in ((r1, "vdd"), (r2["a"] + ["r2arange0"], "xa"), (r2["b"] + ["r2brange0"], "xb")):
+    for names, first in ((r1, "vdd"), (r2["a"] + extra["a"], "xa"), (r2["b"] + extra["b"], "xb")):
         ends = route(names)
         pins[first] = (ends[0][0], ends[0][1])
         for (name, _, out), (following, entry, _) in zip(ends, ends[1:]):
@@ -259,8 +262,8 @@ def build(ports, devices, cells, shapes):
             links[out].append((name, following))
         pins[names[-1]] = (ends[-1][0], ends[-1][2])
     pins["x"] = pins.pop(r1[-1])
-    pins["ya"] = pins.pop("r2arange0")
-    pins["yb"] = pins.pop("r2brange0")
+    pins["ya"] = pins.pop(extra["a"][-1])
+    pins["yb"] = pins.pop(extra["b"][-1])
 
     # bottom jumper tracks
     def tracks(pairs):
@@ -293,7 +296,7 @@ def build(ports, devices, cells, shapes):
             d.via(x, y, 1, 2)
         d.wire("metal2", x_of[a], y, x_of[b], y, 0.4)
     top_links = links["top"]
-    for group in (r2["a"] + r2["b"], r1):
+    for group in (r2["a"] + r2["b"] + extra["a"] + extra["b"], r1):
         pairs = [p for p in top_links if p[0] in group]
         if not pairs:
             continue

@@ -1,4 +1,4 @@
-"""Design bench for the timing generator: frequency at codes 0, 17 and 31 in both ranges, at one corner.
+"""Design bench for the timing generator: frequency at codes 0, 8, 17, 24 and 31 in both ranges, at one corner.
 
 The points (array capacitance, half period) feed the half-period model of
 circuits/timing_units.py, and the code that would put each range on target is read off in log
@@ -16,7 +16,7 @@ from .simulate import Setting, SimulationError
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "circuits"))
 import timing_units as units  # noqa: E402
 
-FIT_CODES = (0, 17, 31)
+FIT_CODES = (0, 8, 17, 24, 31)
 MODELS = {"fast": (units.FAST_MODEL, units.FAST_HALF_NS * units.STEP ** units.FAST_CENTRE_STEPS),
           "slow": (units.SLOW_MODEL, units.SLOW_HALF_NS * units.STEP ** units.SLOW_CENTRE_STEPS)}
 
