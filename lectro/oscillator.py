@@ -15,6 +15,9 @@ WRITE_AT = 150e-9
 ENABLE_AT = 300e-9
 # The slow corner runs up to about 25% below target before trim.
 MARGIN = 1.3
+# Nominal periods from enable to the end of a single-code run. vref settles for about 1.4 us after
+# enable at the slow corner, nearly two fast-range periods, so the fast range needs more of them.
+RUN_PERIODS = {"fast": 3.7, "slow": 3.4}
 
 
 # where code 17 sits and the step, as the generator of the timing network sizes them
@@ -51,7 +54,7 @@ def frequency(setting, band, code, temp=None, vdd=None, name=None):
     prepare(stimulus, band)
     write(stimulus, WRITE_AT, code)
     stimulus.set("en", ENABLE_AT, 1)
-    stop = ENABLE_AT + 3.4 * nominal_period(band, code) * MARGIN
+    stop = ENABLE_AT + RUN_PERIODS[band] * nominal_period(band, code) * MARGIN
     edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, _longest_step(band))
     # vref settles from vdd for about a microsecond after enable, so two periods are dropped
     return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
