@@ -85,3 +85,62 @@ fast range's R2 segment lengthened (attempt 3 found about -60 ppm/C per
 150 um of it), set over the three corners on the extracted cell, with the
 units refitted after it. It was not made here, because each step needs a
 refit and a drift run at three corners.
+
+## Attempt 5: fast-range R2 segment set by minimax on the extracted cells
+
+We first took R2's full body capacitance out of a copy of the extracted
+timing cell to see where the slope comes from. At tt, code 18, the fast
+range then runs at 1799 kHz instead of 1205 kHz, so the body capacitance
+takes about 137 ns of the 415 ns half period, and the frequency goes from
+-0.55% at -20 C to -0.83% at 85 C (1.8 V). That is a curvature of about
+-2.5e-4 %/C2 with almost no linear term. With the body capacitance the
+linear term is about -0.018 %/C, so the body capacitance brings in the
+whole slope. It charges through R2, whose +892 ppm/C it takes on.
+
+The range segment was then swept in scratch copies of the netlist that
+signoff simulates (the `cells.spice` of a drift or osc bench run), with the
+segment's length and its body capacitance scaled to L and the fast array's
+MIM units and base scaled by s, so that each L runs near 1.2 MHz. Each point
+is one whole-oscillator transient from enable, run with
+`lectro.oscillator.frequency` and signoff's ngspice start-up settings.
+Figures are the deviation from the 27 C, 1.8 V frequency in %, worst in
+the last column.
+
+Comparator schematic, netlists of the drift bench of the CI run of commit
+9ac1764 (tt code 18, slow code 30, fast code 0):
+
+| corner | L (um) | s | -20 C 1.62 / 1.8 / 1.98 V | 27 C 1.62 / 1.98 V | 85 C 1.62 / 1.8 / 1.98 V | worst |
+|---|---|---|---|---|---|---|
+| tt | 700 | 1.15 | -0.66 / -0.17 / +0.23 | -0.48 / +0.41 | -1.90 / -1.45 / -1.07 | 1.90 |
+| tt | 900 | 1.326 | -1.26 / -0.74 / -0.30 | -0.53 / +0.44 | -1.42 / -0.93 / -0.52 | 1.42 |
+| tt | 1100 | 1.6 | -2.07 / -1.51 / -1.04 | -0.57 / +0.49 | -0.75 / -0.22 / +0.24 | 2.07 |
+| slow | 920 | 1.355 | -1.19 / -0.58 / -0.06 | -0.61 / +0.52 | -1.38 / -0.80 / -0.29 | 1.38 |
+| fast | 920 | 1.355 | -1.79 / -1.33 / -0.97 | not run / +0.37 | -1.26 / not run / -0.45 | 1.79 |
+
+Drawn comparator's extraction, netlists of the osc bench runs
+`build/runs/osc920_tt` and `osc920_fast` (the timing cell drawn with a
+920 um segment in three strips; tt code 21, fast code 5):
+
+| corner | L (um) | s | -20 C 1.62 / 1.98 V | 85 C 1.62 / 1.98 V | worst |
+|---|---|---|---|---|---|
+| tt | 800 | 0.915 | -0.89 / +0.28 | -2.03 / -0.95 | 2.03 |
+| tt | 920 | 1 | -1.25 / -0.03 | -1.76 / -0.63 | 1.76 |
+| fast | 800 | 0.915 | -1.21 / -0.15 | -2.20 / -1.18 | 2.20 |
+| fast | 920 | 1 | -1.67 / -0.56 | -1.91 / -0.84 | 1.91 |
+
+The linear term can be set, but not the supply term. At 1.62 V the
+frequency is 0.5 to 0.9% below its 1.8 V value at every temperature, and
+more with the drawn comparator than with its schematic. The threshold and
+the step are ratiometric, so this comes from what is not: the comparator's
+delay, which grows as the slower ramp at low supply reaches the threshold
+(38 ns extracted against 28.5 ns on the schematic), and the latch and
+driver delays. Interpolating the two worst points of the tables, the
+minimax over the corners with the drawn comparator lies near L = 960 um,
+with about 1.7% at tt and 1.8% at fast. That length is built (three
+strips of 320 um), and the units are refitted for it.
+
+Result: not met. The row needs the supply term to shrink, which means a
+shorter comparator delay (the comparator_delay row, 12 ns) or a threshold
+that compensates the delay's supply dependence, both changes of the
+comparator or the threshold block and not of the timing network. The CI
+run's figures stand in the pending list.
