@@ -12,13 +12,17 @@ Timing network
 
 R1 is four segments of res_high_po, 1 um wide and 400 um long (about
 520 kOhm at 27 C), from ``vdd`` to ``x``. Each R2 is eight segments of
-res_generic_po, 1 um wide, 2900 um in all, then a range segment of 500 um
-that a 12 um NMOS shorts in the slow range. The fast range therefore runs
-with a longer R2 (a smaller ``a``), because its Cp and delay terms need more
-of the zero to cancel.
+res_generic_po, 1 um wide, 2900 um in all, then a range segment of 960 um
+(three strips of 320 um) that a 12 um NMOS shorts in the slow range. The
+fast range therefore runs with a longer R2 (a smaller ``a``), because its
+Cp, delay and body-capacitance terms need more of the zero to cancel. The
+segment's length sets the fast range's linear temperature term. It was set
+by minimax over the three corners on the drawn cells (record of drift_fast
+attempts, attempt 5), which took it from 500 um to 960 um and the fast
+array up by about a third.
 
 The kit's res_generic_po model has no body capacitance, and R2 carries
-about 0.74 pF of it per side (0.217 fF/um of area and edges, Magic's sky130A
+about 0.84 pF of it per side in the fast range (0.217 fF/um of area and edges, Magic's sky130A
 values). The schematic leaves it out, so that it matches the layout, and
 ``circuits/body_capacitance.py`` adds it, half of each segment at either end
 and scaled by the kit's capacitor corner, to the netlist that is simulated:
@@ -42,18 +46,20 @@ The unit sizes are not a geometric series. The half period of each range is
 not proportional to the array capacitance: the sense node charging through
 R1, R2's body capacitance and the comparator and latch delay add a part that
 does not scale, and in the fast range it bends the curve. We take the half
-period at tt as the parabola through whole-oscillator runs at codes 0, 17 and
-31 (the refit bench of ``benches/design.toml``) and size unit i so that every
-code step moves it by the same 1.48%. The slow bank has its own sizes,
-because the fixed part is diluted eight times more there.
+period at tt as the least-squares cubic through whole-oscillator runs at
+codes 0, 8, 17, 24 and 31 (the refit bench of ``benches/design.toml``) and
+size unit i so that every code step moves it by the same 1.46%. A parabola
+through three of the runs missed the others by 0.37 ns, which showed as
+steps 0.02 points larger at both ends of the code range. The slow bank has
+its own sizes, because the fixed part is diluted eight times more there.
 
 Code 17 is not centred on target at tt. The fast process corner with low R
-and C runs about 29% fast and the slow one about 17% slow, so we size code 17
-0.87 steps slow in the fast range and 1.14 steps slow in the slow range, which
-puts the middle of the two corners' best codes at 15.5. The fast range spans
-about 31 steps between its corners, so its best codes land at the two ends of
-the code range; the slow range spans about 29 and keeps a code in hand at
-each end.
+and C runs about 27% fast and the slow one about 15% slow, and the steps are
+about 6% smaller at the slow corner and 4% smaller at the fast corner than at
+tt. We size code 17 1.07 steps slow in the fast range and 1.13 steps slow in
+the slow range, which puts the middle of the two corners' best codes at 15.5.
+The fast range spans about 29 codes between its corners and the slow range
+about 28.6, which leaves about one code in hand at each end.
 
 Logic
 -----
@@ -84,15 +90,19 @@ reference sunk by the bias block. The loads are kept small so that the
 sense-side device stays out of triode while its sense node idles at 0 V;
 otherwise its gate-drain capacitance lands on the sense node and grows with
 temperature. A detector on the reference mirror holds the output high, and
-the clamp off, while no bias current flows.
+the clamp off, while no bias current flows. A second, fast detector compares
+the current of the reference line with the current that ``bias_tap``
+remembers on a MOS capacitor, so that a short drop of the bias (``en`` low
+for 50 ns) also holds the output until the second-stage mirror has
+recovered.
 
 The comparator is drawn as one cell (``layout/lectro_comparator.tcl``) with
 its input pair, second-stage pair and mirror each in a two-row common
 centroid with dummies at the ends, and its loads interleaved. The top level
-places it twice, mirrored, beside the R2 ends of the timing cell. Its
-extracted wiring still slows it (about 38 ns against 28.5 ns on the
-schematic at tt) and delays its power-down detector, so the oscillator's
-configuration simulates its schematic for now.
+places it twice, mirrored, beside the R2 ends of the timing cell. The
+oscillator's configuration simulates its extraction. Its wiring slows it
+(about 38 ns against 28.5 ns on the schematic at tt), and the units and the
+range segment are set with that delay in place.
 
 Latch
 -----

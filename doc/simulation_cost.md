@@ -43,14 +43,14 @@ signoff's default parallel samples took 955 s, close to the 915 s here.
 The trim bench runs each range's 32 codes as four transients of eight
 codes, each from enable with its own start-up window (five nominal periods,
 two of them dropped while vref settles) and then two periods for each
-further code. The eight runs go four at a time, slow range first because
-its runs are the longest. Across the joins the steps between codes
+further code. The eight runs go three at a time (four until the CI run of
+commit 9ac1764), slow range first because its runs are the longest. Across the joins the steps between codes
 continue smoothly (at tt within 0.005 points of their neighbours), so the
 first code of a run is measured as it would be in the middle of one. The
 split costs about 13% more CPU than one run per range (76 periods against
 67), and it keeps every ngspice run near four minutes.
 
-The drift bench runs its 24 transients in three groups, four at a time:
+The drift bench runs its 24 transients in three groups, three at a time:
 the reset code of both ranges, then the best-code guess and its neighbours
 (up to six runs), then the eight conditions of each range (16 runs).
 
@@ -59,10 +59,11 @@ the reset code of both ranges, then the best-code guess and its neighbours
 | trim | 8 | 4 | 297 s (fast corner) | 476 s at tt, 387 s at slow, 616 s at fast |
 | drift | 24 | 4 | 51 s | 324 s at tt, 295 s at slow, 455 s at fast |
 
-Each of these benches starts at most four ngspice processes at once, one
+Each of these benches starts at most three ngspice processes at once, one
 thread each. signoff runs the corners side by side, so trim and drift at
-three corners can hold up to 24 ngspice processes on the CI's 8 cores if
-they meet. That stretches their wall time, not their CPU, so the `minutes` of both
+three corners can hold up to 18 ngspice processes on the CI's 8 cores if
+they meet (24 at four a bench, which cost them 1.5 to 1.7 times their CPU
+in the CI run of commit 9ac1764, next sections). That stretches their wall time, not their CPU, so the `minutes` of both
 benches leave room for it (40 for trim and 30 for drift, against 115
 before).
 
