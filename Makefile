@@ -58,14 +58,14 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole oscillator at the typical corner, both ranges
-osc: rtl extraction
+osc: rtl layout extraction
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner, e.g. make bench-trim CORNER=slow
-bench-%: rtl extraction
+bench-%: rtl layout extraction
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-signoff: rtl extraction
+signoff: rtl layout extraction
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossed corners of benches/design.toml, outside CI, without
@@ -77,7 +77,7 @@ CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_COR
 crossed: $(CROSSED_LOGS)
 	@grep -H -E "missed|failed|exit code" $(CROSSED_LOGS) || echo "crossed corners: every row met"
 
-build/crossed/%.log: rtl extraction
+build/crossed/%.log: rtl layout extraction
 	@mkdir -p build/crossed
 	signoff sim benches/design.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
 	  --out build/crossed/$* > $@ 2>&1 || echo "exit code $$? of signoff sim" >> $@

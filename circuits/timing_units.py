@@ -23,21 +23,21 @@ SLOW_MODEL = ((41.5083, 4326.38), (36.6966, 3855.61), (31.9278, 3387.28), (28.63
 # targets
 FAST_HALF_NS = 1e3 / 1.2 / 2
 SLOW_HALF_NS = 1e3 / 0.15 / 2
-# Period ratio per code step, inside the 1.32 to 1.5% window. The steps are largest at tt: in the
-# refit runs they are about 6% smaller at the slow corner and 4% smaller at the fast corner, which
-# widens the spread of the best codes. The step sits a little below the top of the window, for the
-# odd and even units' spread of about 0.01 points.
-STEP = 1.0146
+# Period ratio per code step, inside the 1.32 to 1.5% window. The steps are largest at tt. In the
+# trim runs on these units (build/runs/trim10_*) the fast range's steps were about 10% smaller at
+# the slow corner, where its spans from code 17 must still reach 20%, so the step sits near the
+# top of the window, with about 0.01 points left for the spread of single steps at tt.
+STEP = 1.01475
 RESET_CODE = 17
 
 # Code 17 sits this many steps slow of target at tt, so that both process corners land inside
-# the 32 codes. In the refit runs at the three corners (build/runs/refit9_tt, refit9b_slow and
-# refit9_fast), the slow corner's best code lies 11.9 (fast range) and 11.7 (slow range) codes of
-# this step above tt's, and the fast corner's 17.1 and 16.9 below it, which puts the middle of the
-# two corners' best codes at 15.5. The fast range spans about 29.0 codes between its corners and
-# the slow range about 28.6, which leaves about one code to spare at each end.
-FAST_CENTRE_STEPS = 1.067
-SLOW_CENTRE_STEPS = 1.126
+# the 32 codes. In the trim and drift runs at the three corners (build/runs/trim10_* and
+# drift10_*), the slow corner's best code lies 11.1 (fast range) and 11.1 (slow range) codes above
+# tt's, and the fast corner's 17.3 and 17.4 below it, which puts the middle of the two corners'
+# best codes at 15.5. The fast range spans about 28.1 codes between its corners and the slow range
+# about 28.2, which leaves about one and a half codes to spare at each end.
+FAST_CENTRE_STEPS = 1.51
+SLOW_CENTRE_STEPS = 1.57
 UNITS = 31
 
 # fixed capacitors as arrays of equal units
