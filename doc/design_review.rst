@@ -238,9 +238,10 @@ corners and mode changes will expose, and for the cost of its simulations.
        before layout and Magic's extraction after it.
      - ``trim_reach_fast`` at the fast corner on the extracted cell; LVS of
        the timing cell (``signoff/lectro_timing.toml``). The body
-       capacitance's temperature term moved the fast range's drift, which
-       misses at tt and slow until its linear term is set again (attempt 4
-       of the drift record).
+       capacitance brings in the fast range's whole linear temperature term
+       (about -0.018 %/C). The range segment, set again by minimax on the
+       drawn cells (960 um), takes it out, but the drift still misses
+       through the supply term (attempt 5 of the drift record, pending).
    * - RV-4
      - medium
      - Each 10 fF on a sense node costs about 0.63% of the fast period, and
@@ -263,10 +264,12 @@ corners and mode changes will expose, and for the cost of its simulations.
        first cut at 2.87 mV (above the review's 2.58 mV) and the resized
        comparator at 2.21, 2.15 and 2.18 mV (tt, slow, fast). It costs
        delay: 28.6 ns against 20.5 ns at tt on the schematic, and 0.4 uA.
-     - ``offset_a``, ``offset_b`` at every corner, and the offset row of
-       the comparator's own configuration on its extracted cell. Open: the
-       oscillator's configuration still simulates the comparator's
-       schematic, because the drawn cell's wiring slows it.
+     - ``offset_a``, ``offset_b`` at every corner on the drawn
+       comparator's extraction, which the oscillator's configuration now
+       simulates, and the offset row of the comparator's own
+       configuration. The drawn cell needed a fast drop detector first, so
+       that a short enable drop no longer fires both comparators (clk runt
+       failure note), and its wiring takes the delay to about 38 ns.
    * - RV-6
      - medium
      - Changing ``range`` from slow to fast while running drives the open
@@ -282,14 +285,17 @@ corners and mode changes will expose, and for the cost of its simulations.
      - medium
      - The best codes run from 0 to 30 of 31, so nothing is left for layout
        or mismatch.
-     - Steps of 1.48%, the half period taken as a parabola through three
-       runs, and code 17 centred between the corners' best codes, refitted
-       on the extracted timing cell (three attempts in the record of the
-       spare-code attempts). The trim bench prints the codes to spare at
+     - Steps of 1.475%, the half period taken as the least-squares cubic
+       through five runs on the drawn cells, and code 17 centred between the
+       corners' best codes from trim runs at all three corners (record of
+       the spare-code attempts). The trim bench prints the codes to spare at
        each end.
-     - Rows ``trim_spare_fast`` and ``trim_spare_slow`` at every corner.
-       Open: the fast range has no code to spare at the fast corner in the
-       CI run named in the README, and its largest step there is 1.513%.
+     - Rows ``trim_spare_fast`` and ``trim_spare_slow`` at every corner,
+       one code at the slow and fast corners. Open: the fast range's steps
+       are 10% smaller at the slow corner and 2% larger at the fast corner
+       than at tt, so its largest step at the fast corner misses 1.5% while
+       its spans hold 20% at the slow corner (record of trim_step_fast
+       attempts, pending).
    * - RV-8
      - low
      - ``make test`` stops on a fresh machine with no pytest.

@@ -78,3 +78,24 @@ The fast range's centre was then moved 0.1 step faster to even out its two
 margins. The fast range's steps at tt are 1.476% below code 17 and 1.479%
 above it. The figures that count are the trim bench's at every corner in
 the sign-off run.
+
+## Attempt 4: cubic model, centred from trim runs at all corners
+
+With the 960 um range segment and the drawn comparator in the oscillator,
+the units were sized from the least-squares cubic through runs at codes 0,
+8, 17, 24 and 31 (refit run `build/runs/refit9_tt`) and centred from the
+best codes of trim runs at the three corners (`build/runs/trim10_*`). The
+fast corner now runs about 27% fast and the slow corner 15% slow, a
+narrower spread than before, because the longer range segment makes a
+larger share of the half period independent of the kit's R and C corners.
+Trim runs `build/runs/trim11_*` (commit a38f7ba):
+
+| corner | fast range: best code, codes to spare | slow range: best code, codes to spare |
+|---|---|---|
+| tt | 19, 12 | 19, 12 |
+| slow | 30, 1 | 30, 1 |
+| fast | 1, 1 | 1, 1 |
+
+Result: met at every corner, by one code. The steps at the slow corner are
+smaller than at tt, so the slow corner's best code leans toward 31; the
+figures that count are the trim bench's in the sign-off run.

@@ -4,21 +4,28 @@
 
 In the CI run of commit 9ac1764 the fast range's largest step was 1.497%
 at tt, 1.439% at slow and 1.513% at fast, against at most 1.5%, and its best
-code at the fast corner was 0, with no code to spare. The refit runs had
-shown the fast corner's steps at about 1.435% on average (runs
-`build/runs/refit6_fast` and `refit7_fast`), so the spread of the steps
-about their mean, about 0.08 points there, is what crossed the limit.
+code at the fast corner was 0, with no code to spare. After the range
+segment grew to 960 um and the drawn comparator went into the oscillator,
+the trim runs `build/runs/trim10_*` with steps of 1.46% gave 1.504% at the
+fast corner and spans of 19.94% and 19.99% at the slow corner, against at
+least 20%.
 
 ## Cause
 
-The units are sized from the half period at tt, taken as a parabola
-through three runs. At the fast corner the part of the half period that does
-not scale with the array (sense node, R2's body, comparator delay) takes
-another share, so the curve bends differently and equal steps at tt are not
-equal there. The step of 1.48% left only 0.02 points of room at tt.
+Two things. First, the units were sized from a parabola through three runs
+at tt, which missed the half period in between by up to 0.37 ns, so the
+steps at tt ran 0.02 points larger at both ends of the code range. Second,
+the share of the half period that does not scale with the array (sense
+node, R2's body capacitance, delays) differs between the corners, so the
+same units give steps 10% smaller at the slow corner and 2% larger at the
+fast corner than at tt. With one step for all corners, the largest step at
+the fast corner and the spans at the slow corner cannot both hold (record of
+trim_step_fast attempts).
 
 ## Fix
 
-Not made. The units need sizing that keeps their ratios at the corners, or
-a step that leaves room for the spread while the corners' spread of best
-codes is still covered. The rows stand in the pending list.
+The first is fixed: the units are sized from the least-squares cubic
+through five runs, and the steps at tt now stay within 0.014 points of their
+mean. The second is not. The step is 1.475%, so that the spans hold at the
+slow corner, and trim_step_fast stands in the pending list at the fast
+corner.
