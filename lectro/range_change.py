@@ -31,13 +31,20 @@ def periods_to_settle(edges, switched, stop, tolerance=TOLERANCE):
 def figures(table, vdd):
     time, clk, rng = table["time"], table["v(clk)"], table["v(xdut.rng)"]
     edges = rising_edges(time, clk, vdd / 2)
-    found = {}
+    switches = {}
     for name, (start, stop) in (("slow", TO_SLOW), ("fast", TO_FAST)):
         switched = [edge for edge in crossings(time, rng, vdd / 2) if start <= edge <= stop]
         if len(switched) != 1:
             raise WaveformError(f"rng changed {len(switched)} times between {start:.4g} s and {stop:.4g} s, and once is expected")
-        found[f"to_{name}_pulse_ns"] = shortest_pulse(time, clk, vdd / 2, start, stop) * 1e9
-        found[f"to_{name}_periods"] = periods_to_settle(edges, switched[0], stop)
+        switches[name] = switched[0]
+
+    # The slow range runs on until rng changes back, up to two slow periods after the pin, and
+    # at the slow corner the pin's own window holds only two or three of its periods.
+    ends = {"slow": switches["fast"], "fast": TO_FAST[1]}
+    found = {}
+    for name, (start, _) in (("slow", TO_SLOW), ("fast", TO_FAST)):
+        found[f"to_{name}_pulse_ns"] = shortest_pulse(time, clk, vdd / 2, start, ends[name]) * 1e9
+        found[f"to_{name}_periods"] = periods_to_settle(edges, switches[name], ends[name])
     found["pulse_ns"] = min(found["to_slow_pulse_ns"], found["to_fast_pulse_ns"])
     found["settle_periods"] = max(found["to_slow_periods"], found["to_fast_periods"])
     return found

@@ -91,3 +91,12 @@ def test_rng_that_never_changes_fails():
 
 def test_windows_cover_both_changes():
     assert TO_SLOW[0] < 6e-6 < TO_SLOW[1] and TO_FAST[0] <= 40e-6 < TO_FAST[1]
+
+
+def test_slow_periods_counted_until_rng_changes_back():
+    # slow periods of 12 us from 6.4 us: only two end by 40 us, the third before rng changes
+    # back at 54.3 us
+    lengths = [0.8e-6] * 8 + [12e-6] * 4 + [0.8e-6] * 8
+    found = figures(table(lengths, [6.3e-6, 54.3e-6], 60e-6), VDD)
+    assert found["to_slow_periods"] == 0
+    assert found["to_fast_periods"] == 0

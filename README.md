@@ -68,6 +68,8 @@ simulated at transistor level with junction areas and estimated wire loads.
 The timing network is simulated as Magic's extraction of its layout, with
 R2's body capacitance added by `circuits/body_capacitance.py`, because
 neither the kit's res_generic_po model nor Magic's extraction carries it.
+Both comparators are simulated as signoff's extraction of the drawn
+comparator.
 The period, step and drift measurements of the command benches are Python
 (`lectro/`), with tests in `tests/`.
 
@@ -172,15 +174,15 @@ height unused and MIM covers only the middle of the resistor field.
 The comparator is drawn by `layout/lectro_comparator.tcl`. Its input pair,
 second-stage pair and mirror are each a two-row common centroid with dummies
 at the ends, and its load resistors are interleaved. The blocks sit in
-signal order above the mirror, with short trunks for the fast nets. Its
-wiring still adds 15.8 fF to the second-stage output (its extraction at
-commit 114695b) and delays the
-power-down detector, so the oscillator's configuration simulates the
-comparator's schematic for now (see `signoff/pending`).
+signal order above the mirror, with short trunks for the fast nets, and the
+bias, clamp and power-down devices in a row along the top and one under the
+mirror. Its wiring adds 15.8 fF to the second-stage output, which takes the
+delay from 28.5 to about 38 ns at tt. The oscillator's configuration
+simulates this extraction, and the timing units are sized with it in place.
 
 `make layout` draws both cells into `build/layout`, `make extraction` writes
 the timing cell's extraction with R2's body capacitance, and `make picture`
-redraws the timing cell's image (`layout/plot.py` draws the comparator's).
+redraws both images.
 
 ## Running it
 
