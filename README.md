@@ -76,67 +76,70 @@ The period, step and drift measurements of the command benches are Python
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-9ac1764 with an empty HOME (the whole `signoff run` on every configuration).
-Both drawn cells' configurations ended SIGNOFF PASS. The oscillator's ended
-SIGNOFF FAIL, because three rows that missed there (the largest fast-range
-step and the codes to spare at the fast corner, and the clk pulse when `en`
-drops) were not yet on the pending list; they are now, with the figures
-below, and nothing else failed.
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and
-fast (ff, 1.98 V, 85 C, low R and C).
+a38f7ba with an empty HOME (the whole `signoff run` on every configuration),
+which took 3541 s. Both drawn cells' configurations ended SIGNOFF PASS. The
+oscillator's ended SIGNOFF FAIL for one reason besides the pending rows: the
+range bench's post-processing found only two whole slow periods at the slow
+corner before the range pin changed back. It now counts them until `rng`
+changes back (commit bf2c725); its figures below are that post-processing
+run on the same run's waveforms. Corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
-Every figure is at transistor level with the logic in d_cosim. The timing
-network is its drawn layout, extracted by Magic with R2's body capacitance
-added; every other block, the comparators included, is its schematic, with
-estimated wire loads from the floorplan (see the pending list for why the
-drawn comparator is not in these runs yet). Nothing here is from a model.
+Every figure is at transistor level with the logic in d_cosim. The netlist
+column says what stands for the drawn cells. "Extracted" means the timing
+cell as Magic's extraction with R2's body capacitance, and both comparators
+as their extraction, with every other block as its schematic and
+floorplan wire loads. "Schematic" means a block bench whose cells are not
+drawn. Nothing here is from a model.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | 1.1879 MHz | 0.9942 MHz | 1.5039 MHz |
-| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | 147.55 kHz | 124.55 kHz | 188.45 kHz |
-| output swing, smaller range | at least 90% of vdd | 104.0% | 105.0% | 103.1% |
-| trim reach, fast and slow range (best code) | at most 1% | 0.46%, 0.18% | 0.04%, 0.20% | 0.04%, 0.12% |
-| trim span down, up, fast range | at least 20% each | 22.0%, 22.8% | 21.3%, 21.7% | 22.2%, 23.1% |
-| trim span down, up, slow range | at least 20% each | 22.1%, 22.8% | 22.1%, 22.8% | 22.1%, 22.8% |
-| trim step, largest, fast and slow range | at most 1.5% | 1.497%, 1.482% | 1.439%, 1.480% | **1.513%**, 1.481% |
-| codes to spare, fast and slow range (project row) | at least 1 | 13, 13 | 1, 2 | **0**, 1 |
-| fast-range drift after trim | at most 1.5% | **2.30%** (code 18) | **2.23%** (code 30) | **2.39%** (code 0) |
-| slow-range drift after trim | at most 1.0% | 0.75% (code 18) | 0.75% (code 29) | 0.81% (code 1) |
-| comparator offset sigma, A and B (30 samples) | at most 3 mV | 1.96, 2.13 mV | 1.97, 2.14 mV | 1.93, 2.10 mV |
-| supply current, fast range | at most 40 uA at tt | 28.66 uA | | |
-| start-up, bias | at most 10 us | 0.29 us | 0.37 us | 0.25 us |
-| start-up, first edge (later range) | at most 10 us | 3.32 us | 3.93 us | 2.60 us |
-| estimated cycle jitter (stretch) | at most 0.05% | 0.059% | 0.075% | 0.049% |
-| comparator tail headroom | at least 100 mV (review row) | 524 mV | 297 mV | 736 mV |
-| comparator delay on the ramp | at most 12 ns (review row) | **28.5 ns** | **30.1 ns** | **28.0 ns** |
-| comparator output while unbiased | at least 1.46 V (review row) | 1.80 V | 1.62 V | 1.98 V |
-| sense-node capacitance Cp at the crossing | at most 400 fF (review row) | 379 fF | 390 fF | 359 fF |
-| charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | | 152 Ohm (-20 C), 177 Ohm (85 C) | |
-| shortest clk pulse, en dropped for 50 ns | at least 20 ns (review row) | **0.67 ns** | **0.86 ns** | 40.1 ns |
-| shortest clk pulse, range changed while disabled | at least 20 ns (review row) | 3331 ns | 313 ns | 2603 ns |
-| shortest clk pulse, range changed while running | at least 20 ns (review row) | 421 ns | 503 ns | 332 ns |
-| periods to settle after a range change while running | at most 2 (review row) | 0 | 0 | 0 |
-| bias settling, bias block alone | at most 2 us (review row) | 0.32 us | 0.39 us | 0.29 us |
-| latch dead time | at least 0.3 ns (review row) | 0.95 ns | 1.54 ns | 0.66 ns |
+| row | limit | netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | extracted | 1.1737 MHz | | |
+| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | extracted | 146.58 kHz | | |
+| output swing, smaller range | at least 90% of vdd | extracted | 104.0% | 105.0% | 103.1% |
+| trim reach, fast and slow range (best code) | at most 1% | extracted | 0.67%, 0.62% | 0.63%, 0.58% | 0.63%, 0.54% |
+| trim span down, up, fast range | at least 20% each | extracted | 22.0%, 22.7% | 20.1%, 20.2% | 22.4%, 23.3% |
+| trim span down, up, slow range | at least 20% each | extracted | 22.0%, 22.7% | 22.0%, 22.7% | 22.0%, 22.7% |
+| trim step, largest, fast and slow range | at most 1.5% | extracted | 1.490%, 1.476% | 1.362%, 1.474% | **1.517%**, 1.475% |
+| codes to spare, fast and slow range (project row) | at least 1 | extracted | 12, 12 | 1, 1 | 1, 1 |
+| fast-range drift after trim | at most 1.5% | extracted | **1.70%** (code 19) | **1.64%** (code 29) | **1.93%** (code 1) |
+| slow-range drift after trim | at most 1.0% | extracted | 0.81% | 0.75% | 0.86% |
+| comparator offset sigma, A and B (30 samples) | at most 3 mV | extracted comparators | 2.64, 1.55 mV | 2.67, 1.56 mV | 2.61, 1.54 mV |
+| supply current, fast range | at most 40 uA at tt | extracted | 30.32 uA | | |
+| start-up, bias | at most 10 us | extracted | 0.29 us | 0.37 us | 0.25 us |
+| start-up, first edge (later range) | at most 10 us | extracted | 3.34 us | 3.95 us | 2.62 us |
+| estimated cycle jitter (stretch) | at most 0.05% | extracted | 0.075% | 0.094% | 0.061% |
+| comparator tail headroom | at least 100 mV (review row) | extracted comparator | 521 mV | 293 mV | 734 mV |
+| comparator delay on the ramp | at most 12 ns (review row) | extracted comparator | **38.0 ns** | **39.8 ns** | **37.2 ns** |
+| comparator output while unbiased | at least 1.46 V (review row) | extracted comparator | 1.80 V | 1.62 V | 1.98 V |
+| sense-node capacitance Cp at the crossing | at most 400 fF (review row) | extracted | 391 fF | 398 fF | 375 fF |
+| charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | schematic | | 152 Ohm (-20 C), 177 Ohm (85 C) | |
+| shortest clk pulse, en dropped for 50 ns | at least 20 ns (review row) | extracted | 22.3 ns | 51.7 ns | 52.0 ns |
+| shortest clk pulse, range changed while disabled | at least 20 ns (review row) | extracted | 3353 ns | 3972 ns | 2622 ns |
+| shortest clk pulse, range changed while running | at least 20 ns (review row) | extracted | 426 ns | 501 ns | 336 ns |
+| periods to settle after a range change while running | at most 2 (review row) | extracted | 0 | 0 | 0 |
+| bias settling, bias block alone | at most 2 us (review row) | schematic | 0.32 us | 0.39 us | 0.29 us |
+| latch dead time | at least 0.3 ns (review row) | schematic | 0.95 ns | 1.54 ns | 0.66 ns |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their
-reasons. The fast range's drift misses at every corner since the timing
-network carries R2's whole body capacitance: its linear term must be set
-again (the record of drift_fast attempts, attempt 4). The runt pulse when
-`en` drops for 50 ns is new with the resized comparator and its cause is not
-found yet (with the first cut's comparator netlist in place of today's, the pulse
-bench gives 51.9 ns at tt). The fast corner's largest fast-range step and its codes
-to spare miss by a little. The jitter row is a stretch goal and an estimate from
-`.noise`. The crossed corners, run outside CI, are in
+reasons and their records in `doc/attempts/`. The fast range's drift is now
+set for the drawn cells, and what is left is mostly its supply term through
+the comparator's delay. The fast range's steps differ by 12% between the
+slow and fast corners, so its largest step at the fast corner misses while
+its spans at the slow corner hold. The comparator's delay misses as before,
+now on its extraction. The pulse when `en` drops for 50 ns at tt is 22.3 ns,
+with little to spare: the fast drop detector holds the comparators only
+while the bias has fallen to half, and at tt the bias restarts sooner (the
+failure note on the clk runt). The jitter row is a stretch goal and an
+estimate from `.noise`. The crossed corners, run outside CI, are in
 `doc/crossed_corners.md`.
 
-The whole CI run took 3961 s (66 minutes), over the 60-minute budget. Nearly all of
-it is transients of the whole oscillator, which cost more per time point
-with the drivers, the hold devices and the extracted timing cell than the
-first cut did. The CPU time of each bench, and what is left of the budget,
-are in `doc/simulation_cost.md`. The simulation settings, and the comparison
-that each looser setting had to pass, are in `doc/simulation_settings.md`.
+The CI run took 3541 s (59 minutes) on 8 cores, just within the 60-minute
+budget, with the range bench at the fast corner, a single ngspice run,
+running last. Nearly all of it is transients of the whole oscillator. The
+CPU time of each bench, and what is left of the budget, are in
+`doc/simulation_cost.md`. The simulation settings, and the comparison that
+each looser setting had to pass, are in `doc/simulation_settings.md`.
 
 ## Layout
 
@@ -148,8 +151,8 @@ from the CI run named under Results.
 
 | cell | size | DRC, LVS | row on the cell alone | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| `lectro_timing` | 244.88 x 522.56 um (127,820 um2) | clean, match | capacitance at `ya` against `yb`, fast range at code 17 (at most 0.5%) | 0.18% | 0.16% | 0.20% |
-| `lectro_comparator` | 88.9 x 86.0 um (7,651 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 2.44 mV | 2.38 mV | 2.54 mV |
+| `lectro_timing` | 251.19 x 508.54 um (127,740 um2) | clean, match | capacitance at `ya` against `yb`, fast range at code 17 (at most 0.5%) | 0.17% | 0.15% | 0.19% |
+| `lectro_comparator` | 106.18 x 88.44 um (9,391 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 2.20 mV | 2.12 mV | 2.32 mV |
 
 ![timing cell](doc/lectro_timing.png)
 
@@ -164,9 +167,10 @@ out, so both sides share a centroid and a code's units stay near the base.
 The switches and holds sit in strips along the two side edges, where the
 word ports are. `xa`, `xb`, `x` and `vdd` leave at the bottom edge, each
 sense route with a vss line either side, and `ya` and `yb` at the top. Every
-bottom plate is on vss. In the CI run's extraction the wiring adds 2.4 fF to
-each sense node and none between them, and 361 and 364 fF to the two
-capacitor tops. The cell is about twice the plan's area, because the trim blocks leave
+bottom plate is on vss. In the CI run's extraction the wiring adds 2.5 fF to
+each sense node and none between them, and 400 and 403 fF to the two
+capacitor tops. R2's range segment is three strips of 320 um at the outer
+edges of the resistor field. The cell is about twice the plan's area, because the trim blocks leave
 height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)

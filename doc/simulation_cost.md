@@ -227,3 +227,38 @@ runs took 1.5 to 1.7 times the CPU (section above). At that rate the
 present work alone fills the budget, which is what the CI run of commit
 9ac1764 showed. The cheapest lever left is therefore not in the netlist
 but in how many runs share a core, which was not tried.
+
+## The CI run of commit a38f7ba
+
+The drawn comparator's extraction went into every whole-oscillator bench,
+the fast-range single runs grew from 3.4 to 3.7 nominal periods, and the
+trim and drift benches were cut from four to three ngspice runs at once.
+The whole `.ci/run` in a fresh clone took 3541 s. From the command logs
+(`* cpu total`) and ngspice's own elapsed time:
+
+| bench | tt | slow | fast | from |
+|---|---|---|---|---|
+| trim, CPU | 3286 s | 2967 s | 3957 s | `* cpu total` line of the command log |
+| drift, CPU | 2482 s | 2177 s | 2882 s | `* cpu total` line of the command log |
+| osc, elapsed | 667 s | 589 s | 774 s | ngspice's total elapsed time |
+| latch, elapsed | 29 s | 25 s | 26 s | ngspice's total elapsed time |
+
+Against the CI run of commit 9ac1764, trim took 14% less CPU and drift 8%
+less at the fast corner, although the drawn comparator and the longer
+single runs add work, so three runs at once shared the cores better than
+four. The run ended with the range bench at the fast corner, one 60 us
+transient, running alone for its last minutes.
+
+Nothing of the 60 minutes is left for the model bench, the logic's flow and
+two more faults. Before they go in, the CI's work must shrink. The levers
+that are known, none tried yet:
+
+- The range bench is one run per corner that starts late and ends last.
+  Its two changes of range can run as two transients side by side.
+- The drift bench spends 6 of its 24 runs a corner finding the best code
+  again, which the trim bench has already measured at the same corner.
+- The offset bench's 90 sweeps take 0.1 mV steps over 30 mV, and the
+  crossing could be found with fewer points.
+- signoff runs the three configurations and all corners side by side, so
+  the machine holds two to three ngspice processes a core through most of
+  the run, and each run's CPU grows with that load.
