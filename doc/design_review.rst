@@ -213,10 +213,12 @@ corners and mode changes will expose, and for the cost of its simulations.
        side, and a cheaper setting only where every bench's figures move by
        at most 0.02% of the period at every corner.
      - The cost table and the settings comparison in ``doc/``; the CI time
-       in the README. Open: the design as built (drivers, hold devices and
-       the extracted timing cell) costs 1.4 to 1.8 times the first cut per
-       bench, CI's sharing of cores adds 1.5 to 1.7 times to every run, and
-       the CI run named in the README took longer than 60 minutes.
+       in the README: 3541 s with both drawn cells extracted in the
+       oscillator. Open: the design as built (drivers, hold devices and
+       the extracted cells) costs 1.4 to 1.8 times the first cut per
+       bench, CI's sharing of cores adds to every run, and nothing of the
+       budget is left for the model, the logic's flow and two more faults
+       until the benches' work shrinks (simulation cost page).
    * - RV-2
      - high
      - Switched MIM units with the switch on the metal3 bottom plate hang
@@ -278,9 +280,11 @@ corners and mode changes will expose, and for the cost of its simulations.
      - Top-plate switching with held plates (RV-2), and a bench that
        changes the range both ways while running.
      - Rows ``range_change_pulse`` (at least 20 ns) and
-       ``range_change_settle`` (at most 2 periods), range bench: 332 to
-       503 ns and 0 periods at every corner in the CI run named in the
-       README.
+       ``range_change_settle`` (at most 2 periods), range bench: 336 to
+       501 ns and 0 periods at every corner in the CI run named in the
+       README. The slow range's periods are counted until ``rng`` changes
+       back, because at the slow corner only two of them end before the
+       range pin does.
    * - RV-7
      - medium
      - The best codes run from 0 to 30 of 31, so nothing is left for layout
