@@ -55,3 +55,14 @@ With the extracted comparator, `signoff sim signoff/lectro.toml pulse` gives:
 | tt | 229.25 | 3356.7 | `build/runs/pulse_ext_tt` |
 | slow | 51.74 | 3975.5 | `build/runs/pulse_ext_slow` |
 | fast | 51.99 | 2625.3 | `build/runs/pulse_ext_fast` |
+
+With the timing units refitted for the 960 um range segment, the same
+bench gives 22.26 ns at tt, 51.74 ns at slow and 51.99 ns at fast (runs
+`build/runs/pulse11_*` and the CI run of commit a38f7ba). At tt the
+shortest pulse is no longer a half period but a shortened one after the
+first drop, which shows how little is left: at tt and fast a 50 ns drop
+does not bring the bias current down to half, so the detector does not
+fire, and the output is held high only because the detector's 4/8 um tap
+slows the bias line (`o` peaks at 0.48 V in the reduced testbench). A
+longer memory on `bias_tap`, so that the detector fires on a drop of a
+third, would give the row room; it was not made.
