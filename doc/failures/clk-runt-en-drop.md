@@ -59,7 +59,7 @@ With the extracted comparator, `signoff sim signoff/lectro.toml pulse` gives:
 With the timing units refitted for the 960 um range segment, the same
 bench gives 22.26 ns at tt, 51.74 ns at slow and 51.99 ns at fast (runs
 `build/runs/pulse11_*` and the CI run of commit a38f7ba). At tt the
-shortest pulse is no longer a half period but a shortened one after the
+shortest pulse is no longer a half period but a shortened one during the
 first drop, which shows how little is left: at tt and fast a 50 ns drop
 does not bring the bias current down to half, so the detector does not
 fire, and the output is held high only because the detector's 4/8 um tap
