@@ -213,7 +213,7 @@ corners and mode changes will expose, and for the cost of its simulations.
        side, and a cheaper setting only where every bench's figures move by
        at most 0.02% of the period at every corner.
      - The cost table and the settings comparison in ``doc/``; the CI time
-       in the README: 3541 s with both drawn cells extracted in the
+       in the README: 3589 s with both drawn cells extracted in the
        oscillator. Open: the design as built (drivers, hold devices and
        the extracted cells) costs 1.4 to 1.8 times the first cut per
        bench, CI's sharing of cores adds to every run, and nothing of the

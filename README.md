@@ -76,13 +76,13 @@ The period, step and drift measurements of the command benches are Python
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-a38f7ba with an empty HOME (the whole `signoff run` on every configuration),
-which took 3541 s. Both drawn cells' configurations ended SIGNOFF PASS. The
-oscillator's ended SIGNOFF FAIL for one reason besides the pending rows: the
-range bench's post-processing found only two whole slow periods at the slow
-corner before the range pin changed back. It now counts them until `rng`
-changes back (commit bf2c725); its figures below are that post-processing
-run on the same run's waveforms. Corners are tt (1.8 V, 27 C), slow (ss,
+bf2c725 with an empty HOME (the whole `signoff run` on every configuration),
+which took 3589 s. Both drawn cells' configurations ended SIGNOFF PASS and
+the oscillator's SIGNOFF OPEN: everything that failed is on the pending
+list. An earlier run of commit a38f7ba gave the same figures, but its range
+bench found only two whole slow periods at the slow corner before the range
+pin changed back, so its post-processing now counts them until `rng`
+changes back. Corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 Every figure is at transistor level with the logic in d_cosim. The netlist
@@ -134,9 +134,8 @@ failure note on the clk runt). The jitter row is a stretch goal and an
 estimate from `.noise`. The crossed corners, run outside CI, are in
 `doc/crossed_corners.md`.
 
-The CI run took 3541 s (59 minutes) on 8 cores, just within the 60-minute
-budget, with the range bench at the fast corner, a single ngspice run,
-running last. Nearly all of it is transients of the whole oscillator. The
+The CI run took 3589 s (60 minutes less 11 s) on 8 cores, just within the
+60-minute budget, with the range bench's single ngspice runs running last. Nearly all of it is transients of the whole oscillator. The
 CPU time of each bench, and what is left of the budget, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that
 each looser setting had to pass, are in `doc/simulation_settings.md`.

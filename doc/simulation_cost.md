@@ -247,7 +247,10 @@ Against the CI run of commit 9ac1764, trim took 14% less CPU and drift 8%
 less at the fast corner, although the drawn comparator and the longer
 single runs add work, so three runs at once shared the cores better than
 four. The run ended with the range bench at the fast corner, one 60 us
-transient, running alone for its last minutes.
+transient, running alone for its last minutes. The next run, of commit
+bf2c725 (same circuits, the range bench's post-processing changed), took
+3589 s, 11 s within the budget, with the range bench at all three corners
+running last.
 
 Nothing of the 60 minutes is left for the model bench, the logic's flow and
 two more faults. Before they go in, the CI's work must shrink. The levers
