@@ -312,5 +312,5 @@ corners and mode changes will expose, and for the cost of its simulations.
        minutes.
      - A step cap of 10 ns, the longest within 0.02% of the 2 ns run at
        every corner (simulation settings page).
-     - Run time of ``make osc``: about 5 minutes of CPU in a fresh clone,
-       with the build of the drawn timing cell.
+     - Run time of ``make osc``: 3 minutes 24 seconds (205 s of CPU) in a
+       fresh clone, with the build of both drawn cells.

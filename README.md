@@ -200,9 +200,10 @@ Two commands do all the set-up on a fresh machine:
     make osc     # the whole oscillator at the typical corner, both ranges; prints f_fast_mhz and f_slow_khz
     make test    # the measurement code's tests
 
-In a fresh clone of commit 1e5cb24 with an empty HOME, `make osc` took 4 minutes 50 seconds of
-CPU, most of it the simulation and a minute and a half the drawing and
-extraction of the timing cell, and printed 1.1879 MHz and 147.55 kHz.
+In a fresh clone of commit 6827f65 with an empty HOME, `make osc` took 3
+minutes 24 seconds (205 s of CPU), with the drawing and extraction of both
+cells, and printed 1.1737 MHz and 146.58 kHz; `make test` then passed its
+38 tests.
 
 `make bench-NAME CORNER=slow` runs one bench at one corner, and
 `make signoff` runs the whole sign-off. `make layout` draws both cells with
