@@ -40,7 +40,7 @@ build/extracted/lectro_timing_body.spice: build/extracted/lectro_timing.spice ci
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/lectro_timing.gds doc/lectro_timing.png
-	$(PYTHON_EXE) layout/plot.py build/layout/lectro_comparator.gds doc/lectro_comparator_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/lectro_comparator.gds doc/lectro_comparator_layout.png
 
 # pytest is installed on first use, so that a fresh machine needs nothing else
 # the comparator's script takes a second, so it always runs
