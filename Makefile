@@ -7,7 +7,7 @@ CORNER ?= tt
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl circuits layout layout-comparator extraction picture test osc signoff crossed bench-%
+.PHONY: all rtl logic circuits layout layout-comparator extraction picture test osc signoff crossed bench-%
 
 all: rtl circuits layout extraction
 
@@ -16,6 +16,10 @@ rtl: build/lectro_ctrl.vvp
 build/lectro_ctrl.vvp: rtl/lectro_ctrl.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
+
+# the logic's testbench and reset test in Icarus
+logic:
+	$(PYTHON) -m lectro.logic
 
 # the timing network and its drivers are generated; the committed netlists must match their generator
 circuits:
