@@ -7,7 +7,7 @@ CORNER ?= tt
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl circuits layout layout-comparator extraction picture test osc signoff crossed bench-%
+.PHONY: all rtl circuits layout layout-comparator extraction picture test osc signoff crossed bench-% flow flow-picture
 
 all: rtl circuits layout extraction
 
@@ -67,6 +67,18 @@ bench-%: rtl layout extraction
 
 signoff: rtl layout extraction
 	signoff run $(CONFIG)
+
+# the control logic through ORFS on sky130hd, afresh each time
+FLOW_GDS = build/flow/results/sky130hd/lectro_ctrl/base/6_final.gds
+
+flow:
+	flow/run.sh build/flow
+
+$(FLOW_GDS): rtl/lectro_ctrl.sv flow/config.mk flow/lectro_ctrl.sdc
+	flow/run.sh build/flow
+
+flow-picture: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/picture.py $< doc/lectro_ctrl_layout.png
 
 # each block's shortest bench at the crossed corners of benches/design.toml, outside CI, without
 # mismatch samples; run with make -j N crossed, the results are written up in doc/crossed_corners.md

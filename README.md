@@ -183,6 +183,28 @@ mirror. Its wiring adds 15.8 fF to the second-stage output, which takes the
 delay from 28.5 to about 38 ns at tt. The oscillator's configuration
 simulates this extraction, and the timing units are sized with it in place.
 
+![control logic](doc/lectro_ctrl_layout.png)
+
+The control logic is placed and routed by the stock OpenROAD flow
+(OpenROAD-flow-scripts, platform sky130hd) in a die of 70 x 70 um, with its
+settings in `flow/config.mk`. `flow/run.sh` runs the flow into a build folder
+(`make flow` uses `build/flow`) and then times the routed block with OpenSTA
+on OpenRCX's parasitics, at ss, -40 C, 1.60 V and at ff, -40 C, 1.95 V
+together, with 5% derates. It prints the worst setup and hold slack over both
+corners and the violations that the detailed router left. As a command
+bench, `python3 -m lectro.flow` runs it into `$SIGNOFF_DIR` and passes these
+three figures on to the rows `flow_setup`, `flow_hold` and `flow_routing`.
+
+| constraint in `flow/lectro_ctrl.sdc` | value |
+|---|---|
+| `clk` period | 400 ns (the fast range runs at most about 1.8 MHz at the fast corner) |
+| `trim_we` period | 100 ns |
+| `trim`, `trim_range` | valid from 60 ns before the rising edge of `trim_we` to 5 ns after it |
+| `rng`, `tf`, `ts` | settled within 20 ns of the rising edge of `clk`, into 50 fF |
+| `en`, `range`, `rst_n` | not timed (asynchronous) |
+
+`make flow-picture` redraws the image from the flow's GDS.
+
 `make layout` draws both cells into `build/layout`, `make extraction` writes
 the timing cell's extraction with R2's body capacitance, and `make picture`
 redraws both images.
