@@ -22,9 +22,19 @@ cw out 0 10f
 .control
 set num_threads=1
 save v(vdd) v(out)
-dc vdelta -10m 10m 0.1m
+* coarse sweep, then 0.1 mV steps on the same grid around the crossing; the fine points
+* are those of a single 0.1 mV sweep over +-10 mV, at a quarter of its cost
+dc vdelta -10m 10m 1m
 let half = v(vdd)[0]/2
-meas dc trip when v(out)=$&half fall=1
+meas dc coarse when v(out)=$&half fall=1
+* the fine run makes a new plot, so the levels are kept as variables
+set half = "$&half"
+let edge = (floor(coarse*1e4 + 0.5) - 15)*1e-4
+set from = "$&edge"
+let edge = (floor(coarse*1e4 + 0.5) + 15)*1e-4
+set to = "$&edge"
+dc vdelta $from $to 0.1m
+meas dc trip when v(out)=$half fall=1
 let offset_mv = 1000*trip
 print offset_mv
 .endc

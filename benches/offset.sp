@@ -30,11 +30,29 @@ cw_reseta reset_n 0 10f
 .control
 set num_threads=1
 save v(vdd) v(reset_n) v(set_n)
-dc vdelta -15m 15m 0.1m
+* coarse sweep, then 0.1 mV steps on the same grid around each crossing; the fine points
+* are those of a single 0.1 mV sweep over +-15 mV, at a fifth of its cost
+dc vdelta -15m 15m 1m
 let half = v(vdd)[0]/2
-meas dc ta when v(reset_n)=$&half fall=1
-meas dc tb when v(set_n)=$&half fall=1
+meas dc coarse_a when v(reset_n)=$&half fall=1
+meas dc coarse_b when v(set_n)=$&half fall=1
+* each dc run makes a new plot, so the levels are kept as variables
+set half = "$&half"
+let edge = (floor(coarse_a*1e4 + 0.5) - 15)*1e-4
+set from_a = "$&edge"
+let edge = (floor(coarse_a*1e4 + 0.5) + 15)*1e-4
+set to_a = "$&edge"
+let edge = (floor(coarse_b*1e4 + 0.5) - 15)*1e-4
+set from_b = "$&edge"
+let edge = (floor(coarse_b*1e4 + 0.5) + 15)*1e-4
+set to_b = "$&edge"
+dc vdelta $from_a $to_a 0.1m
+meas dc ta when v(reset_n)=$half fall=1
 let a_mv = 1000*ta
+set a_mv = "$&a_mv"
+dc vdelta $from_b $to_b 0.1m
+meas dc tb when v(set_n)=$half fall=1
+let a_mv = $a_mv
 let b_mv = 1000*tb
 print a_mv b_mv
 .endc

@@ -1,0 +1,296 @@
+"""Period model of LECTRO: each half period is the charge of the R1, Cp, R2, C network up to the
+comparator's threshold, plus the comparator's and the latch's delay."""
+
+import functools
+import math
+import random
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+TARGET_HZ = {"fast": 1.2e6, "slow": 150e3}
+CODES = range(32)
+RESET_CODE = 17
+
+
+class ModelError(ValueError):
+    """A parameter is missing, not a number, or outside what the network can hold."""
+
+
+@dataclass(frozen=True)
+class Side:
+    """What one side of the oscillator presents at one condition, in ohms, farads, volts and seconds.
+
+    R2 is split into its strips, each with its body capacitance half at either end, as drawn and
+    extracted. In the slow range the range strips are bypassed and their bodies sit on the
+    capacitor top, which the caller adds to c_top.
+    """
+
+    r1: tuple          # R1 strips from vdd to x, shared by both sides
+    c_r1: tuple        # body capacitance of each R1 strip, half at either end
+    c_x: float         # x: both charge switches and the wires
+    r_on: float        # charge switch, x to the sense node
+    c_sense: float     # sense node: comparator input, switch junction and wires (Cp)
+    r2: tuple          # R2 strips from the sense node to the capacitor top
+    c_body: tuple      # body capacitance of each strip
+    c_top: float       # timing capacitor at the code, with its switch junctions and wire
+    v_threshold: float  # vref plus the comparator's offset
+    delay: float       # threshold crossing to the swapped charge switches
+
+    def check(self):
+        for strips, bodies, name in ((self.r2, self.c_body, "R2"), (self.r1, self.c_r1, "R1")):
+            if not isinstance(strips, tuple) or not isinstance(bodies, tuple) or len(strips) != len(bodies) or not strips:
+                raise ModelError(f"{name} needs one body capacitance for each strip")
+        values = [self.c_x, self.r_on, self.c_sense, self.c_top, self.v_threshold, self.delay,
+                  *self.r1, *self.c_r1, *self.r2, *self.c_body]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ModelError(f"a parameter is not a number: {self}")
+        if min(self.c_x, self.r_on, self.c_sense, self.c_top, *self.r1, *self.r2) <= 0:
+            raise ModelError(f"a resistance or capacitance is not positive: {self}")
+        if min(self.c_body + self.c_r1) < 0 or self.delay < 0:
+            raise ModelError(f"a body capacitance or delay is negative: {self}")
+
+
+@dataclass(frozen=True)
+class Charge:
+    time: float        # switch closing to the threshold crossing
+    slope: float       # sense-node slope at the crossing, V/s
+    shared: tuple      # x and R1's inner nodes at the end of the half period, where the other side starts
+
+
+def network(side):
+    """Conductance and capacitance of the chain vdd - R1 strips - x - switch - sense - R2 strips - top.
+
+    Nodes: x, the sense node, R2's inner nodes, the top, then R1's inner nodes from x towards vdd.
+    """
+    strips = len(side.r2)
+    inner = len(side.r1) - 1
+    nodes = strips + 2 + inner
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros(nodes)
+
+    def resistor(first, second, value):
+        conductance[first, first] += 1 / value
+        conductance[second, second] += 1 / value
+        conductance[first, second] -= 1 / value
+        conductance[second, first] -= 1 / value
+
+    # R1 from x back to vdd, which is a source
+    chain = [0] + [strips + 2 + index for index in range(inner)]
+    for index, (value, body) in enumerate(zip(reversed(side.r1), reversed(side.c_r1))):
+        capacitance[chain[index]] += body / 2
+        if index + 1 < len(chain):
+            resistor(chain[index], chain[index + 1], value)
+            capacitance[chain[index + 1]] += body / 2
+        else:
+            conductance[chain[index], chain[index]] += 1 / value
+    resistor(0, 1, side.r_on)
+    for strip, (value, body) in enumerate(zip(side.r2, side.c_body)):
+        resistor(1 + strip, 2 + strip, value)
+        capacitance[1 + strip] += body / 2
+        capacitance[2 + strip] += body / 2
+    capacitance[0] += side.c_x
+    capacitance[1] += side.c_sense
+    capacitance[strips + 1] += side.c_top
+    # an attofarad on every node keeps the matrix regular where a strip has no body capacitance
+    return conductance, capacitance + 1e-18
+
+
+def shared_nodes(side):
+    strips = len(side.r2)
+    return [0] + [strips + 2 + index for index in range(len(side.r1) - 1)]
+
+
+@functools.lru_cache(maxsize=4096)
+def modes_of(side):
+    """Decay rates and mode shapes of the network: with Q L Q' the eigenvalues of the symmetric
+    C^-1/2 G C^-1/2, v(t) = vdd + C^-1/2 Q exp(-L t) Q' C^1/2 (v0 - vdd), since every node settles at vdd."""
+    conductance, capacitance = network(side)
+    scale = 1 / np.sqrt(capacitance)
+    rates, vectors = np.linalg.eigh(conductance * scale[:, None] * scale[None, :])
+    return rates, vectors, scale
+
+
+def charge(side, vdd, shared):
+    """The sense node from 0 V (capacitor and R2 discharged, x and R1 as the other side left them)
+    up to the threshold. shared holds x and R1's inner nodes; a single number is taken as x with R1
+    at its steady profile."""
+    side.check()
+    if not 0 < side.v_threshold < vdd:
+        raise ModelError(f"threshold {side.v_threshold:.4g} V is outside 0 to {vdd:.4g} V")
+    rates, vectors, scale = modes_of(side)
+    start = np.zeros(len(scale))
+    nodes = shared_nodes(side)
+    if isinstance(shared, (int, float)):
+        # steady current through R1 while x sits at shared
+        length = len(nodes)
+        shared = [vdd - (vdd - shared) * (length - index) / length for index in range(length)]
+    start[nodes] = shared
+    weights = vectors.T @ ((start - vdd) / scale)
+    sense = scale[1] * vectors[1] * weights
+
+    def voltage(time):
+        return vdd + float(sense @ np.exp(-rates * time))
+
+    # bracket, then Newton's method kept inside the bracket, to a femtosecond
+    low, high = 0.0, 1e-9
+    while voltage(high) < side.v_threshold:
+        low, high = high, high * 2
+        if high > 1:
+            raise ModelError("the sense node never reaches the threshold")
+    time = (low + high) / 2
+    for _ in range(100):
+        error = voltage(time) - side.v_threshold
+        if error < 0:
+            low = time
+        else:
+            high = time
+        slope = float(-(sense * rates) @ np.exp(-rates * time))
+        step = time - error / slope if slope > 0 else (low + high) / 2
+        time = step if low < step < high else (low + high) / 2
+        if high - low < 1e-15 or abs(error) < 1e-12:
+            break
+    else:
+        raise ModelError("the threshold crossing did not converge")
+    slope = float(-(sense * rates) @ np.exp(-rates * time))
+    decay = np.exp(-rates * (time + side.delay))
+    end = tuple(vdd + float((scale[node] * vectors[node] * weights) @ decay) for node in nodes)
+    return Charge(time, slope, end)
+
+
+def period(side_a, side_b, vdd):
+    """Both half periods, each starting with x where the other side left it."""
+    shared = side_b.v_threshold
+    for _ in range(3):
+        half_a = charge(side_a, vdd, shared)
+        half_b = charge(side_b, vdd, half_a.shared)
+        shared = half_b.shared
+    return half_a.time + side_a.delay + half_b.time + side_b.delay, half_a, half_b
+
+
+def frequency(side_a, side_b, vdd):
+    return 1 / period(side_a, side_b, vdd)[0]
+
+
+# Parameters at one condition, as the block benches give them
+
+@dataclass
+class Blocks:
+    """Block-bench values at one corner, each a function of temperature (C) and supply (V)."""
+
+    r1: callable            # (temp) -> tuple of R1 strip resistances
+    c_r1: callable          # () -> tuple of R1 strip body capacitances
+    r2_strips: callable      # (temp, band) -> tuple of strip resistances
+    c_body: callable         # (band) -> tuple of strip body capacitances, and the bypassed ones
+    r_on: callable           # (temp, vdd) -> ohm
+    c_x: callable            # (temp, vdd) -> F
+    c_sense: callable        # (temp, vdd) -> F
+    c_top: callable          # (temp, band, code) -> F
+    vref: callable           # (temp, vdd) -> V
+    offset: callable         # (temp, vdd, comparator) -> V, systematic
+    delay: callable          # (temp, vdd, band, slope, comparator) -> s, crossing to swapped switches
+    mismatch: dict = field(default_factory=dict)
+
+    def side(self, temp, vdd, band, code, comparator, slope):
+        strips, bypassed = self.c_body(band)
+        offsets = self.mismatch.get("offset", {})
+        r2_scale = self.mismatch.get("r2", {}).get(comparator, 1.0)
+        c_scale = self.mismatch.get("c", {}).get(comparator, 1.0)
+        return Side(
+            r1=self.r1(temp),
+            c_r1=self.c_r1(),
+            c_x=self.c_x(temp, vdd),
+            r_on=self.r_on(temp, vdd),
+            c_sense=self.c_sense(temp, vdd),
+            r2=tuple(value * r2_scale for value in self.r2_strips(temp, band)),
+            c_body=strips,
+            c_top=self.c_top(temp, band, code) * c_scale + bypassed,
+            v_threshold=self.vref(temp, vdd) + self.offset(temp, vdd, comparator) + offsets.get(comparator, 0.0),
+            delay=self.delay(temp, vdd, band, slope, comparator),
+        )
+
+    def frequency(self, temp, vdd, band, code):
+        """The delays depend on the slope at the crossing, so the slope is found first."""
+        slopes = {"a": None, "b": None}
+        for _ in range(3):
+            side_a = self.side(temp, vdd, band, code, "a", slopes["a"])
+            side_b = self.side(temp, vdd, band, code, "b", slopes["b"])
+            total, half_a, half_b = period(side_a, side_b, vdd)
+            if slopes["a"] is not None and abs(half_a.slope / slopes["a"] - 1) < 1e-4:
+                break
+            slopes = {"a": half_a.slope, "b": half_b.slope}
+        return 1 / total
+
+
+# What the model runs
+
+def trim_table(blocks, band, temp=27, vdd=1.8):
+    return {code: blocks.frequency(temp, vdd, band, code) for code in CODES}
+
+
+def best_code(table, band):
+    return min(table, key=lambda code: abs(table[code] / TARGET_HZ[band] - 1))
+
+
+def trim_figures(table, band):
+    code = best_code(table, band)
+    ordered = [table[code] for code in sorted(table)]
+    return {
+        "code": code,
+        "error_pct": abs(table[code] / TARGET_HZ[band] - 1) * 100,
+        "span_down_pct": (1 - min(ordered[:RESET_CODE]) / table[RESET_CODE]) * 100,
+        "span_up_pct": (max(ordered[RESET_CODE + 1:]) / table[RESET_CODE] - 1) * 100,
+        "step_pct": max(abs(high / low - 1) for low, high in zip(ordered, ordered[1:])) * 100,
+        "spare_codes": min(code - CODES[0], CODES[-1] - code),
+    }
+
+
+def drift(blocks, band, code, temperatures, supplies, trim_temp=27, trim_vdd=1.8):
+    """Largest deviation in % from the frequency at the trim condition, and every point's frequency."""
+    reference = blocks.frequency(trim_temp, trim_vdd, band, code)
+    points = {(temp, vdd): blocks.frequency(temp, vdd, band, code) for vdd in supplies for temp in temperatures}
+    worst = max(abs(value / reference - 1) for value in points.values()) * 100
+    return worst, reference, points
+
+
+def with_mismatch(blocks, draw):
+    return replace(blocks, mismatch=draw)
+
+
+def mismatch_draws(count, seed, offset_sigma, r2_sigma, c_sigma):
+    """Fixed-seed draws of each side's offset, R2 and capacitor, as relative or absolute shifts."""
+    generator = random.Random(seed)
+    draws = []
+    for _ in range(count):
+        draws.append({
+            "offset": {side: generator.gauss(0, offset_sigma) for side in "ab"},
+            "r2": {side: 1 + generator.gauss(0, r2_sigma) for side in "ab"},
+            "c": {side: 1 + generator.gauss(0, c_sigma) for side in "ab"},
+        })
+    return draws
+
+
+def quadratic(points):
+    """The parabola through three (x, y) points, as a function of x."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+
+    def value(x):
+        return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+    return value
+
+
+def interpolate(table, x):
+    """Piecewise-linear interpolation in a sorted {x: y} table, held flat beyond its ends."""
+    keys = sorted(table)
+    if not keys:
+        raise ModelError("empty table")
+    if x <= keys[0]:
+        return table[keys[0]]
+    if x >= keys[-1]:
+        return table[keys[-1]]
+    for low, high in zip(keys, keys[1:]):
+        if low <= x <= high:
+            return table[low] + (table[high] - table[low]) * (x - low) / (high - low)
+    raise ModelError(f"{x} is not inside the table")

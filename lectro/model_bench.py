@@ -1,0 +1,603 @@
+"""Model bench: the blocks at this corner, the period model built from them, and the whole oscillator beside it."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .oscillator import frequency as transistor_frequency
+from .simulate import ROOT, SimulationError, cpu_lines, cpu_seconds, log_problems, run_bench
+
+BANDS = ("fast", "slow")
+SWEEP_TEMPS = tuple(range(-20, 90, 5))
+SWEEP_SUPPLIES = (1.62, 1.8, 1.98)
+TRIM_TEMP, TRIM_VDD = 27, 1.8
+AGREEMENT_TEMPS = (-20, 27, 85)
+# block conditions: three temperatures at 1.8 V, and both ends of the supply at 27 C
+BLOCK_TEMPS = (-20, 27, 85)
+CONDITIONS = [(temp, TRIM_VDD) for temp in BLOCK_TEMPS] + [(TRIM_TEMP, 1.62), (TRIM_TEMP, 1.98)]
+K_NOMINAL = 8 / 25
+# top-level wire loads, as in the top level's floorplan estimate
+WIRE_X, WIRE_SENSE, WIRE_OUT = 20e-15, 5e-15, 10e-15
+
+# mismatch, from the kit's constants: res_generic_po 0.12 and cap_mim_m3_1 0.0047 over the root
+# of the area in um2; the comparators at the specification's offset sigma limit, 3 mV
+YIELD_SAMPLES = 200
+YIELD_SEED = 20261220
+OFFSET_SIGMA = 3e-3
+TIMING_CELL = ROOT / "circuits" / "lectro_timing.spice"
+
+
+class Blocks:
+    """Runs the block decks of one corner and reads what they print."""
+
+    def __init__(self, setting):
+        self.setting = setting
+        pins = re.search(r"(?ms)^\.subckt\s+lectro_timing\s+(.*?)\n(?!\+)", TIMING_CELL.read_text())
+        if not pins:
+            raise SimulationError(f"no lectro_timing subcircuit in {TIMING_CELL}")
+        self.word_pins = pins.group(1).replace("+", " ").split()[7:]
+        strips = re.findall(r"(?m)^xr2a(\w*?)\d+\s+\S+\s+\S+\s+sky130_fd_pr__res_generic_po\s+w=([\d.]+)\s+l=([\d.]+)",
+                            TIMING_CELL.read_text())
+        self.strips = [("range" if name == "range" else "main", float(width), float(length)) for name, width, length in strips]
+        if not self.strips or "main" not in {kind for kind, _, _ in self.strips}:
+            raise SimulationError(f"no R2 strips of side A in {TIMING_CELL}")
+        r1 = re.findall(r"(?m)^xr1\d+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po\s+w=([\d.]+)\s+l=([\d.]+)",
+                        TIMING_CELL.read_text())
+        self.r1_strips = [(float(width), float(length)) for width, length in r1]
+        if not self.r1_strips:
+            raise SimulationError(f"no R1 strips in {TIMING_CELL}")
+
+    # words of the timing cell
+
+    def words(self, band, code):
+        units = 31 - code
+        slow = band == "slow"
+        levels = {"rng_on": slow}
+        for index in range(31):
+            levels[f"tf{index}_on"] = not slow and index < units
+            levels[f"ts{index}_on"] = slow and index < units
+        for name in list(levels):
+            levels[name[:-3] + "_n"] = not levels[name]
+        return [levels[pin] for pin in self.word_pins]
+
+    # running a deck
+
+    def run(self, name, lines):
+        folder = self.setting.folder
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join([f"* LECTRO model block {name}", f'.include "{self.setting.header}"',
+                                   f'.include "{self.setting.netlist}"', *lines, ".end"]) + "\n")
+        log = folder / f"{name}.log"
+        with log.open("w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+        text = log.read_text()
+        problems = log_problems(text)
+        if os.waitstatus_to_exitcode(status) or problems:
+            raise SimulationError(f"ngspice failed in {name}: {(problems or ['exit code'])[0]}; see {name}.log")
+        return values(text, name)
+
+    # resistors, charge switch and vref over temperature, at each supply
+
+    def resistors(self):
+        lines = ["vsupply vdd 0 1.8", "vhigh high 0 1.8", "vlow low 0 0"]
+        fast = " ".join("high" if level else "low" for level in self.words("fast", model.RESET_CODE))
+        slow = " ".join("high" if level else "low" for level in self.words("slow", model.RESET_CODE))
+        lines += [
+            f"xfast vdd 0 f_x f_xa f_xb 0 0 {fast} lectro_timing",
+            "vfx f_x 0 0.6", "vfxa f_xa 0 0.3", "vfxb f_xb 0 0",
+            f"xslow vdd 0 s_x s_xa s_xb 0 0 {slow} lectro_timing",
+            "vsx s_x 0 0.6", "vsxa s_xa 0 0.3", "vsxb s_xb 0 0",
+            "xthreshold vdd 0 high vref t_x t_xa t_xb t_ya t_yb high low lectro_threshold",
+            "vtx t_x 0 0.6", "vtxa t_xa 0 0.59", "rtxb t_xb 0 1meg", "rtya t_ya 0 1k", "rtyb t_yb 0 1k",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ]
+        for supply in SWEEP_SUPPLIES:
+            threshold = K_NOMINAL * supply
+            lines += [
+                f"alter vsupply dc={supply}", f"alter vhigh dc={supply}",
+                f"alter vtx dc={threshold + 0.01:.4f}", f"alter vtxa dc={threshold:.4f}",
+                "dc temp -20 85 1",
+                f"wrdata resistors_{supply:.2f}.txt i(vfx) i(vfxa) i(vsxa) i(vtx) v(vref)",
+            ]
+        lines.append(".endc")
+        self.run("resistors", lines)
+        found = {}
+        for supply in SWEEP_SUPPLIES:
+            table = columns((self.setting.folder / f"resistors_{supply:.2f}.txt").read_text(), "temp-sweep")
+            threshold = K_NOMINAL * supply
+            for index, temp in enumerate(table["temp-sweep"]):
+                temp = round(temp)
+                found[temp, supply] = {
+                    "r1": (supply - 0.6) / abs(table["i(vfx)"][index]),
+                    "r2_fast": 0.3 / abs(table["i(vfxa)"][index]),
+                    "r2_slow": 0.3 / abs(table["i(vsxa)"][index]),
+                    "r_on": 0.01 / abs(table["i(vtx)"][index]),
+                    "vref": table["v(vref)"][index],
+                }
+            if sorted({temp for temp, other in found if other == supply}) != list(range(-20, 86)):
+                raise SimulationError(f"the resistor sweep at {supply} V missed temperatures")
+        return found
+
+    # capacitance at the capacitor top for every code, the sense-node and x wiring, and body scale
+
+    def capacitors(self):
+        omega = 2 * math.pi * 10e3
+        sources = [f"v_{pin} {pin} 0 dc 0" for pin in self.word_pins]
+        lines = ["vsupply vdd 0 1.8", *sources,
+                 f"xcell vdd meter c_x c_xa c_xb c_ya c_yb {' '.join(self.word_pins)} lectro_timing",
+                 "vmeter meter 0 0",
+                 "vcx c_x 0 dc 0.6 ac 0", "vcxa c_xa 0 dc 0.3 ac 1", "vcya c_ya 0 dc 0.3 ac 1",
+                 "vcxb c_xb 0 0", "vcyb c_yb 0 0",
+                 "vprobe probe 0 dc 0 ac 1", "cprobe probe 0 1p scale={sw_fox_poly_cap}",
+                 # one R1 strip alone, both ends driven: the kit's body capacitance of res_high_po
+                 *[f"xr1probe{index} r1probe{index} r1probe{index} 0 sky130_fd_pr__res_high_po w={width} l={length}\n"
+                   f"vr1probe{index} r1probe{index} 0 dc 0 ac 1" for index, (width, length) in enumerate(self.r1_strips)],
+                 ".control", "set num_threads=1"]
+        levels = {}
+
+        def code_lines(band, code):
+            out = []
+            for pin, level in zip(self.word_pins, self.words(band, code)):
+                if levels.get(pin) != level:
+                    out.append(f"alter v_{pin} dc={1.8 if level else 0}")
+                    levels[pin] = level
+            return out
+
+        def measure(name, current="i(vcxa) + i(vcya)"):
+            return ["ac lin 1 10k 10k", f"let {name} = abs(imag({current})) / {omega!r}",
+                    f'echo "{name} = $&{name}"']
+
+        for temp in (TRIM_TEMP, *[other for other in BLOCK_TEMPS if other != TRIM_TEMP]):
+            lines.append(f"option temp={temp}")
+            for band in BANDS:
+                codes = model.CODES if temp == TRIM_TEMP else [model.RESET_CODE]
+                for code in codes:
+                    lines += code_lines(band, code) + measure(f"c_{band}_{code}_{temp + 100}")
+        lines.append(f"option temp={TRIM_TEMP}")
+        lines += code_lines("fast", model.RESET_CODE)
+        # to vss alone, so that each body capacitor counts with its node's share of the drive
+        lines += ["alter vcya ac=0"] + measure("c_sense_only", "i(vmeter)")
+        lines += ["alter vcxa ac=0", "alter vcx ac=1"] + measure("c_x_cell", "i(vcx)")
+        for index in range(len(self.r1_strips)):
+            lines += [f"let c_r1_{index} = abs(imag(i(vr1probe{index}))) / {omega!r}", f'echo "c_r1_{index} = $&c_r1_{index}"']
+        lines += ["let body_scale = abs(imag(i(vprobe))) / {:.10g} / 1e-12".format(omega), 'echo "body_scale = $&body_scale"',
+                  ".endc"]
+        return self.run("capacitors", lines)
+
+    # sense node and x with the comparators, threshold and bias: charge to the threshold
+
+    def sense(self):
+        def charge_deck(condition):
+            temp, supply = condition
+            threshold = K_NOMINAL * supply
+            tag = f"{temp + 100}_{supply * 100:.0f}"
+            ramp_end = 2.6e-6 + 350e-9 * (threshold + 0.05) / threshold
+            lines = [f"vsupply vdd 0 {supply}",
+                     f"ven en_src 0 pwl(0 0 100n 0 102n {supply})", "ren en_src en 1k",
+                     "xbias vdd 0 en ib_a ib_b lectro_bias",
+                     "xthreshold vdd 0 en vref x xa xb ya yb phia phib lectro_threshold",
+                     f"vphia phia 0 {supply}", "vphib phib 0 0", "rya ya 0 1k", "ryb yb 0 1k", "rxb xb 0 1meg",
+                     "xcompa vdd 0 vref xa ib_a reset_n lectro_comparator",
+                     "xcompb vdd 0 vref xb ib_b set_n lectro_comparator",
+                     "xlatch vdd 0 en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch",
+                     f"cw_x x 0 {WIRE_X}", f"cw_xa xa 0 {WIRE_SENSE}", f"cw_xb xb 0 {WIRE_SENSE}",
+                     f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}",
+                     f"vsense xa 0 pwl(0 0 2.6u 0 {ramp_end:.6g} {threshold + 0.05:.5f})",
+                     f".temp {temp}",
+                     ".control", "set num_threads=1",
+                     "tran 0.5n 3u 0 1n",
+                     f"meas tran t_cross when v(xa)={threshold:.5f} rise=1",
+                     "meas tran charge integ i(vsense) from=2.6u to=$&t_cross",
+                     f"let c_total_{tag} = abs(charge) / {threshold:.5f}",
+                     f'echo "c_total_{tag} = $&c_total_{tag}"', ".endc"]
+            return self.run(f"sense_{tag}", lines)
+
+        found = {}
+        for part in map(charge_deck, CONDITIONS):
+            found.update(part)
+        # x with both switches open
+        lines_x = ["vsupply vdd 0 1.8", "ven en 0 1.8",
+                   "xthreshold vdd 0 en vref x xa xb ya yb 0 0 lectro_threshold",
+                   "vx x 0 dc 0.6 ac 1", "rxa xa 0 1meg", "rxb xb 0 1meg", "rya ya 0 1k", "ryb yb 0 1k",
+                   f"cw_x x 0 {WIRE_X}", ".control", "set num_threads=1"]
+        for temp, supply in CONDITIONS:
+            tag = f"{temp + 100}_{supply * 100:.0f}"
+            lines_x += [f"option temp={temp}", f"alter vsupply dc={supply}", f"alter ven dc={supply}",
+                        "ac lin 1 10k 10k", f"let c_x_{tag} = abs(imag(i(vx))) / {2 * math.pi * 10e3!r}",
+                        f'echo "c_x_{tag} = $&c_x_{tag}"']
+        lines_x.append(".endc")
+        found.update(self.run("sense_x", lines_x))
+        return found
+
+    # comparator offsets at the threshold's common mode, without mismatch
+
+    def offsets(self):
+        lines = ["vsupply vdd 0 1.8", "ven en 0 1.8",
+                 "xbias vdd 0 en ib_a ib_b lectro_bias",
+                 "xthreshold vdd 0 en vref x xa_switch xb_switch ya yb 0 0 lectro_threshold",
+                 "rx x 0 1meg", "rya ya 0 1k", "ryb yb 0 1k",
+                 "vdelta drive vref dc 0", "rxa drive xa 10k", "rxb drive xb 10k",
+                 "xcompa vdd 0 vref xa ib_a reset_n lectro_comparator",
+                 "xcompb vdd 0 vref xb ib_b set_n lectro_comparator",
+                 "xlatch vdd 0 en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch",
+                 f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}",
+                 ".control", "set num_threads=1"]
+        for temp, supply in CONDITIONS:
+            tag = f"{temp + 100}_{supply * 100:.0f}"
+            lines += [f"option temp={temp}", f"alter vsupply dc={supply}", f"alter ven dc={supply}"]
+            for side, out in (("a", "reset_n"), ("b", "set_n")):
+                lines += ["dc vdelta -15m 15m 1m",
+                          f"meas dc coarse when v({out})={supply / 2} fall=1",
+                          "let edge = (floor(coarse*1e4 + 0.5) - 15)*1e-4", 'set from = "$&edge"',
+                          "let edge = (floor(coarse*1e4 + 0.5) + 15)*1e-4", 'set to = "$&edge"',
+                          "dc vdelta $from $to 0.1m",
+                          f"meas dc offset_{side}_{tag} when v({out})={supply / 2} fall=1",
+                          f'echo "offset_{side}_{tag} = $&offset_{side}_{tag}"']
+        lines.append(".endc")
+        return self.run("offsets", lines)
+
+    # delay from the threshold crossing to the swapped phases, on the sense-node waveform
+
+    def delays(self, name, supply, temp, band, waveform, offsets):
+        """waveform: (time, volts) of the sense node from the model, from the switch closing."""
+        start_b, start_a = 2.6e-6, 3.4e-6
+        length = waveform[-1][0]
+        back_a = start_a + length + 300e-9
+        start_b2 = back_a + 300e-9
+        stop = start_b2 + length + 300e-9
+
+        def shaped(start):
+            return " ".join(f"{start + time:.6g} {volts:.5f}" for time, volts in waveform)
+
+        lines = [f"vsupply vdd 0 {supply}", f"ven en_src 0 pwl(0 0 100n 0 102n {supply})", "ren en_src en 1k",
+                 "xbias vdd 0 en ib_a ib_b lectro_bias",
+                 "xthreshold vdd 0 en vref x xa xb ya yb phi_a phi_b lectro_threshold",
+                 "rya ya 0 1k", "ryb yb 0 1k",
+                 "xcompa vdd 0 vref xa ib_a reset_n lectro_comparator",
+                 "xcompb vdd 0 vref xb ib_b set_n lectro_comparator",
+                 "xlatch vdd 0 en set_n reset_n phi_a phi_b clk lectro_latch",
+                 f"cw_x x 0 {WIRE_X}", f"cw_xa xa 0 {WIRE_SENSE}", f"cw_xb xb 0 {WIRE_SENSE}",
+                 f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}", "cload clk 0 50f",
+                 # B first sets the latch to A charging, then A fires, then B fires
+                 f"bthreshold_a threshold_a 0 v=v(vref)+{offsets['a']:.6g}",
+                 f"bthreshold_b threshold_b 0 v=v(vref)+{offsets['b']:.6g}",
+                 f"vsa sa 0 pwl(0 0 {shaped(start_a)} {back_a:.6g} {waveform[-1][1]:.5f} {back_a + 20e-9:.6g} 0)",
+                 f"vsb sb 0 pwl(0 0 {start_b:.6g} 0 {start_b + 100e-9:.6g} {supply * 0.5:.4f} {start_b + 300e-9:.6g} {supply * 0.5:.4f}"
+                 f" {start_b + 320e-9:.6g} 0 {shaped(start_b2)})",
+                 "rsa sa xa 1k", "rsb sb xb 1k",
+                 f".temp {temp}",
+                 ".control", "set num_threads=1",
+                 f"tran 0.2n {stop:.6g} 0 1n",
+                 f"meas tran cross_a when v(xa)=v(threshold_a) rise=1 td={start_a:.6g}",
+                 f"meas tran swap_a when v(phi_b)={supply / 2} rise=1 td={start_a:.6g}",
+                 f"meas tran cross_b when v(xb)=v(threshold_b) rise=1 td={start_b2:.6g}",
+                 f"meas tran swap_b when v(phi_a)={supply / 2} rise=1 td={start_b2:.6g}",
+                 "let delay_a = swap_a - cross_a", 'echo "delay_a = $&delay_a"',
+                 "let delay_b = swap_b - cross_b", 'echo "delay_b = $&delay_b"',
+                 ".endc"]
+        return self.run(name, lines)
+
+
+def values(text, name):
+    """Every 'name = number' line that a deck echoed; a name printed twice, or a bad number, fails."""
+    found = {}
+    for line in text.splitlines():
+        # echo writes "name = value"; meas pads its own lines, which are left out
+        match = re.fullmatch(r"([a-z]\w*) = (\S+)", line.strip()) if "  " not in line.strip() else None
+        if not match:
+            continue
+        key, number = match.groups()
+        if re.fullmatch(r"(c_|offset_|delay_|body_scale)\w*", key) is None:
+            continue
+        try:
+            value = float(number)
+        except ValueError:
+            raise SimulationError(f"{name}: {key} is not a number: {number}") from None
+        if not math.isfinite(value) or key in found:
+            raise SimulationError(f"{name}: {key} is not finite or printed twice")
+        found[key] = value
+    return found
+
+
+def columns(text, scale):
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows or rows[0][0] != scale:
+        raise SimulationError(f"a table does not start with {scale}")
+    names = rows[0]
+    table = {key: [] for key in names}
+    for row in rows[1:]:
+        if len(row) != len(names):
+            raise SimulationError("a table row has the wrong number of values")
+        for key, word in zip(names, row):
+            table[key].append(float(word))
+    return table
+
+
+def need(found, key):
+    if key not in found:
+        raise SimulationError(f"a block deck printed no {key}")
+    return found[key]
+
+
+class Corner:
+    """The model's parameters at this corner, from the block decks."""
+
+    def __init__(self, runner, results):
+        self.runner = runner
+        self.dc = results["resistors"]
+        self.caps = results["capacitors"]
+        self.sense = results["sense"]
+        self.offset_values = results["offsets"]
+        self.delay_table = {}
+        self.slope_table = {}
+        self.reference_slope = {}
+        self.body_scale = need(self.caps, "body_scale")
+
+        # body capacitance of each strip, as added to the extracted cell (0.217 fF/um at a scale of 1)
+        self.body = {}
+        for kind, width, length in runner.strips:
+            area = 106.13e-18 * width * length + 2 * 55.27e-18 * length
+            self.body.setdefault(kind, []).append(area * self.body_scale)
+
+    # quantities at any temperature and supply
+
+    def at_conditions(self, key, temp, vdd, convert=lambda value: value):
+        """Quadratic in temperature through the 1.8 V values, shifted by the supply's effect at 27 C."""
+        def value(temp_, supply):
+            return convert(need(self.blocks_found, f"{key}_{temp_ + 100}_{supply * 100:.0f}"))
+        base = model.quadratic([(temp_, value(temp_, TRIM_VDD)) for temp_ in BLOCK_TEMPS])(temp)
+        at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
+        return base + model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
+
+    @property
+    def blocks_found(self):
+        merged = dict(self.sense)
+        merged.update(self.offset_values)
+        return merged
+
+    def r1(self, temp):
+        total = self.dc[temp, TRIM_VDD]["r1"]
+        lengths = [length for _, length in self.runner.r1_strips]
+        return tuple(total * length / sum(lengths) for length in lengths)
+
+    def c_r1(self):
+        return tuple(need(self.caps, f"c_r1_{index}") for index in range(len(self.runner.r1_strips)))
+
+    def c_x(self, temp, vdd):
+        # the cell's x measurement, driven at x with vdd grounded, sees each R1 node's body
+        # capacitance with the square of its share of R1 from vdd
+        lengths = [length for _, length in self.runner.r1_strips]
+        bodies = self.c_r1()
+        seen, position = 0.0, 0.0
+        for body, length in zip(bodies, lengths):
+            seen += body / 2 * (position / sum(lengths)) ** 2 + body / 2 * ((position + length) / sum(lengths)) ** 2
+            position += length
+        return self.at_conditions("c_x", temp, vdd) + need(self.caps, "c_x_cell") - seen
+
+    def c_sense(self, temp, vdd):
+        # the charge went into the sense node and, through the closed switch, into x
+        sense_only = need(self.caps, "c_sense_only") - self.weighted_body()
+        return self.at_conditions("c_total", temp, vdd) - self.at_conditions("c_x", temp, vdd) + sense_only
+
+    def weighted_body(self):
+        """The body capacitance that the cell's sense-node measurement sees with the capacitor top grounded."""
+        strips = self.body["main"] + self.body.get("range", [])
+        resistances = [length for _, _, length in self.runner.strips]
+        total, seen, position = sum(resistances), 0.0, 0.0
+        for body, length in zip(strips, resistances):
+            # each strip's body is half at either end; a node's weight is its share of R2 to the top
+            seen += body / 2 * (1 - position / total) + body / 2 * (1 - (position + length) / total)
+            position += length
+        return seen
+
+    def r2_strips(self, temp, band):
+        total = self.dc[temp, TRIM_VDD]["r2_fast" if band == "fast" else "r2_slow"]
+        lengths = [length for kind, _, length in self.runner.strips if band == "fast" or kind == "main"]
+        return tuple(total * length / sum(lengths) for length in lengths)
+
+    def c_body(self, band):
+        if band == "fast":
+            return tuple(self.body["main"] + self.body.get("range", [])), 0.0
+        return tuple(self.body["main"]), sum(self.body.get("range", []))
+
+    def c_top(self, temp, band, code):
+        all_body = sum(self.body["main"] + self.body.get("range", []))
+        sense_wire = need(self.caps, "c_sense_only") - self.weighted_body()
+
+        def top(temp_, code_):
+            # both ends driven together: the top, every strip's body and the sense-node wire
+            return need(self.caps, f"c_{band}_{code_}_{temp_ + 100}") - all_body - sense_wire
+        ratio = model.quadratic([(temp_, top(temp_, model.RESET_CODE)) for temp_ in BLOCK_TEMPS])(temp)
+        return top(TRIM_TEMP, code) * ratio / top(TRIM_TEMP, model.RESET_CODE)
+
+    def offset(self, temp, vdd, comparator):
+        return self.at_conditions(f"offset_{comparator}", temp, vdd)
+
+    def dc_value(self, key, temp, vdd):
+        return self.dc[temp, vdd][key]
+
+    def delay(self, temp, vdd, band, slope, comparator):
+        table = self.delay_table
+        if not table:
+            return 40e-9
+        def value(temp_, supply):
+            return table[band, temp_, supply][comparator]
+        base = model.quadratic([(temp_, value(temp_, TRIM_VDD)) for temp_ in BLOCK_TEMPS])(temp)
+        at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
+        base += model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
+        slopes = self.slope_table.get(band)
+        if slope is None or not slopes:
+            return base
+        # the delay's change with the slope, from the runs at 27 C and 1.8 V, in the slope's logarithm
+        points = sorted((math.log(rate), delays[comparator]) for rate, delays in slopes.items())
+        reference = math.log(self.reference_slope[band])
+        curve = model.quadratic(points) if len(points) == 3 else (lambda x: points[0][1])
+        return base + curve(math.log(slope)) - curve(reference)
+
+    def blocks(self, mismatch=None):
+        return model.Blocks(
+            r1=self.r1,
+            c_r1=self.c_r1,
+            r2_strips=self.r2_strips,
+            c_body=self.c_body,
+            r_on=lambda temp, vdd: self.dc[temp, vdd]["r_on"],
+            c_x=self.c_x,
+            c_sense=self.c_sense,
+            c_top=self.c_top,
+            vref=lambda temp, vdd: self.dc[temp, vdd]["vref"],
+            offset=self.offset,
+            delay=self.delay,
+            mismatch=mismatch or {},
+        )
+
+
+def sense_waveform(blocks, temp, vdd, band, code):
+    """The model's sense-node waveform from the switch closing to 100 ns past the crossing, and its slope there."""
+    side = blocks.side(temp, vdd, band, code, "a", None)
+    _, half, _ = model.period(side, side, vdd)
+    end = half.time + 100e-9
+    conductance, capacitance = model.network(side)
+    # the same closed form as model.charge, sampled
+    scale = 1 / np.sqrt(capacitance)
+    rates, vectors = np.linalg.eigh(conductance * scale[:, None] * scale[None, :])
+    start = np.zeros(len(capacitance))
+    start[0] = half.v_x
+    weights = vectors.T @ ((start - vdd) / scale)
+    modes = scale[:, None] * vectors * weights[None, :]
+    times = [end * (index / 60) ** 2 for index in range(61)]
+    return [(time, vdd + float(modes[1] @ np.exp(-rates * time))) for time in times], half.slope
+
+
+def gather(futures):
+    """The results of futures, in order; the first failure is raised and the waiting runs are dropped."""
+    wait(futures, return_when=FIRST_EXCEPTION)
+    for future in futures:
+        if future.done() and future.exception():
+            for other in futures:
+                other.cancel()
+            raise future.exception()
+    return [future.result() for future in futures]
+
+
+def delay_runs(pool, corner):
+    """Delays at the block conditions at the reset code, and at codes 0 and 31 at 27 C and 1.8 V."""
+    runner = corner.runner
+    blocks = corner.blocks()
+    runs = []
+    for band in BANDS:
+        runs += [(band, temp, supply, model.RESET_CODE) for temp, supply in CONDITIONS]
+        runs += [(band, TRIM_TEMP, TRIM_VDD, code) for code in (model.CODES[0], model.CODES[-1])]
+
+    def one(run):
+        band, temp, supply, code = run
+        waveform, slope = sense_waveform(blocks, temp, supply, band, code)
+        offsets = {side: corner.offset(temp, supply, side) for side in "ab"}
+        found = runner.delays(f"delay_{band}_{temp + 100}_{supply * 100:.0f}_{code}", supply, temp, band, waveform, offsets)
+        return slope, {side: need(found, f"delay_{side}") for side in "ab"}
+
+    return runs, [pool.submit(one, run) for run in runs]
+
+
+def keep_delays(corner, results):
+    corner.slope_table = {band: {} for band in BANDS}
+    corner.reference_slope = {}
+    for (band, temp, supply, code), (slope, delays) in results.items():
+        if code == model.RESET_CODE:
+            corner.delay_table[band, temp, supply] = delays
+        if (temp, supply) == (TRIM_TEMP, TRIM_VDD):
+            corner.slope_table[band][slope] = delays
+            if code == model.RESET_CODE:
+                corner.reference_slope[band] = slope
+
+
+# ngspice runs at once, one thread each, as in the trim and drift benches
+WORKERS = 3
+
+
+def sweep(setting):
+    runner = Blocks(setting)
+    decks = {"resistors": runner.resistors, "capacitors": runner.capacitors, "sense": runner.sense,
+             "offsets": runner.offsets}
+    # the whole oscillator at the reset code, both ranges, at three temperatures and 1.8 V; slow first,
+    # because its runs are the longest
+    transistor_runs = [(band, temp) for band in ("slow", "fast") for temp in AGREEMENT_TEMPS]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        block_futures = [pool.submit(work) for work in decks.values()]
+        transistor_futures = [pool.submit(transistor_frequency, setting, band, model.RESET_CODE, temp, TRIM_VDD,
+                                          f"osc_{band}_{temp + 100}") for band, temp in transistor_runs]
+        corner = Corner(runner, dict(zip(decks, gather(block_futures))))
+        runs, delay_futures = delay_runs(pool, corner)
+        delays = dict(zip(runs, gather(delay_futures)))
+        keep_delays(corner, delays)
+        measured = dict(zip(transistor_runs, gather(transistor_futures)))
+    blocks = corner.blocks()
+
+    lines = []
+    # block values
+    for temp in AGREEMENT_TEMPS:
+        row = corner.dc[temp, TRIM_VDD]
+        lines.append(f"* {temp} C, 1.8 V: R1 {row['r1'] / 1e3:.2f} kOhm, R2 fast {row['r2_fast'] / 1e3:.2f} kOhm, "
+                     f"R2 slow {row['r2_slow'] / 1e3:.2f} kOhm, switch {row['r_on']:.1f} Ohm, vref {row['vref'] * 1e3:.2f} mV, "
+                     f"Cp {corner.c_sense(temp, TRIM_VDD) * 1e15:.1f} fF, Cx {corner.c_x(temp, TRIM_VDD) * 1e15:.1f} fF, "
+                     f"C fast {corner.c_top(temp, 'fast', model.RESET_CODE) * 1e12:.4f} pF, "
+                     f"C slow {corner.c_top(temp, 'slow', model.RESET_CODE) * 1e12:.4f} pF")
+    for (band, temp, supply, code), (slope, found) in sorted(delays.items()):
+        lines.append(f"* delay {band} {temp} C {supply} V code {code}: slope {slope * 1e-6:.4f} mV/ns, "
+                     f"A {found['a'] * 1e9:.2f} ns, B {found['b'] * 1e9:.2f} ns")
+    for temp, supply in CONDITIONS:
+        lines.append(f"* offset {temp} C {supply} V: A {corner.offset(temp, supply, 'a') * 1e3:.3f} mV, "
+                     f"B {corner.offset(temp, supply, 'b') * 1e3:.3f} mV")
+    lines.append(f"* R2 body {sum(corner.c_body('fast')[0]) * 1e15:.1f} fF a side, scale {corner.body_scale:.4f}")
+
+    # agreement
+    worst = 0.0
+    for (band, temp), found in sorted(measured.items()):
+        predicted = blocks.frequency(temp, TRIM_VDD, band, model.RESET_CODE)
+        error = (predicted / found - 1) * 100
+        worst = max(worst, abs(error))
+        lines.append(f"* agreement {band} {temp} C: transistors {found / 1e3:.3f} kHz, model {predicted / 1e3:.3f} kHz, {error:+.3f}%")
+    lines.append(f"agree_pct = {worst:.4f}")
+
+    # trim search and fine sweeps
+    for band in BANDS:
+        table = model.trim_table(blocks, band)
+        figures = model.trim_figures(table, band)
+        lines += [f"* model {band} code {code}: {table[code] / 1e3:.3f} kHz" for code in sorted(table)]
+        lines.append(f"* model {band} trim: code {figures['code']}, error {figures['error_pct']:.3f}%, span down "
+                     f"{figures['span_down_pct']:.2f}%, up {figures['span_up_pct']:.2f}%, step {figures['step_pct']:.3f}%")
+        lines.append(f"trim_{band}_pct = {figures['error_pct']:.4f}")
+        worst, reference, points = model.drift(blocks, band, figures["code"], SWEEP_TEMPS, SWEEP_SUPPLIES)
+        for (temp, vdd), value in sorted(points.items()):
+            lines.append(f"* sweep {band} {temp} C {vdd} V: {value / 1e3:.4f} kHz, {(value / reference - 1) * 100:+.3f}%")
+        lines.append(f"drift_{band}_pct = {worst:.4f}")
+
+    # frequency yield over mismatch: trimmed within 1% at 27 C and 1.8 V with a code to spare
+    r2_sigma = 0.12 / math.sqrt(sum(width * length for _, width, length in runner.strips)) 
+    c_sigma = 0.0047 / math.sqrt(4 * 15.411 ** 2)
+    draws = model.mismatch_draws(YIELD_SAMPLES, YIELD_SEED, OFFSET_SIGMA, r2_sigma, c_sigma)
+    for band in BANDS:
+        good, drifts = 0, []
+        for draw in draws:
+            sample = model.with_mismatch(blocks, draw)
+            table = model.trim_table(sample, band)
+            figures = model.trim_figures(table, band)
+            good += figures["error_pct"] <= 1.0 and figures["spare_codes"] >= 1
+            drifts.append(model.drift(sample, band, figures["code"], BLOCK_TEMPS, SWEEP_SUPPLIES)[0])
+        drifts.sort()
+        lines.append(f"* yield {band}: {good} of {len(draws)} samples trim within 1% with a code to spare; drift over "
+                     f"the 3 x 3 grid, median {drifts[len(drifts) // 2]:.3f}%, worst {drifts[-1]:.3f}%")
+        lines.append(f"yield_{band}_pct = {100 * good / len(draws):.2f}")
+    return lines + cpu_lines()
+
+
+if __name__ == "__main__":
+    sys.exit(run_bench("model", sweep))
