@@ -7,7 +7,7 @@ CORNER ?= tt
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl logic circuits layout layout-comparator extraction picture test osc signoff crossed bench-% flow flow-picture
+.PHONY: all rtl logic circuits layout layout-comparator extraction picture plots test osc signoff crossed bench-% flow flow-picture
 
 all: rtl circuits layout extraction
 
@@ -46,7 +46,14 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/lectro_timing.gds doc/lectro_timing.png
 	$(PYTHON_EXE) layout/picture.py build/layout/lectro_comparator.gds doc/lectro_comparator_layout.png
 
-# pytest is installed on first use, so that a fresh machine needs nothing else
+# the datasheet's plots from a whole sign-off run, e.g. make plots RUN=build/signoff/lectro/spec;
+# matplotlib is installed on first use
+RUN ?= build/signoff/lectro/spec
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m lectro.plots $(RUN) doc
+
 # the comparator's script takes a second, so it always runs
 layout-comparator:
 	mkdir -p build/layout
@@ -54,11 +61,13 @@ layout-comparator:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lectro_comparator.tcl < /dev/null > build/layout/lectro_comparator.log 2>&1
 	test -s build/layout/lectro_comparator.gds
 
-
-# pytest is installed on first use, so that a fresh machine needs nothing else
+# pytest and NumPy (for the period model) are installed on first use, so that a fresh machine
+# needs nothing else
 test: rtl
 	@$(PYTHON) -c "import pytest" 2>/dev/null || \
 	  PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import numpy" 2>/dev/null || \
+	  PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q numpy
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole oscillator at the typical corner, both ranges

@@ -1,10 +1,12 @@
 LECTRO estimated cycle jitter from .noise, fast range at the reset code
 * ngspice has no periodic noise analysis, so this is an estimate. The blocks sit
 * as in the top level at the crossing of side A (latch replaced by sources,
-* capacitor top held by a DC source). The noise of v(xa) - v(vref) is integrated
-* to 1 GHz, beyond the comparator's bandwidth, so it bounds the timing network,
-* switches and threshold from above. The comparator's own input noise is not
-* included. Slope at the crossing: (vdd - v(xa)) / ((R1 + R2) * C).
+* capacitor top held by a DC source), with the capacitor top set so that
+* comparator A's output sits at mid-rail, where it is linear. The noise at its
+* output, from the timing network, switches, threshold and the comparator itself,
+* is integrated to 1 GHz and referred to the sense node by the DC gain, which
+* keeps what lies inside the comparator's bandwidth. Slope at the crossing:
+* (vdd - v(xa)) / ((R1 + R2) * C).
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -127,27 +129,59 @@ vya ya 0 dc {0.105 * vdd} ac 1
 vyb yb 0 0
 
 .control
+* capacitor top where comparator A's output crosses mid-rail, found in four sweeps of finer steps
+dc vya 0 0.4 2m
+let half = v(vdd)[0] / 2
+meas dc coarse when v(reset_n)=$&half fall=1
+set half = "$&half"
+let edge = coarse - 2m
+set from = "$&edge"
+let edge = coarse + 2m
+set to = "$&edge"
+dc vya $from $to 50u
+meas dc medium when v(reset_n)=$half fall=1
+let edge = medium - 100u
+set from = "$&edge"
+let edge = medium + 100u
+set to = "$&edge"
+dc vya $from $to 2u
+meas dc fine when v(reset_n)=$half fall=1
+let edge = fine - 4u
+set from = "$&edge"
+let edge = fine + 4u
+set to = "$&edge"
+dc vya $from $to 0.05u
+meas dc balanced when v(reset_n)=$half fall=1
+alter vya dc = $&balanced
+
 op
 let offset_mv = 1000 * (v(xa) - v(vref))
 let resistance = (v(vdd) - v(ya)) / abs(i(vya))
 let headroom = v(vdd) - v(xa)
+let out_v = v(reset_n)
 echo "crossing_offset_mv = $&offset_mv"
+echo "balanced_out_v = $&out_v"
 set resistance = "$&resistance"
 set headroom = "$&headroom"
 
-* timing capacitance seen from ya at 10 kHz
+* timing capacitance seen from ya, and the comparator's gain from the sense node, at 10 kHz
 ac lin 1 10k 10k
 let capacitance = abs(imag(i(vya))) / (2 * pi * 10e3)
+let gain = abs(v(reset_n) / v(xa))
 set capacitance = "$&capacitance"
+set gain = "$&gain"
 
-noise v(xa, vref) vya dec 20 1k 1g
-setplot noise2
+* the integrated noise is the current plot after the analysis
+noise v(reset_n) vya dec 20 1k 1g
 let slope = $headroom / ($resistance * $capacitance)
-let sigma_t = onoise_total / slope
+let noise_v = onoise_total / $gain
+let sigma_t = noise_v / slope
 * two independent crossings a period, nominal period 1 / 1.2 MHz
 let cycle_pct = sqrt(2) * sigma_t * 1.2e6 * 100
-let noise_uv = onoise_total * 1e6
+let noise_uv = noise_v * 1e6
 let slope_mv_ns = slope * 1e-6
+let gain_db = 20 * log10($gain)
+echo "gain_db = $&gain_db"
 echo "noise_uv = $&noise_uv"
 echo "slope_mv_ns = $&slope_mv_ns"
 echo "cycle_pct = $&cycle_pct"

@@ -30,7 +30,7 @@ class Side:
     c_r1: tuple        # body capacitance of each R1 strip, half at either end
     c_x: float         # x: both charge switches and the wires
     r_on: float        # charge switch, x to the sense node
-    c_sense: float     # sense node: comparator input, switch junction and wires (Cp)
+    c_sense: tuple     # sense node (Cp): (up to volts, incremental farads) for each stretch of its rise
     r2: tuple          # R2 strips from the sense node to the capacitor top
     c_body: tuple      # body capacitance of each strip
     c_top: float       # timing capacitor at the code, with its switch junctions and wire
@@ -41,11 +41,17 @@ class Side:
         for strips, bodies, name in ((self.r2, self.c_body, "R2"), (self.r1, self.c_r1, "R1")):
             if not isinstance(strips, tuple) or not isinstance(bodies, tuple) or len(strips) != len(bodies) or not strips:
                 raise ModelError(f"{name} needs one body capacitance for each strip")
-        values = [self.c_x, self.r_on, self.c_sense, self.c_top, self.v_threshold, self.delay,
-                  *self.r1, *self.c_r1, *self.r2, *self.c_body]
+        if not isinstance(self.c_sense, tuple) or not self.c_sense or not all(
+                isinstance(stretch, tuple) and len(stretch) == 2 for stretch in self.c_sense):
+            raise ModelError("Cp needs (volts, farads) for each stretch")
+        levels = [level for level, _ in self.c_sense]
+        values = [self.c_x, self.r_on, self.c_top, self.v_threshold, self.delay,
+                  *self.r1, *self.c_r1, *self.r2, *self.c_body, *levels, *[value for _, value in self.c_sense]]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise ModelError(f"a parameter is not a number: {self}")
-        if min(self.c_x, self.r_on, self.c_sense, self.c_top, *self.r1, *self.r2) <= 0:
+        if levels != sorted(levels):
+            raise ModelError("Cp's stretches are out of order")
+        if min(self.c_x, self.r_on, self.c_top, *self.r1, *self.r2, *[value for _, value in self.c_sense]) <= 0:
             raise ModelError(f"a resistance or capacitance is not positive: {self}")
         if min(self.c_body + self.c_r1) < 0 or self.delay < 0:
             raise ModelError(f"a body capacitance or delay is negative: {self}")
@@ -58,7 +64,7 @@ class Charge:
     shared: tuple      # x and R1's inner nodes at the end of the half period, where the other side starts
 
 
-def network(side):
+def network(side, c_sense):
     """Conductance and capacitance of the chain vdd - R1 strips - x - switch - sense - R2 strips - top.
 
     Nodes: x, the sense node, R2's inner nodes, the top, then R1's inner nodes from x towards vdd.
@@ -90,7 +96,7 @@ def network(side):
         capacitance[1 + strip] += body / 2
         capacitance[2 + strip] += body / 2
     capacitance[0] += side.c_x
-    capacitance[1] += side.c_sense
+    capacitance[1] += c_sense
     capacitance[strips + 1] += side.c_top
     # an attofarad on every node keeps the matrix regular where a strip has no body capacitance
     return conductance, capacitance + 1e-18
@@ -101,32 +107,63 @@ def shared_nodes(side):
     return [0] + [strips + 2 + index for index in range(len(side.r1) - 1)]
 
 
-@functools.lru_cache(maxsize=4096)
-def modes_of(side):
+@functools.lru_cache(maxsize=16384)
+def modes_of(side, c_sense):
     """Decay rates and mode shapes of the network: with Q L Q' the eigenvalues of the symmetric
     C^-1/2 G C^-1/2, v(t) = vdd + C^-1/2 Q exp(-L t) Q' C^1/2 (v0 - vdd), since every node settles at vdd."""
-    conductance, capacitance = network(side)
+    conductance, capacitance = network(side, c_sense)
     scale = 1 / np.sqrt(capacitance)
     rates, vectors = np.linalg.eigh(conductance * scale[:, None] * scale[None, :])
     return rates, vectors, scale
 
 
-def charge(side, vdd, shared):
-    """The sense node from 0 V (capacitor and R2 discharged, x and R1 as the other side left them)
-    up to the threshold. shared holds x and R1's inner nodes; a single number is taken as x with R1
-    at its steady profile."""
-    side.check()
-    if not 0 < side.v_threshold < vdd:
-        raise ModelError(f"threshold {side.v_threshold:.4g} V is outside 0 to {vdd:.4g} V")
-    rates, vectors, scale = modes_of(side)
-    start = np.zeros(len(scale))
+def evolve(side, c_sense, vdd, state, time):
+    """Every node after time, from state, with the sense node's capacitance held at c_sense."""
+    rates, vectors, scale = modes_of(side, c_sense)
+    weights = vectors.T @ ((state - vdd) / scale)
+    return vdd + scale * (vectors @ (weights * np.exp(-rates * time)))
+
+
+def stretches(side):
+    """(from volts, to volts, farads) of the sense node's rise, the last one open-ended."""
+    levels = [0.0] + [level for level, _ in side.c_sense[:-1]] + [math.inf]
+    return [(low, high, value) for low, high, (_, value) in zip(levels, levels[1:], side.c_sense)]
+
+
+def start_state(side, vdd, shared):
+    """Node voltages at the switch closing: x and R1 as given, the rest discharged."""
     nodes = shared_nodes(side)
     if isinstance(shared, (int, float)):
         # steady current through R1 while x sits at shared
         length = len(nodes)
         shared = [vdd - (vdd - shared) * (length - index) / length for index in range(length)]
+    start = np.zeros(len(side.r2) + 2 + len(side.r1) - 1)
     start[nodes] = shared
-    weights = vectors.T @ ((start - vdd) / scale)
+    return start
+
+
+def sense_voltages(side, vdd, shared, times):
+    """The sense node at the given times after the switch closing."""
+    crossings = [0.0]
+    states = [start_state(side, vdd, shared)]
+    for low, high, value in stretches(side)[:-1]:
+        time = rise_time(side, value, vdd, states[-1], high)
+        crossings.append(crossings[-1] + time)
+        states.append(evolve(side, value, vdd, states[-1], time))
+    found = []
+    for time in times:
+        index = max(index for index, start in enumerate(crossings) if start <= time)
+        value = stretches(side)[index][2]
+        found.append(float(evolve(side, value, vdd, states[index], time - crossings[index])[1]))
+    return found
+
+
+def rise_time(side, c_sense, vdd, state, target):
+    """Time for the sense node to rise from state to target."""
+    if state[1] >= target:
+        return 0.0
+    rates, vectors, scale = modes_of(side, c_sense)
+    weights = vectors.T @ ((state - vdd) / scale)
     sense = scale[1] * vectors[1] * weights
 
     def voltage(time):
@@ -134,13 +171,13 @@ def charge(side, vdd, shared):
 
     # bracket, then Newton's method kept inside the bracket, to a femtosecond
     low, high = 0.0, 1e-9
-    while voltage(high) < side.v_threshold:
+    while voltage(high) < target:
         low, high = high, high * 2
         if high > 1:
             raise ModelError("the sense node never reaches the threshold")
     time = (low + high) / 2
     for _ in range(100):
-        error = voltage(time) - side.v_threshold
+        error = voltage(time) - target
         if error < 0:
             low = time
         else:
@@ -149,13 +186,31 @@ def charge(side, vdd, shared):
         step = time - error / slope if slope > 0 else (low + high) / 2
         time = step if low < step < high else (low + high) / 2
         if high - low < 1e-15 or abs(error) < 1e-12:
+            return time
+    raise ModelError("the threshold crossing did not converge")
+
+
+def charge(side, vdd, shared):
+    """The sense node from 0 V (capacitor and R2 discharged, x and R1 as the other side left them)
+    up to the threshold, one stretch of Cp at a time. shared holds x and R1's inner nodes; a single
+    number is taken as x with R1 at its steady profile."""
+    side.check()
+    if not 0 < side.v_threshold < vdd:
+        raise ModelError(f"threshold {side.v_threshold:.4g} V is outside 0 to {vdd:.4g} V")
+    state = start_state(side, vdd, shared)
+    elapsed = 0.0
+    for low, high, value in stretches(side):
+        target = min(high, side.v_threshold)
+        time = rise_time(side, value, vdd, state, target)
+        elapsed += time
+        state = evolve(side, value, vdd, state, time)
+        if target == side.v_threshold:
             break
-    else:
-        raise ModelError("the threshold crossing did not converge")
-    slope = float(-(sense * rates) @ np.exp(-rates * time))
-    decay = np.exp(-rates * (time + side.delay))
-    end = tuple(vdd + float((scale[node] * vectors[node] * weights) @ decay) for node in nodes)
-    return Charge(time, slope, end)
+    rates, vectors, scale = modes_of(side, value)
+    weights = vectors.T @ ((state - vdd) / scale)
+    slope = float(-(scale[1] * vectors[1] * weights * rates).sum())
+    end = evolve(side, value, vdd, state, side.delay)
+    return Charge(elapsed, slope, tuple(float(end[node]) for node in shared_nodes(side)))
 
 
 def period(side_a, side_b, vdd):
@@ -184,11 +239,12 @@ class Blocks:
     c_body: callable         # (band) -> tuple of strip body capacitances, and the bypassed ones
     r_on: callable           # (temp, vdd) -> ohm
     c_x: callable            # (temp, vdd) -> F
-    c_sense: callable        # (temp, vdd) -> F
+    c_sense: callable        # (temp, vdd) -> ((fraction of the threshold, F), ...)
     c_top: callable          # (temp, band, code) -> F
     vref: callable           # (temp, vdd) -> V
     offset: callable         # (temp, vdd, comparator) -> V, systematic
     delay: callable          # (temp, vdd, band, slope, comparator) -> s, crossing to swapped switches
+    vref_shift: callable = None  # (temp, vdd, band, slope, comparator) -> V, vref at the crossing against rest
     mismatch: dict = field(default_factory=dict)
 
     def side(self, temp, vdd, band, code, comparator, slope):
@@ -196,16 +252,18 @@ class Blocks:
         offsets = self.mismatch.get("offset", {})
         r2_scale = self.mismatch.get("r2", {}).get(comparator, 1.0)
         c_scale = self.mismatch.get("c", {}).get(comparator, 1.0)
+        shift = self.vref_shift(temp, vdd, band, slope, comparator) if self.vref_shift else 0.0
+        threshold = self.vref(temp, vdd) + shift + self.offset(temp, vdd, comparator) + offsets.get(comparator, 0.0)
         return Side(
             r1=self.r1(temp),
             c_r1=self.c_r1(),
             c_x=self.c_x(temp, vdd),
             r_on=self.r_on(temp, vdd),
-            c_sense=self.c_sense(temp, vdd),
+            c_sense=tuple((fraction * threshold, value) for fraction, value in self.c_sense(temp, vdd)),
             r2=tuple(value * r2_scale for value in self.r2_strips(temp, band)),
             c_body=strips,
             c_top=self.c_top(temp, band, code) * c_scale + bypassed,
-            v_threshold=self.vref(temp, vdd) + self.offset(temp, vdd, comparator) + offsets.get(comparator, 0.0),
+            v_threshold=threshold,
             delay=self.delay(temp, vdd, band, slope, comparator),
         )
 

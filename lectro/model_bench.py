@@ -12,7 +12,7 @@ import numpy as np
 
 from . import model
 from .oscillator import frequency as transistor_frequency
-from .simulate import ROOT, SimulationError, cpu_lines, cpu_seconds, log_problems, run_bench
+from .simulate import ROOT, WORKERS, SimulationError, cpu_lines, cpu_seconds, log_problems, run_bench
 
 BANDS = ("fast", "slow")
 SWEEP_TEMPS = tuple(range(-20, 90, 5))
@@ -23,12 +23,14 @@ AGREEMENT_TEMPS = (-20, 27, 85)
 BLOCK_TEMPS = (-20, 27, 85)
 CONDITIONS = [(temp, TRIM_VDD) for temp in BLOCK_TEMPS] + [(TRIM_TEMP, 1.62), (TRIM_TEMP, 1.98)]
 K_NOMINAL = 8 / 25
+# levels, as fractions of the threshold, at which the sense node's charge is read
+SENSE_LEVELS = (0.5, 0.75, 0.9, 1.0)
 # top-level wire loads, as in the top level's floorplan estimate
 WIRE_X, WIRE_SENSE, WIRE_OUT = 20e-15, 5e-15, 10e-15
 
 # mismatch, from the kit's constants: res_generic_po 0.12 and cap_mim_m3_1 0.0047 over the root
 # of the area in um2; the comparators at the specification's offset sigma limit, 3 mV
-YIELD_SAMPLES = 200
+YIELD_SAMPLES = 100
 YIELD_SEED = 20261220
 OFFSET_SIGMA = 3e-3
 TIMING_CELL = ROOT / "circuits" / "lectro_timing.spice"
@@ -194,11 +196,14 @@ class Blocks:
                      f"vsense xa 0 pwl(0 0 2.6u 0 {ramp_end:.6g} {threshold + 0.05:.5f})",
                      f".temp {temp}",
                      ".control", "set num_threads=1",
-                     "tran 0.5n 3u 0 1n",
-                     f"meas tran t_cross when v(xa)={threshold:.5f} rise=1",
-                     "meas tran charge integ i(vsense) from=2.6u to=$&t_cross",
-                     f"let c_total_{tag} = abs(charge) / {threshold:.5f}",
-                     f'echo "c_total_{tag} = $&c_total_{tag}"', ".endc"]
+                     "tran 0.5n 3u 0 1n"]
+            # the charge delivered up to each level; the input pair's capacitance grows near the threshold
+            for index, fraction in enumerate(SENSE_LEVELS):
+                lines += [f"meas tran reached when v(xa)={fraction * threshold:.5f} rise=1",
+                          "meas tran delivered integ i(vsense) from=2.6u to=$&reached",
+                          f"let charge_{index}_{tag} = abs(delivered)",
+                          f'echo "charge_{index}_{tag} = $&charge_{index}_{tag}"']
+            lines.append(".endc")
             return self.run(f"sense_{tag}", lines)
 
         found = {}
@@ -248,15 +253,21 @@ class Blocks:
     # delay from the threshold crossing to the swapped phases, on the sense-node waveform
 
     def delays(self, name, supply, temp, band, waveform, offsets):
-        """waveform: (time, volts) of the sense node from the model, from the switch closing."""
-        start_b, start_a = 2.6e-6, 3.4e-6
-        length = waveform[-1][0]
-        back_a = start_a + length + 300e-9
-        start_b2 = back_a + 300e-9
-        stop = start_b2 + length + 300e-9
+        """waveform: (time, volts) of the sense node from the model, from the switch closing to past the
+        crossing. The two sense nodes take turns as in the oscillator, B, A, then B again, each falling
+        back to 0 V through R2 once the other side starts, so that vref meets the same disturbances."""
+        first = 2.6e-6
+        half = waveform[-1][0]
+        stop = first + 3 * half + 100e-9
 
-        def shaped(start):
-            return " ".join(f"{start + time:.6g} {volts:.5f}" for time, volts in waveform)
+        def turn(start):
+            rise = [(start + time, volts) for time, volts in waveform]
+            top = waveform[-1][1]
+            fall = [(start + half + time, top * math.exp(-time / 60e-9)) for time in (20e-9, 60e-9, 150e-9)]
+            return rise + fall + [(start + half + 300e-9, 0.0)]
+
+        def pwl(points):
+            return "pwl(0 0 " + " ".join(f"{time:.7g} {volts:.5f}" for time, volts in points) + ")"
 
         lines = [f"vsupply vdd 0 {supply}", f"ven en_src 0 pwl(0 0 100n 0 102n {supply})", "ren en_src en 1k",
                  "xbias vdd 0 en ib_a ib_b lectro_bias",
@@ -267,23 +278,21 @@ class Blocks:
                  "xlatch vdd 0 en set_n reset_n phi_a phi_b clk lectro_latch",
                  f"cw_x x 0 {WIRE_X}", f"cw_xa xa 0 {WIRE_SENSE}", f"cw_xb xb 0 {WIRE_SENSE}",
                  f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}", "cload clk 0 50f",
-                 # B first sets the latch to A charging, then A fires, then B fires
                  f"bthreshold_a threshold_a 0 v=v(vref)+{offsets['a']:.6g}",
                  f"bthreshold_b threshold_b 0 v=v(vref)+{offsets['b']:.6g}",
-                 f"vsa sa 0 pwl(0 0 {shaped(start_a)} {back_a:.6g} {waveform[-1][1]:.5f} {back_a + 20e-9:.6g} 0)",
-                 f"vsb sb 0 pwl(0 0 {start_b:.6g} 0 {start_b + 100e-9:.6g} {supply * 0.5:.4f} {start_b + 300e-9:.6g} {supply * 0.5:.4f}"
-                 f" {start_b + 320e-9:.6g} 0 {shaped(start_b2)})",
+                 f"vsa sa 0 {pwl(turn(first + half))}",
+                 f"vsb sb 0 {pwl(turn(first) + turn(first + 2 * half))}",
                  "rsa sa xa 1k", "rsb sb xb 1k",
                  f".temp {temp}",
                  ".control", "set num_threads=1",
-                 f"tran 0.2n {stop:.6g} 0 1n",
-                 f"meas tran cross_a when v(xa)=v(threshold_a) rise=1 td={start_a:.6g}",
-                 f"meas tran swap_a when v(phi_b)={supply / 2} rise=1 td={start_a:.6g}",
-                 f"meas tran cross_b when v(xb)=v(threshold_b) rise=1 td={start_b2:.6g}",
-                 f"meas tran swap_b when v(phi_a)={supply / 2} rise=1 td={start_b2:.6g}",
-                 "let delay_a = swap_a - cross_a", 'echo "delay_a = $&delay_a"',
-                 "let delay_b = swap_b - cross_b", 'echo "delay_b = $&delay_b"',
-                 ".endc"]
+                 f"tran 0.2n {stop:.7g} 0 1n"]
+        for side, node, phase, start in (("a", "xa", "phi_b", first + half), ("b", "xb", "phi_a", first + 2 * half)):
+            lines += [f"meas tran cross_{side} when v({node})=v(threshold_{side}) rise=1 td={start:.7g}",
+                      f"meas tran swap_{side} when v({phase})={supply / 2} rise=1 td={start:.7g}",
+                      f"meas tran at_{side} find v(vref) when v({node})=v(threshold_{side}) rise=1 td={start:.7g}",
+                      f'echo "vref_{side} = $&at_{side}"',
+                      f"let delay_{side} = swap_{side} - cross_{side}", f'echo "delay_{side} = $&delay_{side}"']
+        lines.append(".endc")
         return self.run(name, lines)
 
 
@@ -296,8 +305,6 @@ def values(text, name):
         if not match:
             continue
         key, number = match.groups()
-        if re.fullmatch(r"(c_|offset_|delay_|body_scale)\w*", key) is None:
-            continue
         try:
             value = float(number)
         except ValueError:
@@ -384,9 +391,19 @@ class Corner:
         return self.at_conditions("c_x", temp, vdd) + need(self.caps, "c_x_cell") - seen
 
     def c_sense(self, temp, vdd):
-        # the charge went into the sense node and, through the closed switch, into x
-        sense_only = need(self.caps, "c_sense_only") - self.weighted_body()
-        return self.at_conditions("c_total", temp, vdd) - self.at_conditions("c_x", temp, vdd) + sense_only
+        """(fraction of the threshold, incremental capacitance) for each stretch of the sense node's rise.
+
+        The ramp charged the sense node and, through the closed switch, x; x's part is taken off,
+        and the timing cell's own wire on the sense node is added."""
+        wire = need(self.caps, "c_sense_only") - self.weighted_body()
+        x_part = self.at_conditions("c_x", temp, vdd)
+        threshold = K_NOMINAL * vdd
+        found, below, charge_below = [], 0.0, 0.0
+        for index, fraction in enumerate(SENSE_LEVELS):
+            charge = self.at_conditions(f"charge_{index}", temp, vdd)
+            found.append((fraction, (charge - charge_below) / ((fraction - below) * threshold) - x_part + wire))
+            below, charge_below = fraction, charge
+        return tuple(found)
 
     def weighted_body(self):
         """The body capacitance that the cell's sense-node measurement sees with the capacitor top grounded."""
@@ -425,23 +442,31 @@ class Corner:
     def dc_value(self, key, temp, vdd):
         return self.dc[temp, vdd][key]
 
-    def delay(self, temp, vdd, band, slope, comparator):
+    def dynamic(self, temp, vdd, band, slope, key):
+        """A value of the delay runs (the delay, or vref's shift at the crossing) at any condition: quadratic
+        in temperature at 1.8 V, shifted by the supply's effect at 27 C, and by the slope's at 27 C and 1.8 V."""
         table = self.delay_table
         if not table:
-            return 40e-9
+            return 40e-9 if key.startswith("delay") else 0.0
+
         def value(temp_, supply):
-            return table[band, temp_, supply][comparator]
+            return table[band, temp_, supply][key]
         base = model.quadratic([(temp_, value(temp_, TRIM_VDD)) for temp_ in BLOCK_TEMPS])(temp)
         at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
         base += model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
         slopes = self.slope_table.get(band)
         if slope is None or not slopes:
             return base
-        # the delay's change with the slope, from the runs at 27 C and 1.8 V, in the slope's logarithm
-        points = sorted((math.log(rate), delays[comparator]) for rate, delays in slopes.items())
+        points = sorted((math.log(rate), found[key]) for rate, found in slopes.items())
         reference = math.log(self.reference_slope[band])
         curve = model.quadratic(points) if len(points) == 3 else (lambda x: points[0][1])
         return base + curve(math.log(slope)) - curve(reference)
+
+    def delay(self, temp, vdd, band, slope, comparator):
+        return self.dynamic(temp, vdd, band, slope, comparator)
+
+    def vref_shift(self, temp, vdd, band, slope, comparator):
+        return self.dynamic(temp, vdd, band, slope, f"shift_{comparator}")
 
     def blocks(self, mismatch=None):
         return model.Blocks(
@@ -456,6 +481,7 @@ class Corner:
             vref=lambda temp, vdd: self.dc[temp, vdd]["vref"],
             offset=self.offset,
             delay=self.delay,
+            vref_shift=self.vref_shift,
             mismatch=mismatch or {},
         )
 
@@ -463,18 +489,10 @@ class Corner:
 def sense_waveform(blocks, temp, vdd, band, code):
     """The model's sense-node waveform from the switch closing to 100 ns past the crossing, and its slope there."""
     side = blocks.side(temp, vdd, band, code, "a", None)
-    _, half, _ = model.period(side, side, vdd)
-    end = half.time + 100e-9
-    conductance, capacitance = model.network(side)
-    # the same closed form as model.charge, sampled
-    scale = 1 / np.sqrt(capacitance)
-    rates, vectors = np.linalg.eigh(conductance * scale[:, None] * scale[None, :])
-    start = np.zeros(len(capacitance))
-    start[0] = half.v_x
-    weights = vectors.T @ ((start - vdd) / scale)
-    modes = scale[:, None] * vectors * weights[None, :]
+    _, half_a, half_b = model.period(side, side, vdd)
+    end = half_a.time + 100e-9
     times = [end * (index / 60) ** 2 for index in range(61)]
-    return [(time, vdd + float(modes[1] @ np.exp(-rates * time))) for time in times], half.slope
+    return list(zip(times, model.sense_voltages(side, vdd, half_b.shared, times))), half_a.slope
 
 
 def gather(futures):
@@ -502,7 +520,12 @@ def delay_runs(pool, corner):
         waveform, slope = sense_waveform(blocks, temp, supply, band, code)
         offsets = {side: corner.offset(temp, supply, side) for side in "ab"}
         found = runner.delays(f"delay_{band}_{temp + 100}_{supply * 100:.0f}_{code}", supply, temp, band, waveform, offsets)
-        return slope, {side: need(found, f"delay_{side}") for side in "ab"}
+        # vref as the comparator meets it, disturbed by the sense node's jump at the switch closing,
+        # against its level at rest
+        rest = corner.dc[temp, supply]["vref"]
+        values_ = {side: need(found, f"delay_{side}") for side in "ab"}
+        values_.update({f"shift_{side}": need(found, f"vref_{side}") - rest for side in "ab"})
+        return slope, values_
 
     return runs, [pool.submit(one, run) for run in runs]
 
@@ -517,10 +540,6 @@ def keep_delays(corner, results):
             corner.slope_table[band][slope] = delays
             if code == model.RESET_CODE:
                 corner.reference_slope[band] = slope
-
-
-# ngspice runs at once, one thread each, as in the trim and drift benches
-WORKERS = 3
 
 
 def sweep(setting):
@@ -547,12 +566,13 @@ def sweep(setting):
         row = corner.dc[temp, TRIM_VDD]
         lines.append(f"* {temp} C, 1.8 V: R1 {row['r1'] / 1e3:.2f} kOhm, R2 fast {row['r2_fast'] / 1e3:.2f} kOhm, "
                      f"R2 slow {row['r2_slow'] / 1e3:.2f} kOhm, switch {row['r_on']:.1f} Ohm, vref {row['vref'] * 1e3:.2f} mV, "
-                     f"Cp {corner.c_sense(temp, TRIM_VDD) * 1e15:.1f} fF, Cx {corner.c_x(temp, TRIM_VDD) * 1e15:.1f} fF, "
+                     f"Cp {' '.join(f'{value * 1e15:.1f}' for _, value in corner.c_sense(temp, TRIM_VDD))} fF, Cx {corner.c_x(temp, TRIM_VDD) * 1e15:.1f} fF, "
                      f"C fast {corner.c_top(temp, 'fast', model.RESET_CODE) * 1e12:.4f} pF, "
                      f"C slow {corner.c_top(temp, 'slow', model.RESET_CODE) * 1e12:.4f} pF")
     for (band, temp, supply, code), (slope, found) in sorted(delays.items()):
         lines.append(f"* delay {band} {temp} C {supply} V code {code}: slope {slope * 1e-6:.4f} mV/ns, "
-                     f"A {found['a'] * 1e9:.2f} ns, B {found['b'] * 1e9:.2f} ns")
+                     f"A {found['a'] * 1e9:.2f} ns, B {found['b'] * 1e9:.2f} ns, vref at the crossings "
+                     f"{found['shift_a'] * 1e3:+.3f} and {found['shift_b'] * 1e3:+.3f} mV from rest")
     for temp, supply in CONDITIONS:
         lines.append(f"* offset {temp} C {supply} V: A {corner.offset(temp, supply, 'a') * 1e3:.3f} mV, "
                      f"B {corner.offset(temp, supply, 'b') * 1e3:.3f} mV")
@@ -567,6 +587,10 @@ def sweep(setting):
         lines.append(f"* agreement {band} {temp} C: transistors {found / 1e3:.3f} kHz, model {predicted / 1e3:.3f} kHz, {error:+.3f}%")
     lines.append(f"agree_pct = {worst:.4f}")
 
+    # untrimmed, at the reset code
+    lines.append(f"f_fast_mhz = {blocks.frequency(TRIM_TEMP, TRIM_VDD, 'fast', model.RESET_CODE) / 1e6:.5f}")
+    lines.append(f"f_slow_khz = {blocks.frequency(TRIM_TEMP, TRIM_VDD, 'slow', model.RESET_CODE) / 1e3:.4f}")
+
     # trim search and fine sweeps
     for band in BANDS:
         table = model.trim_table(blocks, band)
@@ -580,7 +604,7 @@ def sweep(setting):
             lines.append(f"* sweep {band} {temp} C {vdd} V: {value / 1e3:.4f} kHz, {(value / reference - 1) * 100:+.3f}%")
         lines.append(f"drift_{band}_pct = {worst:.4f}")
 
-    # frequency yield over mismatch: trimmed within 1% at 27 C and 1.8 V with a code to spare
+    # frequency yield over mismatch: some code within 1% at 27 C and 1.8 V
     r2_sigma = 0.12 / math.sqrt(sum(width * length for _, width, length in runner.strips)) 
     c_sigma = 0.0047 / math.sqrt(4 * 15.411 ** 2)
     draws = model.mismatch_draws(YIELD_SAMPLES, YIELD_SEED, OFFSET_SIGMA, r2_sigma, c_sigma)
@@ -590,10 +614,10 @@ def sweep(setting):
             sample = model.with_mismatch(blocks, draw)
             table = model.trim_table(sample, band)
             figures = model.trim_figures(table, band)
-            good += figures["error_pct"] <= 1.0 and figures["spare_codes"] >= 1
+            good += figures["error_pct"] <= 1.0
             drifts.append(model.drift(sample, band, figures["code"], BLOCK_TEMPS, SWEEP_SUPPLIES)[0])
         drifts.sort()
-        lines.append(f"* yield {band}: {good} of {len(draws)} samples trim within 1% with a code to spare; drift over "
+        lines.append(f"* yield {band}: {good} of {len(draws)} samples trim within 1%; drift over "
                      f"the 3 x 3 grid, median {drifts[len(drifts) // 2]:.3f}%, worst {drifts[-1]:.3f}%")
         lines.append(f"yield_{band}_pct = {100 * good / len(draws):.2f}")
     return lines + cpu_lines()

@@ -177,10 +177,10 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
     return edges
 
 
-# ngspice runs at once in one command bench, each on one thread. In CI the trim and drift benches
-# run at three corners side by side, and at four each they held about three processes a core,
-# which cost them 1.5 to 1.7 times their CPU.
-WORKERS = 3
+# ngspice runs at once in one command bench, each on one thread. In CI the trim, drift and model
+# benches run at three corners side by side, and at four each the trim and drift benches alone held
+# about three processes a core, which cost them 1.5 to 1.7 times their CPU.
+WORKERS = 2
 
 
 def in_parallel(work, items):

@@ -10,10 +10,10 @@ from lectro.simulate import SimulationError
 VDD = 1.8
 
 # a plain RC: R2, Cp and the switch made negligible
-PLAIN = model.Side(r1=(100e3,), c_r1=(0.0,), c_x=1e-18, r_on=1e-3, c_sense=1e-18, r2=(1e-3,), c_body=(0.0,), c_top=1e-12,
+PLAIN = model.Side(r1=(100e3,), c_r1=(0.0,), c_x=1e-18, r_on=1e-3, c_sense=((1.0, 1e-18),), r2=(1e-3,), c_body=(0.0,), c_top=1e-12,
                    v_threshold=0.5, delay=0.0)
 # the working point of the fast range
-WORKING = model.Side(r1=(130e3,) * 4, c_r1=(40e-15,) * 4, c_x=30e-15, r_on=200, c_sense=90e-15, r2=(150e3 / 8,) * 8, c_body=(80e-15,) * 8,
+WORKING = model.Side(r1=(130e3,) * 4, c_r1=(40e-15,) * 4, c_x=30e-15, r_on=200, c_sense=((0.5, 80e-15), (0.6, 120e-15)), r2=(150e3 / 8,) * 8, c_body=(80e-15,) * 8,
                      c_top=3.3e-12, v_threshold=0.32 * VDD, delay=40e-9)
 
 
@@ -35,6 +35,16 @@ def test_factor_of_two_in_capacitance_is_seen():
     single = model.charge(PLAIN, VDD, 0.0).time
     double = model.charge(replace(PLAIN, c_top=2e-12), VDD, 0.0).time
     assert double == pytest.approx(2 * single, rel=1e-5)
+
+
+def test_sense_capacitance_in_stretches():
+    # one stretch, or the same value split at a level, give the same crossing
+    single = replace(WORKING, c_sense=((0.6, 100e-15),))
+    split = replace(WORKING, c_sense=((0.3, 100e-15), (0.6, 100e-15)))
+    assert model.charge(single, VDD, 0.5).time == pytest.approx(model.charge(split, VDD, 0.5).time, rel=1e-9)
+    # more capacitance near the threshold takes longer
+    late = replace(WORKING, c_sense=((0.3, 100e-15), (0.6, 150e-15)))
+    assert model.charge(late, VDD, 0.5).time > model.charge(single, VDD, 0.5).time
 
 
 def test_period_adds_both_halves_and_delays():
@@ -62,7 +72,7 @@ def blocks_with_tc(alpha):
         c_body=lambda band: ((80e-15,) * 8, 0.0),
         r_on=lambda temp, vdd: 200.0,
         c_x=lambda temp, vdd: 30e-15,
-        c_sense=lambda temp, vdd: 90e-15,
+        c_sense=lambda temp, vdd: ((0.8, 80e-15), (1.0, 120e-15)),
         c_top=lambda temp, band, code: 3.3e-12 * 1.015 ** (model.RESET_CODE - code),
         vref=lambda temp, vdd: 0.32 * vdd,
         offset=lambda temp, vdd, comparator: 0.0,
@@ -91,7 +101,7 @@ def test_trim_figures_from_a_known_table():
     assert figures["spare_codes"] == 13
 
 
-@pytest.mark.parametrize("field,value", [("c_top", float("nan")), ("r1", None), ("r2", ()), ("c_r1", (0.0,)), ("c_sense", -1e-15),
+@pytest.mark.parametrize("field,value", [("c_top", float("nan")), ("r1", None), ("r2", ()), ("c_r1", (0.0,)), ("c_sense", ((0.5, -1e-15),)), ("c_sense", ((0.5, 1e-15), (0.3, 1e-15))),
                                          ("v_threshold", 2.5)])
 def test_missing_or_garbled_parameter_fails(field, value):
     with pytest.raises(model.ModelError):
