@@ -130,27 +130,27 @@ vyb yb 0 0
 
 .control
 * capacitor top where comparator A's output crosses mid-rail, found in four sweeps of finer steps
-dc vya 0 0.4 2m
+dc vya 0 0.4 10m
 let half = v(vdd)[0] / 2
 meas dc coarse when v(reset_n)=$&half fall=1
 set half = "$&half"
-let edge = coarse - 2m
+let edge = coarse - 10m
 set from = "$&edge"
-let edge = coarse + 2m
+let edge = coarse + 10m
 set to = "$&edge"
-dc vya $from $to 50u
+dc vya $from $to 250u
 meas dc medium when v(reset_n)=$half fall=1
-let edge = medium - 100u
+let edge = medium - 250u
 set from = "$&edge"
-let edge = medium + 100u
+let edge = medium + 250u
 set to = "$&edge"
-dc vya $from $to 2u
+dc vya $from $to 5u
 meas dc fine when v(reset_n)=$half fall=1
-let edge = fine - 4u
+let edge = fine - 5u
 set from = "$&edge"
-let edge = fine + 4u
+let edge = fine + 5u
 set to = "$&edge"
-dc vya $from $to 0.05u
+dc vya $from $to 0.1u
 meas dc balanced when v(reset_n)=$half fall=1
 alter vya dc = $&balanced
 

@@ -101,3 +101,35 @@ def shortest_pulse(time, value, level, start, stop):
     if len(inside) < 2:
         raise WaveformError(f"{len(inside)} edges between {start:.4g} s and {stop:.4g} s, and a pulse needs two")
     return min(periods(inside))
+
+
+def falling_edges(time, value, level):
+    """Times where value crosses level going down, interpolated between points."""
+    return rising_edges(time, [-sample for sample in value], -level)
+
+
+def average(time, value, start, stop):
+    """Time average of value between start and stop, by the trapezoid rule over the points inside."""
+    points = [(moment, sample) for moment, sample in zip(time, value) if start <= moment <= stop]
+    if len(points) < 2 or points[-1][0] <= points[0][0]:
+        raise WaveformError(f"fewer than two points between {start:.4g} s and {stop:.4g} s")
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (points[-1][0] - points[0][0])
+
+
+def last_cycle(time, value, vdd):
+    """Duty cycle in %, and 10-90% rise and 90-10% fall times, of the last whole period of a clock."""
+    rises = rising_edges(time, value, vdd / 2)
+    falls = falling_edges(time, value, vdd / 2)
+    if len(rises) < 2:
+        raise WaveformError(f"{len(rises)} rising edges, and a whole period needs two")
+    start, end = rises[-2], rises[-1]
+    inside = [edge for edge in falls if start < edge < end]
+    if len(inside) != 1:
+        raise WaveformError(f"{len(inside)} falling edges in the last period, where one is expected")
+    low, high = 0.1 * vdd, 0.9 * vdd
+    rise = min(edge for edge in rising_edges(time, value, high) if edge >= start) - \
+        max(edge for edge in rising_edges(time, value, low) if edge <= start)
+    fall = min(edge for edge in falling_edges(time, value, low) if edge >= inside[0]) - \
+        max(edge for edge in falling_edges(time, value, high) if edge <= inside[0])
+    return (inside[0] - start) / (end - start) * 100, rise, fall

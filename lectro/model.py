@@ -107,10 +107,17 @@ def shared_nodes(side):
     return [0] + [strips + 2 + index for index in range(len(side.r1) - 1)]
 
 
-@functools.lru_cache(maxsize=16384)
 def modes_of(side, c_sense):
     """Decay rates and mode shapes of the network: with Q L Q' the eigenvalues of the symmetric
     C^-1/2 G C^-1/2, v(t) = vdd + C^-1/2 Q exp(-L t) Q' C^1/2 (v0 - vdd), since every node settles at vdd."""
+    return _modes((side.r1, side.c_r1, side.c_x, side.r_on, side.r2, side.c_body, side.c_top), c_sense)
+
+
+@functools.lru_cache(maxsize=65536)
+def _modes(values, c_sense):
+    r1, c_r1, c_x, r_on, r2, c_body, c_top = values
+    side = Side(r1=r1, c_r1=c_r1, c_x=c_x, r_on=r_on, c_sense=((1.0, c_sense),), r2=r2, c_body=c_body, c_top=c_top,
+                v_threshold=0.5, delay=0.0)
     conductance, capacitance = network(side, c_sense)
     scale = 1 / np.sqrt(capacitance)
     rates, vectors = np.linalg.eigh(conductance * scale[:, None] * scale[None, :])
@@ -216,7 +223,7 @@ def charge(side, vdd, shared):
 def period(side_a, side_b, vdd):
     """Both half periods, each starting with x where the other side left it."""
     shared = side_b.v_threshold
-    for _ in range(3):
+    for _ in range(2):
         half_a = charge(side_a, vdd, shared)
         half_b = charge(side_b, vdd, half_a.shared)
         shared = half_b.shared
@@ -290,6 +297,22 @@ def best_code(table, band):
     return min(table, key=lambda code: abs(table[code] / TARGET_HZ[band] - 1))
 
 
+def search(blocks, band, step, temp=27, vdd=1.8):
+    """Best code at one condition from the reset code's error and the step, then its neighbours
+    until the best lies between two that are worse; {code: frequency} of the codes tried."""
+    tried = {RESET_CODE: blocks.frequency(temp, vdd, band, RESET_CODE)}
+    guess = RESET_CODE + round(math.log(TARGET_HZ[band] / tried[RESET_CODE]) / math.log(step))
+    guess = min(max(guess, CODES[0]), CODES[-1])
+    while True:
+        for code in (guess - 1, guess, guess + 1):
+            if code in CODES and code not in tried:
+                tried[code] = blocks.frequency(temp, vdd, band, code)
+        best = best_code(tried, band)
+        if best == guess:
+            return tried
+        guess = best
+
+
 def trim_figures(table, band):
     code = best_code(table, band)
     ordered = [table[code] for code in sorted(table)]
@@ -315,13 +338,14 @@ def with_mismatch(blocks, draw):
     return replace(blocks, mismatch=draw)
 
 
-def mismatch_draws(count, seed, offset_sigma, r2_sigma, c_sigma):
-    """Fixed-seed draws of each side's offset, R2 and capacitor, as relative or absolute shifts."""
+def mismatch_draws(count, seed, offset_sigmas, r2_sigma, c_sigma):
+    """Fixed-seed draws of each side's offset, R2 and capacitor, as relative or absolute shifts;
+    offset_sigmas holds each comparator's offset sigma."""
     generator = random.Random(seed)
     draws = []
     for _ in range(count):
         draws.append({
-            "offset": {side: generator.gauss(0, offset_sigma) for side in "ab"},
+            "offset": {side: generator.gauss(0, offset_sigmas[side]) for side in "ab"},
             "r2": {side: 1 + generator.gauss(0, r2_sigma) for side in "ab"},
             "c": {side: 1 + generator.gauss(0, c_sigma) for side in "ab"},
         })

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .measure import WaveformError, average, last_cycle, read_table
 from .oscillator import frequency as transistor_frequency
 from .simulate import ROOT, WORKERS, SimulationError, cpu_lines, cpu_seconds, log_problems, run_bench
 
@@ -28,11 +29,13 @@ SENSE_LEVELS = (0.5, 0.75, 0.9, 1.0)
 # top-level wire loads, as in the top level's floorplan estimate
 WIRE_X, WIRE_SENSE, WIRE_OUT = 20e-15, 5e-15, 10e-15
 
-# mismatch, from the kit's constants: res_generic_po 0.12 and cap_mim_m3_1 0.0047 over the root
-# of the area in um2; the comparators at the specification's offset sigma limit, 3 mV
+# mismatch from the kit: res_generic_po 0.12 and cap_mim_m3_1 0.0047 over the root of the area in
+# um2 (its mismatch constants), and each comparator's offset sigma as the offset bench finds it with
+# the kit's mismatch models on the drawn comparator, the worst of its corners in the CI run of
+# commit a38f7ba (A 2.67 mV, B 1.56 mV; the specification allows 3 mV)
 YIELD_SAMPLES = 100
 YIELD_SEED = 20261220
-OFFSET_SIGMA = 3e-3
+OFFSET_SIGMAS = {"a": 2.67e-3, "b": 1.56e-3}
 TIMING_CELL = ROOT / "circuits" / "lectro_timing.spice"
 
 
@@ -252,19 +255,20 @@ class Blocks:
 
     # delay from the threshold crossing to the swapped phases, on the sense-node waveform
 
-    def delays(self, name, supply, temp, band, waveform, offsets):
+    def delays(self, name, supply, temp, band, waveform, offsets, half):
         """waveform: (time, volts) of the sense node from the model, from the switch closing to past the
-        crossing. The two sense nodes take turns as in the oscillator, B, A, then B again, each falling
-        back to 0 V through R2 once the other side starts, so that vref meets the same disturbances."""
+        crossing. The two sense nodes take turns of length half as in the oscillator, B, A, then B again,
+        each rising to the end of its waveform and then falling back to 0 V as through R2."""
         first = 2.6e-6
-        half = waveform[-1][0]
         stop = first + 3 * half + 100e-9
 
         def turn(start):
             rise = [(start + time, volts) for time, volts in waveform]
-            top = waveform[-1][1]
-            fall = [(start + half + time, top * math.exp(-time / 60e-9)) for time in (20e-9, 60e-9, 150e-9)]
-            return rise + fall + [(start + half + 300e-9, 0.0)]
+            end, top = waveform[-1]
+            # the fall ends before the same node's next turn, 2 * half after this one
+            span = min(300e-9, 0.9 * (2 * half - end))
+            fall = [(start + end + share * span, top * math.exp(-share * span / 60e-9)) for share in (0.07, 0.2, 0.5)]
+            return rise + fall + [(start + end + span, 0.0)]
 
         def pwl(points):
             return "pwl(0 0 " + " ".join(f"{time:.7g} {volts:.5f}" for time, volts in points) + ")"
@@ -346,7 +350,6 @@ class Corner:
         self.offset_values = results["offsets"]
         self.delay_table = {}
         self.slope_table = {}
-        self.reference_slope = {}
         self.body_scale = need(self.caps, "body_scale")
 
         # body capacitance of each strip, as added to the extracted cell (0.217 fF/um at a scale of 1)
@@ -447,7 +450,7 @@ class Corner:
         in temperature at 1.8 V, shifted by the supply's effect at 27 C, and by the slope's at 27 C and 1.8 V."""
         table = self.delay_table
         if not table:
-            return 40e-9 if key.startswith("delay") else 0.0
+            return 40e-9 if key in ("a", "b") else 0.0
 
         def value(temp_, supply):
             return table[band, temp_, supply][key]
@@ -455,17 +458,22 @@ class Corner:
         at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
         base += model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
         slopes = self.slope_table.get(band)
-        if slope is None or not slopes:
+        if slope is None or not slopes or key == "slope":
             return base
+        # the runs at this condition had the reset code's slope; another code's slope moves the value
+        # as it does at 27 C and 1.8 V
         points = sorted((math.log(rate), found[key]) for rate, found in slopes.items())
-        reference = math.log(self.reference_slope[band])
         curve = model.quadratic(points) if len(points) == 3 else (lambda x: points[0][1])
-        return base + curve(math.log(slope)) - curve(reference)
+        return base + curve(math.log(slope)) - curve(math.log(self.dynamic(temp, vdd, band, None, "slope")))
 
     def delay(self, temp, vdd, band, slope, comparator):
         return self.dynamic(temp, vdd, band, slope, comparator)
 
     def vref_shift(self, temp, vdd, band, slope, comparator):
+        # In the fast range vref at the crossing follows the turns' timing in the delay runs more than
+        # the circuit (record of model_agreement attempts), so the model takes vref at rest there.
+        if band == "fast":
+            return 0.0
         return self.dynamic(temp, vdd, band, slope, f"shift_{comparator}")
 
     def blocks(self, mismatch=None):
@@ -486,13 +494,13 @@ class Corner:
         )
 
 
-def sense_waveform(blocks, temp, vdd, band, code):
-    """The model's sense-node waveform from the switch closing to 100 ns past the crossing, and its slope there."""
+def sense_waveform(blocks, temp, vdd, band, code, after):
+    """The model's sense-node waveform from the switch closing to after past the crossing, and its slope there."""
     side = blocks.side(temp, vdd, band, code, "a", None)
     _, half_a, half_b = model.period(side, side, vdd)
-    end = half_a.time + 100e-9
+    end = half_a.time + after
     times = [end * (index / 60) ** 2 for index in range(61)]
-    return list(zip(times, model.sense_voltages(side, vdd, half_b.shared, times))), half_a.slope
+    return list(zip(times, model.sense_voltages(side, vdd, half_b.shared, times))), half_a.slope, half_a.time
 
 
 def gather(futures):
@@ -506,20 +514,31 @@ def gather(futures):
     return [future.result() for future in futures]
 
 
-def delay_runs(pool, corner):
-    """Delays at the block conditions at the reset code, and at codes 0 and 31 at 27 C and 1.8 V."""
+# Each turn of the delay runs lasts until this long after the model's crossing, longer than any
+# comparator's delay, so that the comparator fires before the other side starts; a run whose
+# comparator still does not fire is made again with turns half as long again.
+TURN = 100e-9
+LONGER_TURN = 1.5
+
+
+def delay_runs(pool, corner, runs, label="delay"):
+    """Delay runs, each (band, temperature, supply, code)."""
     runner = corner.runner
     blocks = corner.blocks()
-    runs = []
-    for band in BANDS:
-        runs += [(band, temp, supply, model.RESET_CODE) for temp, supply in CONDITIONS]
-        runs += [(band, TRIM_TEMP, TRIM_VDD, code) for code in (model.CODES[0], model.CODES[-1])]
 
     def one(run):
         band, temp, supply, code = run
-        waveform, slope = sense_waveform(blocks, temp, supply, band, code)
         offsets = {side: corner.offset(temp, supply, side) for side in "ab"}
-        found = runner.delays(f"delay_{band}_{temp + 100}_{supply * 100:.0f}_{code}", supply, temp, band, waveform, offsets)
+        name = f"{label}_{band}_{temp + 100}_{supply * 100:.0f}_{code}"
+        try:
+            waveform, slope, crossing = sense_waveform(blocks, temp, supply, band, code, TURN)
+            found = runner.delays(name, supply, temp, band, waveform, offsets, crossing + TURN)
+        except SimulationError:
+            # a comparator that has not fired when the other side starts may not fire at all, because
+            # the other sense node's jump lifts vref
+            longer = TURN * LONGER_TURN
+            waveform, slope, crossing = sense_waveform(blocks, temp, supply, band, code, longer)
+            found = runner.delays(name + "_longer", supply, temp, band, waveform, offsets, crossing + longer)
         # vref as the comparator meets it, disturbed by the sense node's jump at the switch closing,
         # against its level at rest
         rest = corner.dc[temp, supply]["vref"]
@@ -527,19 +546,31 @@ def delay_runs(pool, corner):
         values_.update({f"shift_{side}": need(found, f"vref_{side}") - rest for side in "ab"})
         return slope, values_
 
-    return runs, [pool.submit(one, run) for run in runs]
+    return [pool.submit(one, run) for run in runs]
+
+
+def every_delay_run():
+    """The block conditions at the reset code, and codes 0 and 31 at 27 C and 1.8 V, in both ranges."""
+    runs = []
+    for band in BANDS:
+        runs += [(band, temp, supply, model.RESET_CODE) for temp, supply in CONDITIONS]
+        runs += [(band, TRIM_TEMP, TRIM_VDD, code) for code in (model.CODES[0], model.CODES[-1])]
+    return runs
 
 
 def keep_delays(corner, results):
     corner.slope_table = {band: {} for band in BANDS}
-    corner.reference_slope = {}
     for (band, temp, supply, code), (slope, delays) in results.items():
         if code == model.RESET_CODE:
-            corner.delay_table[band, temp, supply] = delays
+            corner.delay_table[band, temp, supply] = dict(delays, slope=slope)
         if (temp, supply) == (TRIM_TEMP, TRIM_VDD):
             corner.slope_table[band][slope] = delays
-            if code == model.RESET_CODE:
-                corner.reference_slope[band] = slope
+
+
+def workers():
+    """Two ngspice runs at once, as the other command benches, or four when the machine is nearly idle,
+    as it is when the model bench runs alone under a planted fault after the rest of the sign-off."""
+    return 4 if os.getloadavg()[0] < 4 else WORKERS
 
 
 def sweep(setting):
@@ -549,13 +580,13 @@ def sweep(setting):
     # the whole oscillator at the reset code, both ranges, at three temperatures and 1.8 V; slow first,
     # because its runs are the longest
     transistor_runs = [(band, temp) for band in ("slow", "fast") for temp in AGREEMENT_TEMPS]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers()) as pool:
         block_futures = [pool.submit(work) for work in decks.values()]
         transistor_futures = [pool.submit(transistor_frequency, setting, band, model.RESET_CODE, temp, TRIM_VDD,
                                           f"osc_{band}_{temp + 100}") for band, temp in transistor_runs]
         corner = Corner(runner, dict(zip(decks, gather(block_futures))))
-        runs, delay_futures = delay_runs(pool, corner)
-        delays = dict(zip(runs, gather(delay_futures)))
+        runs = every_delay_run()
+        delays = dict(zip(runs, gather(delay_runs(pool, corner, runs))))
         keep_delays(corner, delays)
         measured = dict(zip(transistor_runs, gather(transistor_futures)))
     blocks = corner.blocks()
@@ -577,6 +608,15 @@ def sweep(setting):
         lines.append(f"* offset {temp} C {supply} V: A {corner.offset(temp, supply, 'a') * 1e3:.3f} mV, "
                      f"B {corner.offset(temp, supply, 'b') * 1e3:.3f} mV")
     lines.append(f"* R2 body {sum(corner.c_body('fast')[0]) * 1e15:.1f} fF a side, scale {corner.body_scale:.4f}")
+
+    # the clock output and the supply current while disabled, from the same whole-oscillator runs: after
+    # the reset and the trim write, before enable
+    for band, temp in transistor_runs:
+        table = read_table((setting.folder / f"osc_{band}_{temp + 100}.txt").read_text())
+        duty, rise, fall = last_cycle(table["time"], table["v(clk)"], TRIM_VDD)
+        disabled = -average(table["time"], table["i(vsupply)"], 230e-9, 295e-9)
+        lines.append(f"* output {band} {temp} C 1.8 V: duty {duty:.2f}%, rise {rise * 1e9:.3f} ns, fall {fall * 1e9:.3f} ns "
+                     f"into 50 fF; supply current while disabled {disabled * 1e9:.2f} nA")
 
     # agreement
     worst = 0.0
@@ -607,15 +647,17 @@ def sweep(setting):
     # frequency yield over mismatch: some code within 1% at 27 C and 1.8 V
     r2_sigma = 0.12 / math.sqrt(sum(width * length for _, width, length in runner.strips)) 
     c_sigma = 0.0047 / math.sqrt(4 * 15.411 ** 2)
-    draws = model.mismatch_draws(YIELD_SAMPLES, YIELD_SEED, OFFSET_SIGMA, r2_sigma, c_sigma)
+    draws = model.mismatch_draws(YIELD_SAMPLES, YIELD_SEED, OFFSET_SIGMAS, r2_sigma, c_sigma)
     for band in BANDS:
         good, drifts = 0, []
+        nominal = model.trim_table(blocks, band)
+        step = (nominal[model.CODES[-1]] / nominal[model.CODES[0]]) ** (1 / (len(model.CODES) - 1))
         for draw in draws:
             sample = model.with_mismatch(blocks, draw)
-            table = model.trim_table(sample, band)
-            figures = model.trim_figures(table, band)
-            good += figures["error_pct"] <= 1.0
-            drifts.append(model.drift(sample, band, figures["code"], BLOCK_TEMPS, SWEEP_SUPPLIES)[0])
+            tried = model.search(sample, band, step)
+            code = model.best_code(tried, band)
+            good += abs(tried[code] / model.TARGET_HZ[band] - 1) <= 0.01
+            drifts.append(model.drift(sample, band, code, BLOCK_TEMPS, SWEEP_SUPPLIES)[0])
         drifts.sort()
         lines.append(f"* yield {band}: {good} of {len(draws)} samples trim within 1%; drift over "
                      f"the 3 x 3 grid, median {drifts[len(drifts) // 2]:.3f}%, worst {drifts[-1]:.3f}%")
@@ -623,5 +665,12 @@ def sweep(setting):
     return lines + cpu_lines()
 
 
+def sweep_checked(setting):
+    try:
+        return sweep(setting)
+    except (model.ModelError, WaveformError) as error:
+        raise SimulationError(str(error)) from None
+
+
 if __name__ == "__main__":
-    sys.exit(run_bench("model", sweep))
+    sys.exit(run_bench("model", sweep_checked))

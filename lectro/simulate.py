@@ -149,7 +149,7 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 1n {stop:.6g} 0 {longest_step:.4g}",
-        f"wrdata {waveform.name} v(clk)",
+        f"wrdata {waveform.name} v(clk) i(vsupply)",
         ".endc",
         ".end",
     ]

@@ -118,3 +118,47 @@ def test_chunks_cover_every_code_once():
     assert [len(part) for part in cut] == [8, 8, 8, 8]
     assert [code for part in cut for code in part] == list(range(32))
     assert [len(part) for part in chunks(range(32), 3)] == [11, 11, 10]
+
+
+def trapezoid_clock(period, high, edge, cycles, vdd=1.8):
+    """A clock starting low, rising at 0 with linear edges of `edge` seconds, high for `high` seconds a period."""
+    time, value = [], []
+    for cycle in range(cycles):
+        start = cycle * period
+        for moment, level in ((start, 0.0), (start + edge, vdd), (start + high, vdd), (start + high + edge, 0.0)):
+            time.append(moment)
+            value.append(level)
+    time.append(cycles * period)
+    value.append(0.0)
+    return time, value
+
+
+def test_last_cycle_of_a_known_clock():
+    from lectro.measure import last_cycle
+    time, value = trapezoid_clock(1e-6, 0.3e-6, 1e-9, 4)
+    duty, rise, fall = last_cycle(time, value, 1.8)
+    # high from mid-rise to mid-fall: 300 ns of a microsecond
+    assert duty == pytest.approx(30.0, abs=1e-6)
+    assert rise == pytest.approx(0.8e-9, rel=1e-6)
+    assert fall == pytest.approx(0.8e-9, rel=1e-6)
+
+
+def test_last_cycle_sees_swapped_duty():
+    from lectro.measure import last_cycle
+    time, value = trapezoid_clock(1e-6, 0.7e-6, 1e-9, 4)
+    assert last_cycle(time, value, 1.8)[0] == pytest.approx(70.0, abs=1e-6)
+
+
+def test_last_cycle_needs_a_whole_period():
+    from lectro.measure import WaveformError, last_cycle
+    time, value = trapezoid_clock(1e-6, 0.3e-6, 1e-9, 1)
+    with pytest.raises(WaveformError):
+        last_cycle(time[:3], value[:3], 1.8)
+
+
+def test_average_of_a_ramp_and_a_window_without_points():
+    from lectro.measure import WaveformError, average
+    assert average([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 0.0, 2.0) == pytest.approx(1.0)
+    assert average([0.0, 1.0, 2.0], [4.0, 2.0, 0.0], 0.0, 1.0) == pytest.approx(3.0)
+    with pytest.raises(WaveformError):
+        average([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.2, 1.8)

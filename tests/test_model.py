@@ -125,3 +125,12 @@ def test_tables_need_their_scale_and_whole_rows():
         columns("time i(v1)\n0 1\n", "temp-sweep")
     with pytest.raises(SimulationError):
         columns("temp-sweep i(v1)\n-20\n", "temp-sweep")
+
+
+def test_search_finds_the_table_best_code():
+    blocks = blocks_with_tc(0.0)
+    table = model.trim_table(blocks, "fast")
+    step = (table[31] / table[0]) ** (1 / 31)
+    tried = model.search(blocks, "fast", step)
+    assert model.best_code(tried, "fast") == model.best_code(table, "fast")
+    assert len(tried) < 8

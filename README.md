@@ -73,6 +73,53 @@ comparator.
 The period, step and drift measurements of the command benches are Python
 (`lectro/`), with tests in `tests/`.
 
+## Period model
+
+`lectro/model.py` computes each half period from the network that sets it:
+R1 (its four strips, with the kit's body capacitance), the charge switch, the
+sense node's capacitance Cp, R2 (its strips, with their body capacitance) and
+the timing capacitor at the code. The sense node starts from 0 V, the
+capacitor discharged, and x and R1 where the other side left them. The network
+is linear within each stretch of the sense node's rise, so it is solved in
+closed form from its eigenvalues, one stretch at a time, up to the threshold
+(vref as the comparator meets it, plus its offset). The comparator's and the
+latch's delay follow. Cp is given in four stretches because the input pair's
+capacitance doubles near the threshold.
+
+The model bench (`python3 -m lectro.model_bench`, bench `model`) takes every
+value from block runs at its corner, through the same netlists as the other
+benches:
+
+| value | block run |
+|---|---|
+| R1, R2 in each range, charge-switch resistance, vref at rest | DC sweep of the timing cell and the threshold block over -20 to 85 C, at 1.62, 1.8 and 1.98 V |
+| capacitance at the capacitor top for every code, the wiring at the sense node and at x, R1's body capacitance | AC at 10 kHz on the timing cell and on one R1 strip |
+| Cp in stretches, x's capacitance | a ramp on the sense node with the comparators, threshold, bias and latch, at three temperatures and both ends of the supply |
+| comparator offsets | DC sweeps without mismatch, at the same conditions |
+| delay from the crossing to the swapped phases, and vref at the crossing | the comparators, threshold, bias and latch, with both sense nodes driven in turns by the model's own waveform, at the same conditions and at codes 0 and 31 |
+
+It then runs the whole oscillator at the reset code in both ranges at -20, 27
+and 85 C and 1.8 V, and prints the largest model-to-transistor error as
+`agree_pct`. The model itself runs each range's trim search at 27 C and 1.8 V,
+a fine sweep in 5 C steps over -20 to 85 C at 1.62, 1.8 and 1.98 V at its own
+trimmed code (`drift_fast_pct`, `drift_slow_pct`), and a frequency-yield
+estimate over 100 fixed-seed mismatch samples at each corner: R2 and the
+capacitors from the kit's mismatch constants (0.12 and 0.0047 over the root of
+the area in um2), and each comparator's offset at the specification's limit of
+3 mV sigma. A sample counts when some code puts it within 1% of its target.
+The bench also reads the output's duty cycle, its 10-90% edges into 50 fF and
+the supply current while disabled from the same whole-oscillator runs.
+
+## Control logic
+
+`rtl/lectro_ctrl.sv` has its own testbench in Icarus
+(`tests/logic/lectro_ctrl_tb.sv`): both trim registers written and read back
+through the decoder for every code in both ranges, the reset code, range
+changes while disabled and while running, and `rst_n` in the middle of a
+write. A reset test (`tests/logic/lectro_ctrl_reset_tb.sv`) counts unknown or
+floating outputs after reset. `python3 -m lectro.logic` (bench `logic`, `make
+logic`) runs both and prints `failures` and `unknown_outputs`.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit

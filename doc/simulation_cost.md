@@ -265,3 +265,33 @@ that are known, none tried yet:
 - signoff runs the three configurations and all corners side by side, so
   the machine holds two to three ngspice processes a core through most of
   the run, and each run's CPU grows with that load.
+
+## The CI run of commit 7881a9a: model, logic, flow and four faults
+
+The model bench, the logic's bench, the flow and two more faults went in,
+with three changes that pay for them:
+
+- The offset decks sweep in 1 mV steps and then in 0.1 mV steps over 3 mV
+  around each crossing, on the same grid as before, which left every
+  sample's offset unchanged (Simulation settings page, section on offset
+  sweeps) and took a sample from about 55 to 104 s of CI time to 11 to 14 s.
+- The command benches start two ngspice runs at once instead of three.
+- `.ci/run` gives the oscillator's configuration five jobs at once (`-j 5`).
+
+The whole `.ci/run` in a fresh clone took 3543 s and ended SIGNOFF FAIL on
+rows of the model that were new in that commit (the next section). CPU of
+the command benches from their `* cpu total` lines:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| trim | 2469 s | 2161 s | 3163 s |
+| drift | 1732 s | 1510 s | 2219 s |
+| model | 824 s | 786 s | 952 s |
+
+Against the CI run of commit a38f7ba, trim took 20 to 27% less CPU and drift
+about 30% less, with fewer runs sharing each core. The benches are started
+in the order of the specification's rows, not of the `[[bench]]` list, so
+the range bench started last, at about 45 minutes, and ran until 49
+minutes. The faults ran after every row, side by side, and the one planted
+in the divider (the model bench at tt alone, two runs at once) took 598 s of
+the 3543.

@@ -281,3 +281,31 @@ netlist").
   benches only.
 - The split trim bench was not run against the former single-run bench.
   The steps across its joins are the evidence that it measures alike.
+
+## Offset sweeps: a coarse sweep, then the fine grid around the crossing
+
+The offset bench and the comparator configuration's offset bench used to
+sweep the sense nodes in 0.1 mV steps over the whole range (301 and 201
+points). They now sweep in 1 mV steps, find each crossing, and sweep again in
+0.1 mV steps over 3 mV around it, on the same grid as before (the points are
+whole multiples of 0.1 mV). The measure interpolates between the same two
+points as before, so the result can differ only by what the solver's starting
+point changes. The runs are `signoff sim signoff/lectro.toml offset --corner
+C -j 2 --out build/runs/ofs/offset-C` and `signoff sim
+signoff/lectro_comparator.toml comparator_offset --corner C -j 1 --out
+build/runs/ofs/cmp-C`, compared sample by sample with the CI run of commit
+a38f7ba (the same circuits as bf2c725).
+
+| bench | corner | samples | largest move of a sample | sigma, old | sigma, new | mean time a sample, old (CI) | new |
+|---|---|---|---|---|---|---|---|
+| offset (A and B) | tt | 30 | 0 mV | 2.6428, 1.5495 mV | 2.6428, 1.5495 mV | 104 s | 11 s |
+| offset (A and B) | slow | 30 | 0 mV | 2.6743, 1.5641 mV | 2.6743, 1.5641 mV | 69 s | 11 s |
+| offset (A and B) | fast | 30 | 0 mV | 2.6100, 1.5383 mV | 2.6100, 1.5383 mV | 56 s | 14 s |
+| comparator_offset | tt | 30 | 0 mV | 2.1965 mV | 2.1965 mV | 35 s | 4 s |
+| comparator_offset | slow | 30 | 0 mV | 2.1165 mV | 2.1165 mV | 8 s | 1 s |
+| comparator_offset | fast | 30 | 0 mV | 2.3218 mV | 2.3218 mV | 25 s | 3 s |
+
+Every sample's value is the same to the printed digit. The times of the old
+runs are from the CI run, where each sample shared the machine with the
+whole sign-off; the new ones ran beside a few other runs, so the saving is
+less than the table suggests but still several times.
