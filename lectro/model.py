@@ -361,18 +361,3 @@ def quadratic(points):
                 + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
                 + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
     return value
-
-
-def interpolate(table, x):
-    """Piecewise-linear interpolation in a sorted {x: y} table, held flat beyond its ends."""
-    keys = sorted(table)
-    if not keys:
-        raise ModelError("empty table")
-    if x <= keys[0]:
-        return table[keys[0]]
-    if x >= keys[-1]:
-        return table[keys[-1]]
-    for low, high in zip(keys, keys[1:]):
-        if low <= x <= high:
-            return table[low] + (table[high] - table[low]) * (x - low) / (high - low)
-    raise ModelError(f"{x} is not inside the table")

@@ -6,9 +6,6 @@ import re
 import subprocess
 import sys
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from pathlib import Path
-
-import numpy as np
 
 from . import model
 from .measure import WaveformError, average, last_cycle, read_table
@@ -441,9 +438,6 @@ class Corner:
 
     def offset(self, temp, vdd, comparator):
         return self.at_conditions(f"offset_{comparator}", temp, vdd)
-
-    def dc_value(self, key, temp, vdd):
-        return self.dc[temp, vdd][key]
 
     def dynamic(self, temp, vdd, band, slope, key):
         """A value of the delay runs (the delay, or vref's shift at the crossing) at any condition: quadratic

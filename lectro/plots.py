@@ -31,10 +31,10 @@ def read(path):
 
 
 def sweeps(text):
-    """{(band, vdd): [(temp, kHz)]} from the model bench's fine sweep lines."""
+    """{(band, vdd): [(temp, % from 27 C and 1.8 V)]} from the model bench's fine sweep lines."""
     found = {}
-    for band, temp, vdd, khz in re.findall(r"(?m)^\* sweep (\w+) (-?\d+) C ([\d.]+) V: ([\d.]+) kHz", text):
-        found.setdefault((band, vdd), []).append((int(temp), float(khz)))
+    for band, temp, vdd, pct in re.findall(r"(?m)^\* sweep (\w+) (-?\d+) C ([\d.]+) V: [\d.]+ kHz, ([-+][\d.]+)%", text):
+        found.setdefault((band, vdd), []).append((int(temp), float(pct)))
     if not found:
         raise PlotError("no sweep lines in the model bench's log")
     return found
@@ -61,25 +61,29 @@ def codes(text):
 
 
 def frequency_plot(run, output):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.8))
     for corner in CORNERS:
         text = read(run / "model" / corner / "command.log")
         lines, points = sweeps(text), agreement(text)
         for axis, band in zip(axes, ("fast", "slow")):
             for vdd, style in SUPPLIES.items():
                 curve = sorted(lines.get((band, vdd), []))
-                axis.plot([temp for temp, _ in curve], [khz for _, khz in curve], style, color=COLOURS[corner],
+                axis.plot([temp for temp, _ in curve], [pct for _, pct in curve], style, color=COLOURS[corner],
                           label=f"{corner}, {vdd} V" if band == "fast" else None)
-            measured = sorted(points.get(band, []))
-            axis.plot([temp for temp, _ in measured], [khz for _, khz in measured], "o", color=COLOURS[corner],
+            measured = dict(points.get(band, []))
+            if 27 not in measured:
+                raise PlotError(f"no transistor point at 27 C in the {band} range at {corner}")
+            temps = sorted(measured)
+            axis.plot(temps, [(measured[temp] / measured[27] - 1) * 100 for temp in temps], "o", color=COLOURS[corner],
                       markerfacecolor="none")
     for axis, band in zip(axes, ("fast", "slow")):
-        axis.set_title(f"{band} range, trimmed by the model at 27 C, 1.8 V", fontsize=9)
+        axis.set_title(f"{band} range", fontsize=9)
         axis.set_xlabel("temperature (C)")
-        axis.set_ylabel("frequency (kHz)")
+        axis.set_ylabel("frequency from 27 C, 1.8 V (%)")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=6, ncol=3)
-    figure.text(0.01, 0.01, "lines: model fine sweep; circles: whole oscillator at the reset code, 1.8 V", fontsize=7)
+    figure.text(0.01, 0.01, "lines: model fine sweep at its own trimmed code; circles: whole oscillator at the reset code, "
+                "1.8 V", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)

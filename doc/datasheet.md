@@ -53,9 +53,9 @@ every power-up it writes them back after `rst_n`.
 2. Set `range` to the range to trim, and raise `en`. Wait 10 us for the
    first edges.
 3. Count `clk` rising edges over a window of the reference, for example 1024
-   periods of a 32.768 kHz crystal-less RTC reference from the tester (31.25
-   ms, about 37,500 edges in the fast range and 4,700 in the slow one). The
-   counting error of one edge is then 0.003% and 0.02% of the frequency.
+   periods of a 32.768 kHz reference from the tester (31.25 ms, about 37,500
+   edges in the fast range and 4,700 in the slow one). The counting error of
+   one edge is then 0.003% and 0.02% of the frequency.
 4. Compute the ratio of the target to the measured frequency, and from it the
    code: code = 17 + round(ln(target / measured) / ln(1.0148)), held to 0 to
    31.

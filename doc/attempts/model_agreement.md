@@ -62,3 +62,35 @@ again.
 | corner | fast -20, 27, 85 C | slow -20, 27, 85 C | agree_pct | run |
 |---|---|---|---|---|
 | slow | +0.17, -0.18, -0.66% | +0.34, +0.33, +0.33% | 0.66% | model8 |
+| tt | +3.08, +2.94, +2.22% | +0.38, +0.37, +0.37% | 3.08% | model9 |
+| fast | +8.24, +8.08, +5.75% | +0.43, +0.41, +0.40% | 8.24% | model9 |
+
+At tt and fast the runs at code 0 did not fire in turns that short (run
+model8), and with the second try (run model9) the fast range's vref at the
+crossing fell with the shorter turns, so the model ran 3 to 8% fast there. In
+the fast range the half period is only a few times the divider's recovery, so
+where the comparator's kick leaves vref at the next crossing depends on the
+turn length to within a few nanoseconds, and turns that follow the model
+cannot pin it. The slow range is not affected: its vref shift at the crossing
+stayed between +0.67 and +1.09 mV at every corner, code and condition.
+
+## Attempt 7: vref at rest in the fast range
+
+The delay runs keep the turns of attempt 5 (until 100 ns past the model's
+crossing, again half as long again where a comparator does not fire), and the
+slope correction of attempt 6. The model takes vref at the crossing in the
+slow range, and vref at rest in the fast range. On the block runs of the CI
+run of commit 7881a9a, whose delay runs are those of attempt 5, it gives:
+
+| corner | fast -20, 27, 85 C | slow -20, 27, 85 C | agree_pct |
+|---|---|---|---|
+| tt | +1.09, +0.82, +1.04% | +0.38, +0.37, +0.37% | 1.09% |
+| slow | -0.01, -0.40, -0.59% | +0.34, +0.33, +0.33% | 0.59% |
+| fast | +1.61, +1.40, +2.14% | +0.43, +0.41, +0.40% | 2.14% |
+
+This is the model as committed. Its temperature terms follow the transistors
+in both ranges within 0.6 points, and its fine sweeps and trim search hold
+the project's rows except the fast range's yield (record of model_yield_fast
+attempts). The row stays unmet. What is left is the fast range's offset at
+the process corners, the vref disturbance that a block run with fixed turns
+does not reproduce.
