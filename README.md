@@ -122,70 +122,54 @@ logic`) runs both and prints `failures` and `unknown_outputs`.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-bf2c725 with an empty HOME (the whole `signoff run` on every configuration),
-which took 3589 s. Both drawn cells' configurations ended SIGNOFF PASS and
-the oscillator's SIGNOFF OPEN: everything that failed is on the pending
-list. An earlier run of commit a38f7ba gave the same figures, but its range
-bench found only two whole slow periods at the slow corner before the range
-pin changed back, so its post-processing now counts them until `rng`
-changes back. Corners are tt (1.8 V, 27 C), slow (ss,
-1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+The datasheet (`doc/datasheet.md`) gives every figure at every corner, each
+marked as coming from the extracted circuit or from the model, with its plots.
+Its figures, and the table below, come from one run of `.ci/run` in a fresh
+clone of commit 2a85dad with an empty HOME (the whole `signoff run` on every
+configuration), which took 4076 s, 476 s over the 60-minute budget (see
+`doc/simulation_cost.md`). Both drawn cells' configurations ended
+SIGNOFF PASS and the oscillator's SIGNOFF OPEN: everything that failed is on
+the pending list, and all four planted faults were caught. The circuits are
+those of the CI runs of commits bf2c725 and 7881a9a, and every transistor
+figure equals theirs. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C,
+high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
-Every figure is at transistor level with the logic in d_cosim. The netlist
-column says what stands for the drawn cells. "Extracted" means the timing
-cell as Magic's extraction with R2's body capacitance, and both comparators
-as their extraction, with every other block as its schematic and
-floorplan wire loads. "Schematic" means a block bench whose cells are not
-drawn. Nothing here is from a model.
-
-| row | limit | netlist | tt | slow | fast |
-|---|---|---|---|---|---|
-| untrimmed fast frequency (reset code) | 1.08 to 1.32 MHz at tt | extracted | 1.1737 MHz | | |
-| untrimmed slow frequency (reset code) | 135 to 165 kHz at tt | extracted | 146.58 kHz | | |
-| output swing, smaller range | at least 90% of vdd | extracted | 104.0% | 105.0% | 103.1% |
-| trim reach, fast and slow range (best code) | at most 1% | extracted | 0.67%, 0.62% | 0.63%, 0.58% | 0.63%, 0.54% |
-| trim span down, up, fast range | at least 20% each | extracted | 22.0%, 22.7% | 20.1%, 20.2% | 22.4%, 23.3% |
-| trim span down, up, slow range | at least 20% each | extracted | 22.0%, 22.7% | 22.0%, 22.7% | 22.0%, 22.7% |
-| trim step, largest, fast and slow range | at most 1.5% | extracted | 1.490%, 1.476% | 1.362%, 1.474% | **1.517%**, 1.475% |
-| codes to spare, fast and slow range (project row) | at least 1 | extracted | 12, 12 | 1, 1 | 1, 1 |
-| fast-range drift after trim | at most 1.5% | extracted | **1.70%** (code 19) | **1.64%** (code 29) | **1.93%** (code 1) |
-| slow-range drift after trim | at most 1.0% | extracted | 0.81% | 0.75% | 0.86% |
-| comparator offset sigma, A and B (30 samples) | at most 3 mV | extracted comparators | 2.64, 1.55 mV | 2.67, 1.56 mV | 2.61, 1.54 mV |
-| supply current, fast range | at most 40 uA at tt | extracted | 30.32 uA | | |
-| start-up, bias | at most 10 us | extracted | 0.29 us | 0.37 us | 0.25 us |
-| start-up, first edge (later range) | at most 10 us | extracted | 3.34 us | 3.95 us | 2.62 us |
-| estimated cycle jitter (stretch) | at most 0.05% | extracted | 0.075% | 0.094% | 0.061% |
-| comparator tail headroom | at least 100 mV (review row) | extracted comparator | 521 mV | 293 mV | 734 mV |
-| comparator delay on the ramp | at most 12 ns (review row) | extracted comparator | **38.0 ns** | **39.8 ns** | **37.2 ns** |
-| comparator output while unbiased | at least 1.46 V (review row) | extracted comparator | 1.80 V | 1.62 V | 1.98 V |
-| sense-node capacitance Cp at the crossing | at most 400 fF (review row) | extracted | 391 fF | 398 fF | 375 fF |
-| charge switch on-resistance at 1.62 V | at most 260 Ohm (review row) | schematic | | 152 Ohm (-20 C), 177 Ohm (85 C) | |
-| shortest clk pulse, en dropped for 50 ns | at least 20 ns (review row) | extracted | 22.3 ns | 51.7 ns | 52.0 ns |
-| shortest clk pulse, range changed while disabled | at least 20 ns (review row) | extracted | 3353 ns | 3972 ns | 2622 ns |
-| shortest clk pulse, range changed while running | at least 20 ns (review row) | extracted | 426 ns | 501 ns | 336 ns |
-| periods to settle after a range change while running | at most 2 (review row) | extracted | 0 | 0 | 0 |
-| bias settling, bias block alone | at most 2 us (review row) | schematic | 0.32 us | 0.39 us | 0.29 us |
-| latch dead time | at least 0.3 ns (review row) | schematic | 0.95 ns | 1.54 ns | 0.66 ns |
+| row | limit | worst corner | met |
+|---|---|---|---|
+| untrimmed frequency, fast and slow range (extracted) | 1.08 to 1.32 MHz, 135 to 165 kHz at tt | 1.1737 MHz, 146.58 kHz | yes |
+| trim reach, both ranges (extracted) | at most 1% | 0.67% (fast, tt) | yes |
+| trim spans, both ranges (extracted) | at least 20% | 20.13% (fast down, slow) | yes |
+| largest trim step, fast range (extracted) | at most 1.5% | **1.517%** (fast) | no |
+| largest trim step, slow range (extracted) | at most 1.5% | 1.476% (tt) | yes |
+| drift after trim, fast range (extracted) | at most 1.5% | **1.93%** (fast) | no |
+| drift after trim, slow range (extracted) | at most 1.0% | 0.86% (fast) | yes |
+| comparator offset sigma, A and B (extracted) | at most 3 mV | 2.67 mV (A, slow) | yes |
+| supply current, fast range (extracted) | at most 40 uA at tt | 30.3 uA | yes |
+| start-up, first full-swing edge (extracted) | at most 10 us | 3.95 us (slow) | yes |
+| model against transistors (model) | at most 0.5% | **2.15%** (fast range, fast corner) | no |
+| fast-range drift, model fine sweep (stretch) | at most 0.5% | **2.08%** (slow) | no |
+| cycle jitter, estimate from .noise (stretch) | at most 0.05% | 0.025% (tt) | yes |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
+| routed logic: setup and hold slack, routing violations | at least 0, 0 | 14.97 ns, 0.30 ns, 0 | yes |
+| design-review rows: comparator delay on the ramp | at most 12 ns | **39.8 ns** (slow) | no |
+| project rows of the model: slow-range drift, trim reach | at most 1.0%, 1% | 0.93% (fast), 0.61% (slow range, slow) | yes |
+| project rows of the model: frequency yield | at least 99% | **74%** (fast range, fast corner) | no |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their
-reasons and their records in `doc/attempts/`. The fast range's drift is now
-set for the drawn cells, and what is left is mostly its supply term through
-the comparator's delay. The fast range's steps differ by 12% between the
-slow and fast corners, so its largest step at the fast corner misses while
-its spans at the slow corner hold. The comparator's delay misses as before,
-now on its extraction. The pulse when `en` drops for 50 ns at tt is 22.3 ns,
-with little to spare: the fast drop detector holds the comparators only
-while the bias has fallen to half, and at tt the bias restarts sooner (the
-failure note on the clk runt). The jitter row is a stretch goal and an
-estimate from `.noise`. The crossed corners, run outside CI, are in
-`doc/crossed_corners.md`.
+reasons and their records in `doc/attempts/`. The fast range's drift misses
+through its supply term, which comes through the comparator's delay, and its
+largest step at the fast corner misses because its steps differ by 12%
+between the slow and fast corners. The comparator's delay misses as before.
+The model agrees within 0.43% in the slow range at every corner, and within
+0.59% in the fast range at the slow corner, but its fast range runs 0.8 to
+2.1% high at tt and fast (record of model_agreement attempts), and with it
+the fast range's yield at the process corners. The other project rows of the
+design review are met at every corner and are listed in the datasheet. The
+crossed corners, run outside CI, are in `doc/crossed_corners.md`.
 
-The CI run took 3589 s (60 minutes less 11 s) on 8 cores, just within the
-60-minute budget, with the range bench's single ngspice runs running last. Nearly all of it is transients of the whole oscillator. The
-CPU time of each bench, and what is left of the budget, are in
+The CPU time of each bench, and the budget of 60 minutes on 8 cores, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that
-each looser setting had to pass, are in `doc/simulation_settings.md`.
+each cheaper setting had to pass, are in `doc/simulation_settings.md`.
 
 ## Layout
 

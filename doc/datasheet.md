@@ -37,10 +37,12 @@ edge of `trim_we` and 5 ns after it (the constraints the logic is timed with).
 
 | range | target | untrimmed spread (reset code) | trim span | trim step |
 |---|---|---|---|---|
-| fast (`range` low) | 1.2 MHz | about -17 to +24% over the process corners | at least 20% down and up from the reset code | at most 1.5% |
-| slow (`range` high) | 150 kHz | about -18 to +25% over the process corners | at least 20% down and up | at most 1.5% |
+| fast (`range` low) | 1.2 MHz | -15% (ss) to +26% (ff) | at least 20% down and up from the reset code | at most 1.5% |
+| slow (`range` high) | 150 kHz | -17% (ss) to +26% (ff) | at least 20% down and up | at most 1.5% |
 
-Each code multiplies the period by about 1.0148. The reset code 17 sits near
+The untrimmed spread is at 27 C and 1.8 V with each corner's process and
+passives, from the model bench's whole-oscillator runs in the CI run of
+commit 2a85dad. Each code multiplies the period by about 1.0148. The reset code 17 sits near
 the middle, so that a part at either process corner has codes to spare.
 
 ## Trim procedure
@@ -84,4 +86,97 @@ loads, and the logic in d_cosim. "Schematic" means a block bench without the
 drawn cells. "Model" means the period model (`lectro/model.py`) built from
 block benches of the same corner.
 
-FIGURES
+| figure | limit | source | tt | slow | fast |
+|---|---|---|---|---|---|
+| Untrimmed frequency, fast range, reset code | 1.08 to 1.32 MHz at tt | extracted | 1.1737 MHz |  |  |
+| Untrimmed frequency, slow range, reset code | 135 to 165 kHz at tt | extracted | 146.58 kHz |  |  |
+| Output swing, smaller range | at least 90% of vdd | extracted | 104.0% | 105.0% | 103.1% |
+| Trim reach, fast range (best code) | at most 1% | extracted | 0.67% | 0.63% | 0.63% |
+| Trim reach, slow range (best code) | at most 1% | extracted | 0.62% | 0.58% | 0.54% |
+| Trim span down, fast range | at least 20% | extracted | 22.0% | 20.1% | 22.4% |
+| Trim span up, fast range | at least 20% | extracted | 22.7% | 20.2% | 23.3% |
+| Largest trim step, fast range | at most 1.5% | extracted | 1.490% | 1.362% | 1.517% |
+| Trim span down, slow range | at least 20% | extracted | 22.0% | 22.0% | 22.0% |
+| Trim span up, slow range | at least 20% | extracted | 22.7% | 22.7% | 22.7% |
+| Largest trim step, slow range | at most 1.5% | extracted | 1.476% | 1.474% | 1.475% |
+| Drift after trim, fast range, -20 to 85 C, 1.62 to 1.98 V | at most 1.5% | extracted | 1.70% | 1.64% | 1.93% |
+| Drift after trim, slow range | at most 1.0% | extracted | 0.81% | 0.75% | 0.86% |
+| Comparator A offset sigma, 30 samples | at most 3 mV | extracted | 2.64 mV | 2.67 mV | 2.61 mV |
+| Comparator B offset sigma, 30 samples | at most 3 mV | extracted | 1.55 mV | 1.56 mV | 1.54 mV |
+| Supply current, fast range, running | at most 40 uA at tt | extracted | 30.3 uA |  |  |
+| Start-up, bias within 10% | at most 10 us | extracted | 0.29 us | 0.37 us | 0.25 us |
+| Start-up, first full-swing edge, later range | at most 10 us | extracted | 3.34 us | 3.95 us | 2.62 us |
+| Cycle jitter, fast range, estimate from .noise | at most 0.05% (stretch) | extracted | 0.025% | 0.021% | 0.020% |
+| Model against transistors, largest error | at most 0.5% | model | 1.09% | 0.59% | 2.15% |
+| Fast-range drift, model fine sweep | at most 0.5% (stretch) | model | 1.58% | 2.08% | 1.96% |
+| Slow-range drift, model fine sweep | at most 1.0% (project) | model | 0.86% | 0.76% | 0.93% |
+| Trim reach, fast range, model's own search | at most 1% (project) | model | 0.07% | 0.08% | 0.41% |
+| Trim reach, slow range, model's own search | at most 1% (project) | model | 0.47% | 0.61% | 0.07% |
+| Frequency yield, fast range, 100 mismatch samples | at least 99% (project) | model | 100% | 83% | 74% |
+| Frequency yield, slow range, 100 mismatch samples | at least 99% (project) | model | 100% | 100% | 99% |
+
+| figure (-20, 27 and 85 C, 1.8 V) | source | tt | slow | fast |
+|---|---|---|---|---|
+| Duty cycle, fast range (%) | extracted | 50.01 | 50.01 to 50.02 | 50.01 |
+| Duty cycle, slow range (%) | extracted | 49.98 | 49.98 | 49.98 |
+| clk rise 10-90% into 50 fF, fast range (ns) | extracted | 0.11 to 0.12 | 0.13 to 0.13 | 0.10 to 0.11 |
+| clk rise 10-90% into 50 fF, slow range (ns) | extracted | 0.12 to 0.12 | 0.13 to 0.13 | 0.10 to 0.11 |
+| clk fall 90-10% into 50 fF, fast range (ns) | extracted | 0.09 to 0.11 | 0.10 to 0.12 | 0.08 to 0.10 |
+| clk fall 90-10% into 50 fF, slow range (ns) | extracted | 0.09 to 0.11 | 0.10 to 0.12 | 0.08 to 0.10 |
+| Supply current while disabled (nA) | extracted | 0.74 to 347.21 | 0.47 to 56.64 | 9.13 to 2219.02 |
+
+The first table holds the specification's rows and the model's rows; the
+second the output and the supply current while disabled, read from the model
+bench's whole-oscillator runs at the reset code (both ranges, -20, 27 and 85
+C, 1.8 V, at each corner's process). The output figures are from the last
+whole period of each run, between the transient's own time points, and the
+current while disabled is the mean from 230 to 295 ns, after the reset and the
+trim write and before enable, so it may hold the tail of the write. Both are printed by `lectro/tables.py`
+from the CI run of commit 2a85dad. The untrimmed frequency and the supply
+current are rows at tt only. Every other transistor figure is from the
+whole oscillator with the logic in d_cosim, except the offsets, which come
+from the comparators, threshold, bias and latch with 30 fixed-seed mismatch
+samples.
+
+Cycle jitter is an estimate. ngspice has no periodic noise analysis, and its
+devices are silent in a transient, so the jitter bench holds the fast range
+at the crossing of side A with the capacitor top set so that comparator A's
+output sits on the steep part of its transfer, integrates the noise at its
+output from 1 kHz to 1 GHz with `.noise`, refers it to the sense node by the
+comparator's gain, and divides by the slope at the crossing. That keeps the
+noise of the timing network, switches and threshold, and the comparator's
+own, inside the comparator's bandwidth.
+
+The model's frequency is 0.3 to 0.4% above the transistors' in the slow range
+at every corner. In the fast range it is within 0.6% at the slow corner, and
+0.8 to 2.1% high at tt and fast, so its fine sweep and its yield in the fast
+range are an outline and not a figure to design to (the project's record of
+model_agreement attempts). The yield counts the samples for which some code
+trims a range within 1% at 27 C and 1.8 V, over R2 and capacitor mismatch
+from the kit's mismatch constants and each comparator's offset at the sigma
+that the offset bench finds (2.67 and 1.56 mV).
+
+## Curves
+
+![frequency over temperature](datasheet_frequency.png)
+
+Frequency against temperature, relative to each curve's value at 27 C and 1.8
+V. The lines are the model's fine sweep at its own trimmed code, the circles
+the whole oscillator at the reset code and 1.8 V.
+
+![trim curve](datasheet_trim.png)
+
+Frequency of every code at 27 C and 1.8 V, from the trim bench.
+
+![start-up](datasheet_startup.png)
+
+`clk` from enable at the reset code, 27 C and 1.8 V, from the model bench's
+whole-oscillator runs. The first half period is longer while vref settles.
+
+## Layout
+
+The timing cell (251 x 509 um) and the comparator (106 x 88 um, placed twice)
+are drawn and extracted. The control logic is placed and routed by the stock
+OpenROAD flow on sky130hd in 70 x 70 um. Their pictures are in the README.
+
+![timing cell](lectro_timing.png)

@@ -295,3 +295,29 @@ the range bench started last, at about 45 minutes, and ran until 49
 minutes. The faults ran after every row, side by side, and the one planted
 in the divider (the model bench at tt alone, two runs at once) took 598 s of
 the 3543.
+
+A run of commit 475692b with six jobs at once (`-j 6`) was stopped after 39
+minutes: the three trim and three drift benches had held twelve ngspice runs
+on the eight cores from the start, and at 39 minutes one of each was still
+running and the model bench had not started. The configuration keeps five
+jobs at once.
+
+## The CI run of commit 2a85dad
+
+The whole `.ci/run` in a fresh clone took 4076 s, 476 s over the budget, and
+exited 0 (lectro SIGNOFF OPEN, both drawn cells SIGNOFF PASS, faults 4 of 4).
+Its figures equal those of the run of commit 7881a9a wherever the benches did
+not change. The command benches' CPU, from their `* cpu total` lines:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| model | 1013 s | 964 s | 1299 s |
+
+The benches ran in the same order as in the run of 7881a9a, and this run was
+slower throughout: at 28 minutes no trim or drift bench had finished, where
+three had by 24 minutes in that run. The range bench again started last, at
+about 50 minutes, and the faults took 336 s after it (the model bench alone at
+tt, with four runs at once on the idle machine, against 598 s with two). The
+levers left are the start of the range bench, which follows the order of the
+specification's rows, and the runs that share the cores while trim and drift
+run; none is taken yet.
