@@ -243,20 +243,23 @@ redraws both images.
 ## Running it
 
 The project needs ngspice with d_cosim, Icarus Verilog, Magic with the
-sky130A PDK, Python 3 and `signoff`, the project's sign-off command.
-`make test` installs pytest with pip when it is missing. Only a run of
-`signoff run` whose last line is SIGNOFF PASS is signed off. Items not met
-yet are listed, with their reasons, in `signoff/pending`.
+sky130A PDK, OpenROAD-flow-scripts (for the logic's flow), Python 3 and
+`signoff`, the project's sign-off command. `make test` installs pytest and
+NumPy with pip when they are missing, and `make plots` installs matplotlib.
+Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off.
+Items not met yet are listed, with their reasons, in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
     make osc     # the whole oscillator at the typical corner, both ranges; prints f_fast_mhz and f_slow_khz
-    make test    # the measurement code's tests
+    make test    # the tests of the measurement, model, logic-bench and flow code
 
-In a fresh clone of commit 6827f65 with an empty HOME, `make osc` took 3
-minutes 24 seconds (205 s of CPU), with the drawing and extraction of both
-cells, and printed 1.1737 MHz and 146.58 kHz; `make test` then passed its
-38 tests.
+In a fresh clone of commit e3208d7 with an empty HOME, `make test` passed
+its 78 tests in 1.3 s, and `make osc` then took 3 minutes 24 seconds (202 s
+of CPU), with the drawing and extraction of both cells, and printed 1.1737
+MHz and 146.58 kHz. `make logic`, `make flow` and `make plots
+RUN=build/signoff/lectro/spec` run the logic's benches, its flow, and the
+datasheet's plots from a sign-off run.
 
 `make bench-NAME CORNER=slow` runs one bench at one corner, and
 `make signoff` runs the whole sign-off. `make layout` draws both cells with
