@@ -336,6 +336,14 @@ def need(found, key):
     return found[key]
 
 
+def across_conditions(value, temp, vdd):
+    """value(temperature, supply) at the block conditions, taken to any condition: quadratic in
+    temperature through the 1.8 V values, shifted by the supply's effect at 27 C."""
+    base = model.quadratic([(temp_, value(temp_, TRIM_VDD)) for temp_ in BLOCK_TEMPS])(temp)
+    at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
+    return base + model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
+
+
 class Corner:
     """The model's parameters at this corner, from the block decks."""
 
@@ -345,6 +353,7 @@ class Corner:
         self.caps = results["capacitors"]
         self.sense = results["sense"]
         self.offset_values = results["offsets"]
+        self.blocks_found = {**self.sense, **self.offset_values}
         self.delay_table = {}
         self.slope_table = {}
         self.body_scale = need(self.caps, "body_scale")
@@ -357,19 +366,10 @@ class Corner:
 
     # quantities at any temperature and supply
 
-    def at_conditions(self, key, temp, vdd, convert=lambda value: value):
-        """Quadratic in temperature through the 1.8 V values, shifted by the supply's effect at 27 C."""
-        def value(temp_, supply):
-            return convert(need(self.blocks_found, f"{key}_{temp_ + 100}_{supply * 100:.0f}"))
-        base = model.quadratic([(temp_, value(temp_, TRIM_VDD)) for temp_ in BLOCK_TEMPS])(temp)
-        at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
-        return base + model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
-
-    @property
-    def blocks_found(self):
-        merged = dict(self.sense)
-        merged.update(self.offset_values)
-        return merged
+    def at_conditions(self, key, temp, vdd):
+        """A value of the sense and offset runs at any temperature and supply."""
+        return across_conditions(lambda temp_, supply: need(self.blocks_found, f"{key}_{temp_ + 100}_{supply * 100:.0f}"),
+                                 temp, vdd)
 
     def r1(self, temp):
         total = self.dc[temp, TRIM_VDD]["r1"]
@@ -446,11 +446,7 @@ class Corner:
         if not table:
             return 40e-9 if key in ("a", "b") else 0.0
 
-        def value(temp_, supply):
-            return table[band, temp_, supply][key]
-        base = model.quadratic([(temp_, value(temp_, TRIM_VDD)) for temp_ in BLOCK_TEMPS])(temp)
-        at_27 = {supply: value(TRIM_TEMP, supply) for supply in (1.62, TRIM_VDD, 1.98)}
-        base += model.quadratic([(supply, at_27[supply] - at_27[TRIM_VDD]) for supply in at_27])(vdd)
+        base = across_conditions(lambda temp_, supply: table[band, temp_, supply][key], temp, vdd)
         slopes = self.slope_table.get(band)
         if slope is None or not slopes or key == "slope":
             return base

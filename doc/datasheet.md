@@ -175,8 +175,9 @@ whole-oscillator runs. The first half period is longer while vref settles.
 
 ## Layout
 
-The timing cell (251 x 509 um) and the comparator (106 x 88 um, placed twice)
-are drawn and extracted. The control logic is placed and routed by the stock
+The timing cell (251 x 509 um, 127,740 um2) and the comparator (106 x 88 um,
+9,391 um2, placed twice) are drawn and extracted; the areas are those of the
+CI run of commit 2a85dad. The control logic is placed and routed by the stock
 OpenROAD flow on sky130hd in 70 x 70 um. Their pictures are in the README.
 
 ![timing cell](lectro_timing.png)
