@@ -1,80 +1,168 @@
-* LECTRO comparator: lvt PMOS pair on resistor loads, clamped PMOS gain stage, NMOS gain stage,
-* two inverters, output forced high while unbiased
+* LECTRO comparator: auto-zeroed NMOS first stage on a coupling capacitor, PMOS pair against the
+* stored first-stage level, NMOS output stage, gated output
 
-.subckt lectro_comparator vdd vss inp inn ibias out
+.subckt lectro_comparator vdd vss inp inn ibias phi out
 
 * bias mirror
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/4 um, long for matching, takes the 2 uA reference
-xmt1 cs1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8/4 um, 4 uA tail of the input pair
-xmt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8/4 um, 4 uA for the second stage
-xmt3 p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/4 um, 1 uA load of the third stage
+* 4/4 um, takes the 2 uA reference
+xl1 d1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5 uA, first stage; its gm over the load on d1 sets most of the delay
+xt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3 uA, second-stage tail
+xl3 d3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1.5 uA, output stage
 
-* input pair
-xm11 d1 inp cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 60 um2 per side for 2 mV offset sigma, wide for weak inversion
-xm12 d2 inn cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 60 um2 per side for 2 mV offset sigma, wide for weak inversion
-* The loads must stay small. With the sense node at 0 V the whole tail flows in one load, and
-* that drain must stay below the common source or the device enters triode and its gate-drain
-* capacitance lands on the sense node. The first-stage gain is capped at about I*R/(2*n*UT).
-* About 68 kohm a side, 0.27 V at idle and 0.13 V at balance at tt. Each load is four series
-* segments, interleaved with the other side's in the layout. A segment of 34.915 um keeps the
-* total of one 143 um body, the extra contact heads included.
-xr11a d1 ra1 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr11b ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr11c ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr11d ra3 vss vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr12a d2 rb1 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr12b rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr12c rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=34.915
-xr12d rb3 vss vss sky130_fd_pr__res_high_po w=0.69 l=34.915
+* input plate
+* The plate sits on vref while the comparator zeroes and on the sense node while it compares,
+* break before make, so the sense node never loads vref and vref sees no step from it.
+xsref pl ref_on inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum, the plate has a whole half period to settle
+xsrefd inp ref_on_n inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Dummy on vref. With the plate floating, nearly all of xsref's channel charge leaves into vref
+* when it opens, so the dummy is the same size.
+xsin pl sense_on inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um, in series with 200 fF only, small junction on the sense node
+xcc g1 pl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 200 fF keeps the feedback switch's charge to a few tenths of a millivolt at g1
+
+* first stage
+* Its own offset is stored on xcc by the feedback switch. The diode limits the gain to about 15
+* and holds d1 about 0.3 V above its zero level before the crossing, so that d1 only has to
+* come back that far instead of from vdd.
+xa1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5/0.5 um, moderate inversion at 5 uA
+xk1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.89 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a 45th of xa1's W/L
+xsf d1 zero g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* feedback switch
+xsfd g1 zero_n g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* half-size dummy, takes back the charge that xsf leaves on g1
+
+* first-stage level, stored
+* Sampled about 20 ns after the feedback switch opens, once d1 has settled from that switch's
+* charge, so the second stage compares d1 with the level it had at the freeze and the first
+* stage's injection cancels.
+xsm d1 hold m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsmd m hold_n m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* half-size dummy
+xcm m vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 200 fF, below 0.1 mV at the input from xsm over supply and temperature
 
 * second stage
-* The pair and the mirror are referred to the input through a first-stage gain of only about 2.2,
-* so at 8 and 9 um2 they gave 1.35 and 1.56 mV of the 2.87 mV offset sigma. Their area costs
-* delay, the pair's most, because its gate loads the first-stage outputs.
-xm21 m d1 cs2 cs2 sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 24 um2, 0.78 mV at the input, standard threshold to stay saturated over the mirror
-xm22 o d2 cs2 cs2 sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 24 um2, 0.78 mV at the input, standard threshold to stay saturated over the mirror
-xm23 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/6 um, 0.56 mV at the input, square for a low gm per area, lvt for a low level
-xm24 o m vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6/6 um, 0.56 mV at the input, square for a low gm per area, lvt for a low level
+xp1 o2 d1 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.5 um, small gate on d1; its offset is divided by the first stage's gain
+xp2 md m cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xp1
+xn1 md md vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* mirror, at the density of xa3 so that xa3 trips where the pair balances
+xn2 o2 md vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* as xn1
 
-* third stage and output
-xm31 p o vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.5 um, trips about 70 mV above the mirror level at tt
-xi1n q p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum inverter
-xi1p q p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* standard threshold, the lvt device leaked 0.4 uA at fast with p high
-xi2n out q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives the latch input and wire
-xi2p out q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives the latch input and wire, standard threshold for low leakage
 * second-stage clamp
-* Without it, o rests near 0 V while the sense node is low and must slew about 0.5 V after
-* the crossing. The clamp holds o at a replica level below the third-stage trip point, so
-* only the last few tens of millivolts are left. Its current comes out of the second-stage tail.
+* Holds o2 about four thermal voltages below xa3's trip level while d1 is above m, so that o2
+* has little to slew after the crossing. A shallower clamp lets o2 creep up to the trip level
+* before the pair balances, an offset that follows temperature.
 xct clamp_top ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/8 um, 0.25 uA
-xcr clamp_top clamp_top clamp_bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* replica of xcl, body effect included
-xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* xm31 at low density, for a clamp level safely below the trip point (16 um let the output
-* fall at slow)
-xcl cs2 clamp_top o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, little load on o
+* 0.25 uA
+xcr clamp_top clamp_top clamp_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* replica of xcl
+xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica of xa3 at a quarter of its density
+xcl cs2 clamp_top o2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* three times xcr, it carries half the tail while clamping
+
+* output stage
+xa3 d3 o2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.5 uA at the mirror's density
+xpu d3 sense_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Holds d3 at "not crossed" until the plate has joined the sense node. While zeroing, every stage
+* sits at its trip level and d3 could read either way.
+xdecp decided d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdecn decided d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output gate
+* out = !(compare & armed & decided), inactive high while zeroing and until armed
+xop1 out compare vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the latch input and wire
+xop2 out armed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop3 out decided vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon1 out decided out_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three in series
+xon2 out_s1 armed out_s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon3 out_s2 compare vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compare enable
+* compare_n = !(phi & bias_on)
+xcep1 compare_n phi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcep2 compare_n bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcen1 compare_n phi compare_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcen2 compare_s bias_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcip compare compare_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcin compare compare_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sequence delays
+* Each step is an inverter of long devices slewing a MOS capacitor, then a minimum inverter.
+* The first step gives d1 about 20 ns to settle before m is sampled (12 to 30 ns over the
+* corners), the others about 6 ns each. The whole sequence ends 54 to 75 ns after phi rises, well
+* before the earliest crossing.
+xd1p delay1_mid compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1n delay1_mid compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1c vss delay1_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MOS capacitor, about 130 fF
+xd1op step1 delay1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1on step1 delay1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2p delay2_mid step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2n delay2_mid step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2c vss delay2_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MOS capacitor, about 35 fF
+xd2op step2 delay2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2on step2 delay2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3p delay3_mid step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3n delay3_mid step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3c vss delay3_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MOS capacitor, about 35 fF
+xd3op step3 delay3_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3on step3 delay3_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4p delay4_mid step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4n delay4_mid step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4c vss delay4_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MOS capacitor, about 35 fF
+xd4op armed delay4_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4on armed delay4_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* switch gates
+* zero = !(compare | step1): opens at once when comparing starts, closes one step after it ends
+xzp1 zero_p compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzp2 zero step1 zero_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzn1 zero compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzn2 zero step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzip zero_n zero vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzin zero_n zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold = !step1
+xhp hold step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhn hold step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhip hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhin hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sense_on = compare & step3: off at once when comparing ends
+xsop1 sense_on_n compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsop2 sense_on_n step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xson1 sense_on_n compare sense_on_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xson2 sense_on_s step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsoip sense_on sense_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsoin sense_on sense_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ref_on = !(step2 | sense_on): never on together with sense_on
+xrp1 ref_on_p step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrp2 ref_on sense_on ref_on_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrn1 ref_on step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrn2 ref_on sense_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrip ref_on_n ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrin ref_on_n ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-down detector
-* A small tap of the bias mirror feeds bias_tap. With no bias current, bias_tap sits at 0 V, the
-* weak pull-up holds bias_off high and the output is forced inactive. Once the bias runs, the
-* sink overpowers the pull-up, which bias_tap also turns nearly off.
+* A small tap of the bias mirror feeds bias_tap. With no bias current, bias_tap sits at 0 V and
+* the weak pull-up holds bias_off high, which keeps the comparator zeroing with its output
+* inactive. Once the bias runs, the sink overpowers the pull-up.
 xdtap bias_tap ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/8 um, an eighth of the reference density, 0.25 uA
 xddio bias_tap bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -82,30 +170,22 @@ xddio bias_tap bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0
 xdsink bias_off bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * twice the diode, 0.5 uA
 xdpull bias_off bias_tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/16 um, weak, far below the sink once bias_tap rises. At 20 um the ss model fails its
-* parameter check at -20 C.
+* 0.42/16 um, weak. At 20 um the ss model fails its parameter check at -20 C.
 xdinvp bias_on bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum inverter, standard threshold for low leakage
+* standard threshold for low leakage
 xdinvn bias_on bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum inverter
-xdclamp clamp_top bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Holds the clamp off while unbiased. Otherwise it drains the whole second-stage tail into the
-* held output, the mirror starves, and at release o overshoots past the trip point.
-xdoffo o bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum, little load on the second-stage output
-xdoffp p bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum, little load on the third-stage output
+
 * fast drop detector
 * xdfast sees the bias line at once, while xdmem copies the tap current through bias_tap, which
 * lags behind it. When the bias stops, bias_steady falls and xdkick sets bias_off within about
-* 100 ns, in time for a 50 ns enable drop. The release waits for xdsink, so the output stays
-* held until the second-stage mirror has recovered from the restart.
+* 100 ns, in time for a 50 ns enable drop. The release waits for xdsink, so the comparator
+* zeroes again from the restart.
 xdfast bias_steady ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * twice the current of xdmem, so bias_steady stays high under mismatch and trips at half
 xdmem bias_steady bias_tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* as xdsink, 0.5 uA while the bias runs; half of that let bias_steady fall too late at slow
+* as xdsink
 xdhold vss bias_tap vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MOS capacitor, about 130 fF, so bias_tap remembers the bias current for over 100 ns
 xdkick bias_off bias_steady vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* lvt to turn on at slow with bias_steady half down, 1 um long as 0.35 um leaked bias_off high at fast
+* lvt to turn on at slow with bias_steady half down, 1 um long as 0.35 um leaked at fast
 .ends lectro_comparator
