@@ -1,10 +1,9 @@
 # LECTRO comparator layout, drawn with the PDK's device generators and straight metal
 #
-# The matched blocks stand side by side in signal order (input pair, loads, second-stage
-# pair) above the mirror, and the devices on o, the third stage and the inverters sit right
-# of the second-stage pair. Their nets run on metal2 tracks to short metal3 trunks between
-# the blocks. Bias, clamp and power-down devices sit in rows above and below with channels
-# of tracks, and their quiet nets run to metal3 spines on the right.
+# Devices stand in rows with a channel of metal2 tracks below and above each row. The
+# coupling and hold capacitors sit on top, over the first stage and its switches, so that g1
+# and pl stay in the top channel. Nets that reach more than one channel get a metal3 trunk
+# at the first clear x near their devices.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -16,11 +15,12 @@ box 0 0 0 0
 # geometry helpers, in um
 proc grid {x} { return [expr {round($x * 200.0) / 200.0}] }
 
-# Every metal2 and metal3 shape is kept with its net, and a shape closer than the
+# Every metal1 to metal3 shape of the wiring is kept with its net, and a shape closer than the
 # layer's spacing to another net's is reported, so that a short shows here and not in LVS.
 set net ""
 set shapes {}
 set conflicts 0
+array set spacing {metal1 0.14 metal2 0.14 metal3 0.3}
 proc rect {layer x1 y1 x2 y2} {
     set xa [grid [expr {min($x1, $x2)}]]
     set xb [grid [expr {max($x1, $x2)}]]
@@ -28,8 +28,8 @@ proc rect {layer x1 y1 x2 y2} {
     set yb [grid [expr {max($y1, $y2)}]]
     box ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
-    if {$::net ne "" && ($layer eq "metal2" || $layer eq "metal3")} {
-        set space [expr {$layer eq "metal2" ? 0.14 : 0.3}]
+    if {$::net ne "" && [info exists ::spacing($layer)]} {
+        set space $::spacing($layer)
         foreach s $::shapes {
             lassign $s l n sa sb sc sd
             if {$l ne $layer || $n eq $::net} continue
@@ -42,16 +42,46 @@ proc rect {layer x1 y1 x2 y2} {
     }
 }
 
+# Two vias of one net on one track closer than their pads' spacing share one bridged pad,
+# and the second cut is left out where the cuts would be too close.
+set vias {}
+proc neighbour {kind x y} {
+    foreach v $::vias {
+        lassign $v k n vx vy
+        if {$k eq $kind && $n eq $::net && abs($vy - $y) < 0.01 && abs($vx - $x) < 0.7} { return $vx }
+    }
+    return ""
+}
+
 proc via1 {x y} {
+    set near [neighbour via1 $x $y]
+    lappend ::vias [list via1 $::net $x $y]
     rect metal1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect metal2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    if {$near ne ""} {
+        rect metal1 $near [expr {$y - 0.17}] $x [expr {$y + 0.17}]
+        rect metal2 $near [expr {$y - 0.17}] $x [expr {$y + 0.17}]
+        if {abs($near - $x) < 0.45} return
+    }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
+    set near [neighbour via2 $x $y]
+    lappend ::vias [list via2 $::net $x $y]
     rect metal2 [expr {$x - 0.24}] [expr {$y - 0.15}] [expr {$x + 0.24}] [expr {$y + 0.15}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
+    if {$near ne ""} {
+        rect metal3 $near [expr {$y - 0.35}] $x [expr {$y + 0.35}]
+        if {abs($near - $x) < 0.5} return
+    }
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc hwire {layer x1 x2 y {width 0.3}} {
@@ -70,8 +100,11 @@ proc gatex {l nf k} { return [expr {($k + 0.5 - $nf / 2.0) * ($l + 0.29)}] }
 proc pady {type w} { return [expr {$w / 2.0 + [gpc $type]}] }
 proc ringy {type w} { return [expr {$w / 2.0 + [gpc $type] + 0.51}] }
 proc ringx {l nf} { return [expr {$nf / 2.0 * ($l + 0.29) + 0.57}] }
-# without the bottom poly contact the generator centres the guard ring, not the device
+# with the poly contact on one side only the generator centres the guard ring, not the device
 proc shift {type} { return [expr {[string match p* $type] ? 0.18 : 0.155}] }
+# outer edge of the ring, and of the implant or well around it
+proc ringedge {type w} { return [expr {[ringy $type $w] - [shift $type] + 0.085}] }
+proc welledge {type w} { return [expr {[ringedge $type $w] + ([string match p* $type] ? 0.18 : 0.125)}] }
 
 # one generator call per distinct device, then copies placed by their centre
 set generated [dict create]
@@ -90,276 +123,344 @@ proc place {name device x y args} {
     identify $name
 }
 
-# metal2 segments of each net, joined later to the net's trunk or to another named trunk
-set segments {}
-proc segment {net x1 x2 y {key ""}} {
-    if {$key eq ""} { set key $net }
-    lappend ::segments [list $net [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y $key]
+# rows of devices, bottom first; each device is
+# {name type w l nf columns gates flip}, where columns repeat over the nf + 1 source and
+# drain columns, gates is one net or one per finger ("tie" joins a dummy to its outer column),
+# and a flipped device has its gate contact below and its columns rising
+proc bulk {name type} {
+    if {$name in {xpa xpb}} { return cs2 }
+    return [expr {[string match p* $type] ? "vdd" : "vss"}]
 }
 
-# channel tracks, one y for each channel and net
-set tracks [dict create]
+# delay steps, NMOS
+set rows {}
+lappend rows {gap 0.8 devices {
+    xd1n  nfet_01v8 0.42 8    1 {vss delay1_mid} compare 0
+    xd1c  nfet_01v8 4    4    1 {vss vss} delay1_mid 0
+    xd1on nfet_01v8 0.42 0.15 1 {vss step1} delay1_mid 0
+    xd2n  nfet_01v8 0.42 6    1 {vss delay2_mid} step1 0
+    xd2c  nfet_01v8 2    2    1 {vss vss} delay2_mid 0
+    xd2on nfet_01v8 0.42 0.15 1 {vss step2} delay2_mid 0
+    xd3n  nfet_01v8 0.42 6    1 {vss delay3_mid} step2 0
+    xd3c  nfet_01v8 2    2    1 {vss vss} delay3_mid 0
+    xd3on nfet_01v8 0.42 0.15 1 {vss step3} delay3_mid 0
+    xd4n  nfet_01v8 0.42 6    1 {vss delay4_mid} step3 0
+    xd4c  nfet_01v8 2    2    1 {vss vss} delay4_mid 0
+    xd4on nfet_01v8 0.42 0.15 1 {vss armed} delay4_mid 0
+}}
+
+# delay steps, PMOS, gates down to meet the NMOS gates
+lappend rows {gap 1.4 devices {
+    xd1p  pfet_01v8 0.42 8    1 {vdd delay1_mid} compare 1
+    xd1op pfet_01v8 0.42 0.15 1 {vdd step1} delay1_mid 1
+    xd2p  pfet_01v8 0.42 6    1 {vdd delay2_mid} step1 1
+    xd2op pfet_01v8 0.42 0.15 1 {vdd step2} delay2_mid 1
+    xd3p  pfet_01v8 0.42 6    1 {vdd delay3_mid} step2 1
+    xd3op pfet_01v8 0.42 0.15 1 {vdd step3} delay3_mid 1
+    xd4p  pfet_01v8 0.42 6    1 {vdd delay4_mid} step3 1
+    xd4op pfet_01v8 0.42 0.15 1 {vdd armed} delay4_mid 1
+    xdpull pfet_01v8 0.42 16  1 {vdd bias_off} bias_tap 1
+}}
+
+# switch gates and output gate, NMOS
+lappend rows {gap 0.8 devices {
+    xdinvn nfet_01v8 0.42 0.15 1 {vss bias_on} bias_off 0
+    xcen2 nfet_01v8 0.42 0.15 1 {vss compare_s} bias_on 0
+    xcen1 nfet_01v8 0.42 0.15 1 {compare_s compare_n} phi 0
+    xcin  nfet_01v8 0.42 0.15 1 {vss compare} compare_n 0
+    xzn1  nfet_01v8 0.42 0.15 1 {vss zero} compare 0
+    xzn2  nfet_01v8 0.42 0.15 1 {vss zero} step1 0
+    xzin  nfet_01v8 0.42 0.15 1 {vss zero_n} zero 0
+    xhn   nfet_01v8 0.42 0.15 1 {vss hold} step1 0
+    xhin  nfet_01v8 0.42 0.15 1 {vss hold_n} hold 0
+    xson2 nfet_01v8 0.42 0.15 1 {vss sense_on_s} step3 0
+    xson1 nfet_01v8 0.42 0.15 1 {sense_on_s sense_on_n} compare 0
+    xsoin nfet_01v8 0.42 0.15 1 {vss sense_on} sense_on_n 0
+    xrn1  nfet_01v8 0.42 0.15 1 {vss ref_on} step2 0
+    xrn2  nfet_01v8 0.42 0.15 1 {vss ref_on} sense_on 0
+    xrin  nfet_01v8 0.42 0.15 1 {vss ref_on_n} ref_on 0
+    xdecn nfet_01v8 0.42 0.15 1 {vss decided} d3 0
+    xon3  nfet_01v8 1    0.15 1 {vss out_s2} compare 0
+    xon2  nfet_01v8 1    0.15 1 {out_s2 out_s1} armed 0
+    xon1  nfet_01v8 1    0.15 1 {out_s1 out} decided 0
+}}
+
+# switch gates and output gate, PMOS
+lappend rows {gap 1.4 devices {
+    xdinvp pfet_01v8 0.42 0.35 1 {vdd bias_on} bias_off 1
+    xcep2 pfet_01v8 0.42 0.15 1 {vdd compare_n} bias_on 1
+    xcep1 pfet_01v8 0.42 0.15 1 {vdd compare_n} phi 1
+    xcip  pfet_01v8 0.84 0.15 1 {vdd compare} compare_n 1
+    xzp1  pfet_01v8 0.84 0.15 1 {vdd zero_p} compare 1
+    xzp2  pfet_01v8 0.84 0.15 1 {zero_p zero} step1 1
+    xzip  pfet_01v8 0.84 0.15 1 {vdd zero_n} zero 1
+    xhp   pfet_01v8 0.84 0.15 1 {vdd hold} step1 1
+    xhip  pfet_01v8 0.84 0.15 1 {vdd hold_n} hold 1
+    xsop2 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} step3 1
+    xsop1 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} compare 1
+    xsoip pfet_01v8 0.84 0.15 1 {vdd sense_on} sense_on_n 1
+    xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} step2 1
+    xrp2  pfet_01v8 0.84 0.15 1 {ref_on_p ref_on} sense_on 1
+    xrip  pfet_01v8 0.84 0.15 1 {vdd ref_on_n} ref_on 1
+    xdecp pfet_01v8 0.84 0.15 1 {vdd decided} d3 1
+    xpu   pfet_01v8 0.42 0.15 1 {vdd d3} sense_on 1
+    xop1  pfet_01v8 1    0.15 1 {vdd out} compare 1
+    xop2  pfet_01v8 1    0.15 1 {vdd out} armed 1
+    xop3  pfet_01v8 1    0.15 1 {vdd out} decided 1
+}}
+
+# bias mirror and power-down sources
+lappend rows {gap 1.4 devices {
+    xdkick pfet_01v8_lvt 0.42 1 1 {vdd bias_off} bias_steady 0
+    xdfast pfet_01v8_lvt 4    8 1 {vdd bias_steady} ibias 0
+    xdtap  pfet_01v8_lvt 1    8 1 {vdd bias_tap} ibias 0
+    xct    pfet_01v8_lvt 1    8 1 {vdd clamp_top} ibias 0
+    xl3    pfet_01v8_lvt 3    4 1 {vdd d3} ibias 0
+    xmref  pfet_01v8_lvt 4    4 1 {vdd ibias} ibias 0
+    xt2    pfet_01v8_lvt 3    4 2 {vdd cs2 vdd} ibias 0
+    xl1    pfet_01v8_lvt 5    4 2 {vdd d1 vdd} ibias 0
+}}
+
+# Second-stage pair, lower row, then the mirror, clamp and output stage. The pair's two rows
+# hold two fingers of 0.5/0.5 um a side each, B B A A below and A A B B above.
+lappend rows {gap 1.4 devices {
+    xpb   pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 md cs2 o2 cs2 cs2} {tie m m d1 d1 tie} 0
+    xnm   nfet_01v8 0.75 0.5 6 {vss vss md vss o2 vss vss} {tie md md md md tie} 0
+    xcl   nfet_01v8 1.26 0.5 1 {o2 cs2} clamp_top 0
+    xcr   nfet_01v8 0.42 0.5 1 {clamp_bottom clamp_top} clamp_top 0
+    xcb   nfet_01v8 1    0.5 1 {vss clamp_bottom} clamp_bottom 0
+    xa3   nfet_01v8 1.5  0.5 1 {vss d3} o2 0
+}}
+
+# second-stage pair, upper row, and the power-down sinks
+lappend rows {gap 1.4 devices {
+    xpa    pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 o2 cs2 md cs2 cs2} {tie d1 d1 m m tie} 0
+    xddio  nfet_01v8 0.42 4 1 {vss bias_tap} bias_tap 0
+    xdsink nfet_01v8 0.84 4 1 {vss bias_off} bias_tap 0
+    xdmem  nfet_01v8 0.84 4 1 {vss bias_steady} bias_tap 0
+    xdhold nfet_01v8 4    4 1 {vss vss} bias_tap 0
+}}
+
+# First stage and switches, under the capacitors. The switches rise so that g1, pl and the
+# plate's inputs meet the capacitors in the top channel, while their gates stay below.
+lappend rows {gap 0.8 devices {
+    xsin   nfet_01v8 1    0.15 1 {inn pl} sense_on 1
+    xsref  nfet_01v8 0.42 0.15 1 {inp pl} ref_on 1
+    xsrefd nfet_01v8 0.42 0.15 1 {inp inp} ref_on_n 1
+    xsfd   nfet_01v8 0.42 0.15 1 {g1 g1} zero_n 1
+    xa1    nfet_01v8 2.5  0.5  2 {vss d1 vss} g1 0
+    xsf    nfet_01v8 0.84 0.15 1 {g1 d1} zero 1
+    xk1    nfet_01v8 0.42 1.89 1 {vss d1} d1 0
+    xsm    nfet_01v8 0.84 0.15 1 {d1 m} hold 1
+    xsmd   nfet_01v8 0.42 0.15 1 {m m} hold_n 1
+}}
+
+set ports {vdd vss inp inn ibias phi out}
+set nrows [llength $rows]
+set pitch 0.6
+
+# channel contents: channel r lies below row r, channel nrows above the last row
+proc join_net {channel net side} {
+    global members
+    if {![dict exists $members $channel $net]} {
+        dict set members $channel $net $side
+    } elseif {[dict get $members $channel $net] ne $side} {
+        dict set members $channel $net both
+    }
+}
+set members [dict create]
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach {name type w l nf columns gates flip} [dict get [lindex $rows $r] devices] {
+        set down $r
+        set up [expr {$r + 1}]
+        set columnchannel [expr {$flip ? $up : $down}]
+        set gatechannel [expr {$flip ? $down : $up}]
+        set columnside [expr {$flip ? "below" : "above"}]
+        set gateside [expr {$flip ? "above" : "below"}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            join_net $columnchannel [lindex $columns [expr {$k % [llength $columns]}]] $columnside
+        }
+        foreach gate $gates {
+            if {$gate ne "tie"} { join_net $gatechannel $gate $gateside }
+        }
+        join_net $gatechannel [bulk $name $type] $gateside
+    }
+}
+
+# capacitors: top plate first, both plates down into the top channel
+set caps {xcc g1 pl xcm m vss}
+foreach {name top bottom} $caps {
+    join_net $nrows $top above
+    join_net $nrows $bottom above
+}
+
+# Tracks from the top of each channel down: nets from the row above first, nets from both
+# rows next and nets from the row below last, so that few wires from either side cross.
+set trackys [dict create]
+set channelnets [dict create]
+proc channel_tracks {channel top} {
+    global members trackys pitch
+    set y [expr {$top - 0.5}]
+    foreach side {above both below} {
+        foreach net [lsort [dict keys [dict get $members $channel]]] {
+            if {[dict get $members $channel $net] ne $side} continue
+            dict set trackys $channel $net $y
+            set y [expr {$y - $pitch}]
+        }
+    }
+    return [expr {$y + $pitch - 0.5}]
+}
+proc channel_height {channel} {
+    global members pitch
+    set n [expr {[dict exists $members $channel] ? [dict size [dict get $members $channel]] : 0}]
+    return [expr {max(2.0, ($n - 1) * $pitch + 1.0)}]
+}
+
+# row heights from their tallest device
+proc row_half {row} {
+    set half 0
+    foreach {name type w l nf columns gates flip} [dict get $row devices] {
+        set half [expr {max($half, [welledge $type $w])}]
+    }
+    return [expr {$half + 0.2}]
+}
+
+# floorplan: channel and row heights bottom up
+set x0 2.0
+set y 0.0
+set rowys {}
+for {set r 0} {$r < $nrows} {incr r} {
+    set top [expr {$y + [channel_height $r]}]
+    channel_tracks $r $top
+    set half [row_half [lindex $rows $r]]
+    lappend rowys [expr {$top + $half}]
+    set y [expr {$top + 2 * $half}]
+}
+set top [expr {$y + [channel_height $nrows]}]
+channel_tracks $nrows $top
+set caps_bottom $top
+
 set drops {}
-proc drop {channel net x y layer} {
-    lappend ::drops [list $channel $net $x $y $layer]
-    dict lappend ::tracks $channel,$net $x
-}
 
-# A device of a row: columns drop on metal1 to the channel below, the gate and the left
-# side of the guard ring rise on metal3 to the channel above.
-proc rowdevice {name type w l nf x y columns gate ring below above} {
-    place $name $type $x $y w $w l $l nf $nf guard 1 viagl 100 botc 0
-    set yd [expr {$y - [shift $type]}]
+# The wiring that leaves one device: columns reach their channel on metal1, gates and the
+# guard ring on metal3. Gates of neighbouring fingers on the same net share one via, and a
+# dummy's gate ("tie") is joined to its outer column instead.
+proc device_drops {r x y type w l nf columns gates flip ring} {
+    set sign [expr {$flip ? -1 : 1}]
+    set yd [expr {$y - $sign * [shift $type]}]
+    set colchannel [expr {$flip ? $r + 1 : $r}]
+    set gatechannel [expr {$flip ? $r : $r + 1}]
+    set result {}
     for {set k 0} {$k <= $nf} {incr k} {
-        drop $below [lindex $columns [expr {$k % [llength $columns]}]] [expr {$x + [colx $l $nf $k]}] [expr {$yd - $w / 2.0}] metal1
+        lappend result [list $colchannel [lindex $columns [expr {$k % [llength $columns]}]] [expr {$x + [colx $l $nf $k]}] $yd metal1]
     }
-    set gy [expr {$yd + [pady $type $w] + 0.12}]
-    set gx [expr {$x + [gatex $l $nf 0]}]
-    if {$nf > 1} {
-        hwire metal1 [expr {$x + [gatex $l $nf 0] - $l / 2}] [expr {$x + [gatex $l $nf [expr {$nf - 1}]] + $l / 2}] [expr {$yd + [pady $type $w]}] 0.23
+    if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
+    set gy [expr {$yd + $sign * ([pady $type $w] + 0.12)}]
+    set f 0
+    while {$f < $nf} {
+        set gate [lindex $gates $f]
+        set last $f
+        while {$last + 1 < $nf && [lindex $gates [expr {$last + 1}]] eq $gate} { incr last }
+        if {$gate ne "tie"} {
+            lappend result [list $gatechannel $gate [expr {$x + [gatex $l $nf $f]}] $gy metal3 $f $last]
+        }
+        set f [expr {$last + 1}]
     }
-    set ::net $gate
-    via1 $gx $gy
-    via2 $gx $gy
-    drop $above $gate $gx $gy metal3
-    set rx [expr {$x - [ringx $l $nf]}]
-    set ::net $ring
-    via1 $rx $y
-    via2 $rx $y
-    drop $above $ring $rx $y metal3
+    lappend result [list $gatechannel $ring [expr {$x - [ringx $l $nf]}] $y metal3]
+    return $result
 }
 
-set centre [dict create]
+proc rowdevice {name type w l nf x y columns gates flip ring r} {
+    set sign [expr {$flip ? -1 : 1}]
+    set yd [expr {$y - $sign * [shift $type]}]
+    place $name $type $x $y w $w l $l nf $nf guard 1 viagl 100 [expr {$flip ? "topc" : "botc"}] 0
+    set py [expr {$yd + $sign * [pady $type $w]}]
+    foreach f {0 end} k [list 0 $nf] side {-1 1} {
+        if {[lindex $gates $f] ne "tie"} continue
+        set cx [expr {$x + [colx $l $nf $k]}]
+        set gx [expr {$x + [gatex $l $nf [expr {$k == 0 ? 0 : $nf - 1}]]}]
+        set ::net [lindex $columns [expr {$k % [llength $columns]}]]
+        rect metal1 [expr {$cx + $side * 0.115}] [expr {$yd + $sign * ($w / 2.0 - 0.05)}] $gx [expr {$py + $sign * 0.115}]
+    }
+    foreach d [device_drops $r $x $y $type $w $l $nf $columns $gates $flip $ring] {
+        lassign $d channel net dx dy layer first last
+        if {$layer eq "metal3"} {
+            set ::net $net
+            if {$first ne "" && $last > $first} {
+                hwire metal1 [expr {$dx - $l / 2}] [expr {$x + [gatex $l $nf $last] + $l / 2}] $py 0.23
+            }
+            via1 $dx $dy
+            via2 $dx $dy
+        }
+        lappend ::drops [lrange $d 0 4]
+    }
+}
 
-# a row of devices from x0 rightwards, each {name type w l nf columns gate}
-proc row {devices x0 y ring below above gap} {
+# Where a device's wiring would pass too close to wiring of the row on the other side of its
+# channel, the device moves right until it clears.
+proc extent {d} {
+    lassign $d channel net x y
+    set ty [dict get $::trackys $channel $net]
+    return [list [expr {min($y, $ty) - 0.35}] [expr {max($y, $ty) + 0.35}]]
+}
+proc blocked {r x y type w l nf columns gates flip ring} {
+    foreach m [device_drops $r $x $y $type $w $l $nf $columns $gates $flip $ring] {
+        lassign $m mc mn mx - ml
+        lassign [extent $m] mlo mhi
+        set reach [expr {$ml eq "metal1" ? 0.5 : 0.75}]
+        foreach d $::drops {
+            lassign $d channel net dx - layer
+            if {$channel != $mc || $layer ne $ml || abs($mx - $dx) >= $reach} continue
+            if {$net eq $mn && abs($mx - $dx) < 0.2} continue
+            lassign [extent $d] lo hi
+            if {$lo < $mhi + 0.3 && $mlo < $hi + 0.3} { return 1 }
+        }
+    }
+    return 0
+}
+
+# devices, left to right in each row
+set xmax 0
+for {set r 0} {$r < $nrows} {incr r} {
+    set row [lindex $rows $r]
     set x $x0
-    foreach {name type w l nf columns gate} $devices {
+    foreach {name type w l nf columns gates flip} [dict get $row devices] {
         set half [expr {[ringx $l $nf] + 0.3}]
         set x [expr {$x + $half}]
-        rowdevice $name $type $w $l $nf $x $y $columns $gate $ring $below $above
-        dict set ::centre $name [list $x [ringx $l $nf]]
-        set x [expr {$x + $half + $gap}]
+        set y [lindex $rowys $r]
+        while {[blocked $r $x $y $type $w $l $nf $columns $gates $flip [bulk $name $type]]} { set x [expr {$x + 0.1}] }
+        rowdevice $name $type $w $l $nf $x $y $columns $gates $flip [bulk $name $type] $r
+        set x [expr {$x + $half + [dict get $row gap]}]
     }
-    return $x
+    set xmax [expr {max($xmax, $x)}]
 }
 
-# A two-row common-centroid block of nf = 6 fingers a row, dummies at both ends. Columns and
-# gates are joined by metal2 tracks across the row. The dummy gates are joined on metal1 to
-# the outer columns, and the guard ring above the row is reached from its left end.
-proc pairrow {name type w l x y columns gates bottom top body bulk {ringkey ""}} {
-    set nf 6
-    place $name $type $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100
-    set py [pady $type $w]
-    set ry [ringy $type $w]
-    foreach k {0 6} finger {0 5} side {-1 1} {
-        set cx [expr {$x + [colx $l $nf $k]}]
-        set gx [expr {$x + [gatex $l $nf $finger]}]
-        rect metal1 [expr {$cx + $side * 0.115}] [expr {$y + $w / 2.0 - 0.05}] $gx [expr {$y + $py + 0.115}]
-    }
-    set ::net $bulk
-    set ringx [expr {$x + [colx $l $nf 0] - 0.3}]
-    via1 $ringx [expr {$y + $ry}]
-    segment $bulk $ringx $ringx [expr {$y + $ry}] $ringkey
-    foreach {net offset} $body {
+# Capacitors side by side above the top channel, the coupling capacitor over the first stage.
+# Both plates leave on metal4 (the bottom plate through the generator's strip on the right)
+# and drop to metal3 1.3 um below the bottom plate, which no other metal3 may come nearer to
+# than 1.2 um.
+set capw 11.86
+set caph 10.4
+set capy [expr {$caps_bottom + 1.6 + $caph / 2}]
+set capx [dict create xcc 14.0 xcm 27.0]
+foreach {name top bottom} $caps {
+    set cx [dict get $capx $name]
+    place $name cap_mim_m3_1 $cx $capy w 10 l 10
+    set vy [expr {$capy - $caph / 2 - 1.5}]
+    foreach net [list $top $bottom] x [list [expr {$cx - 2.0}] [expr {$cx + 5.67}]] from [list 4.6 5.0] {
         set ::net $net
-        set ty [expr {$y + $offset}]
-        set xs {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            if {[lindex $columns $k] eq $net} {
-                via1 [expr {$x + [colx $l $nf $k]}] $ty
-                lappend xs [expr {$x + [colx $l $nf $k]}]
-            }
-        }
-        segment $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty
-    }
-    foreach {net side} [list $bottom -1 $top 1] {
-        if {$net eq ""} continue
-        set ::net $net
-        set ty [expr {$y + $side * $py}]
-        set xs {}
-        for {set f 0} {$f < $nf} {incr f} {
-            if {[lindex $gates $f] eq $net} {
-                via1 [expr {$x + [gatex $l $nf $f]}] $ty
-                lappend xs [expr {$x + [gatex $l $nf $f]}]
-            }
-        }
-        segment $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty
+        rect metal4 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$capy - $from}]
+        via3 $x $vy
+        rect metal3 [expr {$x - 0.2}] [expr {$vy - 1.0}] [expr {$x + 0.2}] $vy
+        lappend drops [list $nrows $net $x $vy metal3]
     }
 }
 
-# floorplan: columns above the mirror
-set base 7.0
-set xa 9.9
-set xb 24.1
-set xc 38.8
-set xm $xc
-
-# mirror: 6/6 um a side as 4 fingers of 1.5/6 um
-set w 1.5
-set l 6
-set step [expr {2 * [ringy nfet_01v8_lvt $w]}]
-pairrow xm2324a nfet_01v8_lvt $w $l $xm 0 {vss vss m vss o vss vss} {vss m m m m vss} {} m {o -0.5 vss 0 m 0.5} vss
-pairrow xm2324b nfet_01v8_lvt $w $l $xm $step {vss vss o vss m vss vss} {vss m m m m vss} {} m {o -0.5 vss 0 m 0.5} vss
-set mirror_top [expr {$step + [ringy nfet_01v8_lvt $w]}]
-set mirror_bottom [expr {-[ringy nfet_01v8_lvt $w]}]
-
-# input pair: 40/1.5 um a side as 4 fingers of 10/1.5 um
-set w 10
-set l 1.5
-set ya [expr {$base + [ringy pfet_01v8_lvt $w]}]
-set step [expr {2 * [ringy pfet_01v8_lvt $w]}]
-pairrow xm1112a pfet_01v8_lvt $w $l $xa $ya {cs1 cs1 d1 cs1 d2 cs1 cs1} {cs1 inp inp inn inn cs1} inp inn {cs1 -3.0 d1 0 d2 3.0} cs1
-pairrow xm1112b pfet_01v8_lvt $w $l $xa [expr {$ya + $step}] {cs1 cs1 d2 cs1 d1 cs1 cs1} {cs1 inn inn inp inp cs1} inn inp {cs1 -3.0 d2 0 d1 3.0} cs1
-set pair_top [expr {$ya + $step + [ringy pfet_01v8_lvt $w]}]
-
-# second-stage pair: 12/2 um a side as 4 fingers of 3/2 um, raised so that its gate tracks
-# pass above the load heads on their way to the d1 and d2 trunks
-set w 3
-set l 2
-set yc [expr {$base + 5.1}]
-set step [expr {2 * [ringy pfet_01v8 $w]}]
-pairrow xm2122a pfet_01v8 $w $l $xc $yc {cs2 cs2 m cs2 o cs2 cs2} {cs2 d1 d1 d2 d2 cs2} d1 d2 {cs2 -1.0 o 0 m 1.0} cs2
-pairrow xm2122b pfet_01v8 $w $l $xc [expr {$yc + $step}] {cs2 cs2 o cs2 m cs2 cs2} {cs2 d2 d2 d1 d1 cs2} d2 d1 {cs2 -1.0 o 0 m 1.0} cs2
-set second_top [expr {$yc + $step + [ringy pfet_01v8 $w]}]
-
-# load resistors: 4 series segments a side, interleaved A B A B B A B A, ends at the bottom.
-# A segment of 34.915 um keeps the extra heads' resistance out of the total of one 143 um body.
-set seg 34.915
-set rpitch 1.17
-set yb [expr {$base + 20.2}]
-place xr1112 res_high_po_0p69 $xb $yb w 0.69 l $seg nx 8 guard 1 viagl 100 viagr 100
-proc rbody {k} { return [expr {$::xb + ($k - 3.5) * $::rpitch}] }
-set rtop [expr {$yb + $seg / 2 + 1.0}]
-set rbot [expr {$yb - $seg / 2 - 1.0}]
-set net ""
-foreach {a b ty} [list 0 2 [expr {$rtop - 0.5}] 5 7 [expr {$rtop - 0.5}] 1 3 [expr {$rtop + 0.5}] 4 6 [expr {$rtop + 0.5}] \
-        2 5 [expr {$rbot + 0.5}] 3 4 [expr {$rbot - 0.3}]] {
-    set net r$a$b
-    hwire metal2 [rbody $a] [rbody $b] $ty
-    via1 [rbody $a] $ty
-    via1 [rbody $b] $ty
-}
-set net d1
-via1 [rbody 0] [expr {$rbot - 0.3}]
-segment d1 [rbody 0] [rbody 0] [expr {$rbot - 0.3}]
-set net d2
-via1 [rbody 1] [expr {$rbot + 0.5}]
-segment d2 [rbody 1] [rbody 1] [expr {$rbot + 0.5}]
-# the vss ends join the guard ring's right side, which a segment takes to the vss spine
-set net vss
-set ringright [expr {$xb + 3.5 * $rpitch + 0.91}]
-via1 [rbody 6] [expr {$rbot - 0.3}]
-via1 [rbody 7] [expr {$rbot - 0.3}]
-via1 $ringright [expr {$rbot - 0.3}]
-hwire metal2 [rbody 6] $ringright [expr {$rbot - 0.3}]
-via1 $ringright [expr {$yb + 12.0}]
-segment vss $ringright $ringright [expr {$yb + 12.0}]
-set loads_top [expr {$yb + $seg / 2 + 2.9}]
-
-# devices on o, third stage and inverters, right of the second-stage pair
-set nmos {
-    xcl     nfet_01v8_lvt 1    0.5  1 {o cs2}                 clamp_top
-    xdoffo  nfet_01v8     0.42 0.15 1 {vss o}                 bias_off
-    xm31    nfet_01v8_lvt 2    0.5  1 {vss p}                 o
-    xi1n    nfet_01v8     0.42 0.15 1 {vss q}                 p
-    xi2n    nfet_01v8     1    0.15 1 {vss out}               q
-}
-set pmos {
-    xmt3    pfet_01v8_lvt 2    4    1 {vdd p}         ibias
-    xdoffp  pfet_01v8     0.42 0.35 1 {vdd p}         bias_on
-    xi1p    pfet_01v8     1    0.35 1 {vdd q}         p
-    xi2p    pfet_01v8     2    0.35 1 {vdd out}       q
-}
-set right_x 47.6
-set channels [dict create]
-dict set channels cn [expr {$mirror_top + 0.9 + 5 * 0.8 + 0.5}]
-set ny [expr {[dict get $channels cn] + 0.5 + 1.0 + 1.3}]
-row $nmos $right_x $ny vss cn cnp 0.8
-dict set channels cnp [expr {$ny + 1.0 + 1.3 + 1.0 + 7 * 0.8 + 0.5}]
-set py [expr {[dict get $channels cnp] + 0.5 + 1.0 + 1.3}]
-set right_end [row $pmos [expr {$right_x + 0.4}] $py vdd cnp cpt 1.6]
-dict set channels cpt [expr {$py + 1.0 + 1.3 + 1.0 + 3 * 0.8 + 0.5}]
-
-# bias, clamp and power-down: PMOS row above everything, NMOS row below the mirror
-set bias_pmos {
-    xmt1    pfet_01v8_lvt 4    4    2 {vdd cs1 vdd}   ibias
-    xmref   pfet_01v8_lvt 4    4    1 {vdd ibias}     ibias
-    xmt2    pfet_01v8_lvt 4    4    2 {vdd cs2 vdd}   ibias
-    xct     pfet_01v8_lvt 1    8    1 {vdd clamp_top} ibias
-    xdtap   pfet_01v8_lvt 1    8    1 {vdd bias_tap}  ibias
-    xdinvp  pfet_01v8     0.42 0.35 1 {vdd bias_on}   bias_off
-    xdpull  pfet_01v8     0.42 16   1 {vdd bias_off}  bias_tap
-    xdkick  pfet_01v8_lvt 0.42 1    1 {vdd bias_off}  bias_steady
-    xdfast  pfet_01v8_lvt 4    8    1 {vdd bias_steady} ibias
-}
-set top_base [expr {max($loads_top, [dict get $channels cpt]) + 1.0}]
-dict set channels cb1 [expr {$top_base + 0.5 + 8 * 0.8 + 0.5}]
-set ty [expr {[dict get $channels cb1] + 0.5 + 2.0 + 1.3}]
-set top_end [row $bias_pmos 3.0 $ty vdd cb1 ctop 1.6]
-dict set channels ctop [expr {$ty + 2.0 + 1.3 + 1.0 + 4 * 0.8 + 0.5}]
-
-set bias_nmos {
-    xcr     nfet_01v8_lvt 0.42 0.5  1 {clamp_bottom clamp_top} clamp_top
-    xcb     nfet_01v8_lvt 4    0.5  16 {vss clamp_bottom}     clamp_bottom
-    xdclamp nfet_01v8     0.42 0.15 1 {vss clamp_top}         bias_off
-    xddio   nfet_01v8     0.42 4    1 {vss bias_tap}          bias_tap
-    xdsink  nfet_01v8     0.84 4    1 {vss bias_off}          bias_tap
-    xdinvn  nfet_01v8     0.42 0.15 1 {vss bias_on}           bias_off
-    xdmem   nfet_01v8     0.84 4    1 {vss bias_steady}       bias_tap
-    xdhold  nfet_01v8     4    4    1 {vss vss}               bias_tap
-}
-dict set channels cm [expr {$mirror_bottom - 1.2}]
-set by [expr {[dict get $channels cm] - 0.5 - 4 * 0.8 - 1.0 - 2.0 - 1.3}]
-set bottom_end [row $bias_nmos 19.0 $by vss cbot cm 0.8]
-dict set channels cbot [expr {$by - 2.0 - 1.3 - 0.5}]
-
-# trunks of the fast nets between the blocks, spines of the quiet ones on the right
-set trunk [dict create inn 0.5 inp 1.5 cs1 2.5 d1 17.0 d2 18.0 cs2 30.2 m [expr {$xc - 0.8}] o 47.0]
-set xs [expr {max($right_end, $top_end, $bottom_end) + 0.6}]
-foreach net {vss vdd ibias clamp_top clamp_bottom bias_tap bias_off bias_on bias_steady} {
-    dict set trunk $net $xs
-    set xs [expr {$xs + 1.0}]
-}
-
-# local trunks of the third stage, at the first x right of each device clear of the rises
-proc clearx {x lo hi} {
-    while 1 {
-        set clear 1
-        foreach s $::shapes {
-            lassign $s layer n sa sb sc sd
-            if {$layer eq "metal3" && $sa < $x + 0.5 && $x - 0.5 < $sc && $sb < $hi && $lo < $sd} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} { return $x }
-        set x [expr {$x + 0.1}]
-    }
-}
-foreach net {p q out} name {xm31 xi1n xi2n} {
-    lassign [dict get $centre $name] x half
-    set x [clearx [expr {$x + $half + 0.5}] [expr {$mirror_top}] [dict get $channels cpt]]
-    dict set trunk $net $x
-    lappend shapes [list metal3 $net [expr {$x - 0.2}] $mirror_top [expr {$x + 0.2}] [dict get $channels cpt]]
-}
-
-# channel tracks, from the top of each channel down, fast nets first
-set order {o p q out cs1 cs2 d1 d2 m inp inn vss vdd ibias clamp_top clamp_bottom bias_tap bias_off bias_on bias_steady}
-set trackys [dict create]
-dict for {channel top} $channels {
-    set ty [expr {$top - 0.5}]
-    foreach net $order {
-        if {![dict exists $tracks $channel,$net]} continue
-        dict set trackys $channel,$net $ty
-        segment $net [tcl::mathfunc::min {*}[dict get $tracks $channel,$net]] [tcl::mathfunc::max {*}[dict get $tracks $channel,$net]] $ty
-        set ty [expr {$ty - 0.8}]
-    }
-}
+# drops to their tracks
 foreach d $drops {
     lassign $d channel net x y layer
     set ::net $net
-    set ty [dict get $trackys $channel,$net]
+    set ty [dict get $trackys $channel $net]
     if {$layer eq "metal1"} {
         vwire metal1 $x $y $ty 0.23
         via1 $x $ty
@@ -369,42 +470,95 @@ foreach d $drops {
     }
 }
 
-# segments to their trunks
-set span [dict create]
-foreach s $segments {
-    lassign $s net x1 x2 ty key
-    set ::net $net
-    set tx [dict get $trunk $key]
-    hwire metal2 [expr {min($x1, $tx) - 0.17}] [expr {max($x2, $tx) + 0.17}] $ty
-    via2 $tx $ty
-    if {![dict exists $span $key]} {
-        dict set span $key [list $net $ty $ty]
+# extent of every net's drops in each channel
+set spans [dict create]
+foreach d $drops {
+    lassign $d channel net x
+    if {[dict exists $spans $net $channel]} {
+        lassign [dict get $spans $net $channel] lo hi
+        dict set spans $net $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     } else {
-        lassign [dict get $span $key] net lo hi
-        dict set span $key [list $net [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+        dict set spans $net $channel [list $x $x]
     }
-}
-dict for {key range} $span {
-    lassign $range ::net lo hi
-    vwire metal3 [dict get $trunk $key] [expr {$lo - 0.35}] [expr {$hi + 0.35}] 0.4
 }
 
-# ports, labelled on the trunks in the top cell
-set index 1
-foreach net {vdd vss inp inn ibias out cs1} {
-    lassign [dict get $span $net] - lo hi
-    set sx [dict get $trunk $net]
+# a metal3 trunk at the clear x nearest to x, searched outwards in steps of 0.1 um
+proc clear {net x lo hi} {
+    foreach s $::shapes {
+        lassign $s layer n sa sb sc sd
+        if {$layer ne "metal3" || $sa >= $x + 0.5 || $x - 0.5 >= $sc || $sb >= $hi + 0.3 || $lo - 0.3 >= $sd} continue
+        # a shape of the same net may overlap the trunk but not leave a notch beside it
+        if {$n eq $net && $sa < $x + 0.2 && $x - 0.2 < $sc} continue
+        return 0
+    }
+    return 1
+}
+proc clearx {net x lo hi} {
+    for {set k 0} {$k < 2000} {incr k} {
+        foreach candidate [list [expr {$x + $k * 0.1}] [expr {$x - $k * 0.1}]] {
+            if {[clear $net $candidate $lo $hi]} { return [grid $candidate] }
+        }
+    }
+    error "no clear x for $net"
+}
+
+# Trunks for nets in more than one channel and for the ports, longest first
+set trunks [dict create]
+set order {}
+dict for {net channels} $spans {
+    if {[dict size $channels] < 2 && $net ni $ports} continue
+    set ys {}
+    set xs {}
+    dict for {channel range} $channels {
+        lappend ys [dict get $trackys $channel $net]
+        lappend xs {*}$range
+    }
+    lappend order [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
+}
+set order [lsort -command {apply {{a b} {
+    set da [expr {[lindex $a 2] - [lindex $a 1]}]
+    set db [expr {[lindex $b 2] - [lindex $b 1]}]
+    expr {$da < $db ? 1 : ($da > $db ? -1 : 0)}
+}}} $order]
+foreach item $order {
+    lassign $item net lo hi mid
+    set x [clearx $net $mid [expr {$lo - 0.35}] [expr {$hi + 0.35}]]
+    dict set trunks $net $x
     set ::net $net
-    rect metal3 [expr {$sx - 0.2}] [expr {$hi + 0.2}] [expr {$sx + 0.2}] [expr {$hi + 1.0}]
-    box [grid [expr {$sx - 0.2}]]um [grid [expr {$hi + 0.2}]]um [grid [expr {$sx + 0.2}]]um [grid [expr {$hi + 1.0}]]um
-    label $net c metal3
-    # the benches probe the first-stage tail, which is labelled but no port
-    if {$net ne "cs1"} {
-        port make $index
-        incr index
+    vwire metal3 $x [expr {$lo - 0.35}] [expr {$hi + 0.35}] 0.4
+}
+
+# tracks, out to the trunk where there is one
+dict for {net channels} $spans {
+    set ::net $net
+    dict for {channel range} $channels {
+        lassign $range lo hi
+        set ty [dict get $trackys $channel $net]
+        if {[dict exists $trunks $net]} {
+            set tx [dict get $trunks $net]
+            set lo [expr {min($lo, $tx)}]
+            set hi [expr {max($hi, $tx)}]
+            via2 $tx $ty
+        }
+        hwire metal2 [expr {$lo - 0.17}] [expr {$hi + 0.17}] $ty
     }
 }
+
+# ports, labelled on their trunks at the highest track
+set index 1
+foreach net $ports {
+    set sx [dict get $trunks $net]
+    set hi 0
+    dict for {channel range} [dict get $spans $net] {
+        set hi [expr {max($hi, [dict get $trackys $channel $net])}]
+    }
+    box [grid [expr {$sx - 0.2}]]um [grid [expr {$hi - 0.3}]]um [grid [expr {$sx + 0.2}]]um [grid [expr {$hi + 0.3}]]um
+    label $net c metal3
+    port make $index
+    incr index
+}
 puts "conflicts: $conflicts"
+puts "size: [grid $xmax] x [grid [expr {$capy + $caph / 2}]]"
 
 select top cell
 box 0 0 0 0
