@@ -1,9 +1,4 @@
-# LECTRO comparator layout, drawn with the PDK's device generators and straight metal
-#
-# Devices stand in rows with a channel of metal2 tracks below and above each row. The
-# coupling and hold capacitors sit on top, over the first stage and its switches, so that g1
-# and pl stay in the top channel. Nets that reach more than one channel get a metal3 trunk
-# at the first clear x near their devices.
+# LECTRO comparator layout: generator devices in rows, wired with straight metal
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -123,15 +118,16 @@ proc place {name device x y args} {
     identify $name
 }
 
-# rows of devices, bottom first; each device is
-# {name type w l nf columns gates flip}, where columns repeat over the nf + 1 source and
-# drain columns, gates is one net or one per finger ("tie" joins a dummy to its outer column),
-# and a flipped device has its gate contact below and its columns rising
+# bulk of each device
 proc bulk {name type} {
     if {$name in {xpa xpb}} { return cs2 }
     return [expr {[string match p* $type] ? "vdd" : "vss"}]
 }
 
+# Rows of devices, bottom first, each device as {name type w l nf columns gates flip}. The
+# columns repeat over the nf + 1 source and drain columns. Gates names one net, or one net a
+# finger where "tie" joins a dummy's gate to its outer column. A flipped device (flip 1) has
+# its gate contact below and its columns rising.
 # delay steps, NMOS
 set rows {}
 lappend rows {gap 0.8 devices {
@@ -297,7 +293,6 @@ foreach {name top bottom} $caps {
 # Tracks from the top of each channel down: nets from the row above first, nets from both
 # rows next and nets from the row below last, so that few wires from either side cross.
 set trackys [dict create]
-set channelnets [dict create]
 proc channel_tracks {channel top} {
     global members trackys pitch
     set y [expr {$top - 0.5}]
@@ -308,7 +303,6 @@ proc channel_tracks {channel top} {
             set y [expr {$y - $pitch}]
         }
     }
-    return [expr {$y + $pitch - 0.5}]
 }
 proc channel_height {channel} {
     global members pitch
@@ -325,7 +319,10 @@ proc row_half {row} {
     return [expr {$half + 0.2}]
 }
 
-# floorplan: channel and row heights bottom up
+# Floorplan: channel and row heights bottom up. The logic rows come first, NMOS below PMOS
+# with their gates in the channel between, then the bias row, the second stage and the first
+# stage, so that the switch gates rise to the first stage on trunks and the analog nets stay
+# in the upper channels.
 set x0 2.0
 set y 0.0
 set rowys {}
@@ -439,7 +436,6 @@ for {set r 0} {$r < $nrows} {incr r} {
 # Both plates leave on metal4 (the bottom plate through the generator's strip on the right)
 # and drop to metal3 1.3 um below the bottom plate, which no other metal3 may come nearer to
 # than 1.2 um.
-set capw 11.86
 set caph 10.4
 set capy [expr {$caps_bottom + 1.6 + $caph / 2}]
 set capx [dict create xcc 14.0 xcm 27.0]
