@@ -205,14 +205,17 @@ height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)
 
-The comparator is drawn by `layout/lectro_comparator.tcl`. Its input pair,
-second-stage pair and mirror are each a two-row common centroid with dummies
-at the ends, and its load resistors are interleaved. The blocks sit in
-signal order above the mirror, with short trunks for the fast nets, and the
-bias, clamp and power-down devices in a row along the top and one under the
-mirror. Its wiring adds 15.8 fF to the second-stage output, which takes the
-delay from 28.5 to about 38 ns at tt. The oscillator's configuration
-simulates this extraction, and the timing units are sized with it in place.
+The comparator is drawn by `layout/lectro_comparator.tcl` in 75.6 x 130 um.
+Its devices are the kit's generator cells, placed in rows with a channel of
+metal2 tracks below and above each row, and a net that reaches more than one
+channel runs on a metal3 trunk. The logic and the delay steps fill the lower
+rows, NMOS under PMOS with their gates in the channel between. The bias row,
+the second stage and the first stage follow above. The second-stage pair is a
+two-row common centroid of 0.5/0.5 um fingers with dummies at the row ends,
+and the mirror is one row with xn1's fingers beside xn2's. The coupling and
+hold capacitors sit side by side over the first stage. Its switches are
+turned over so that g1 and pl stay in the top channel, away from the switch
+gates. The oscillator's configuration simulates this extraction.
 
 ![control logic](doc/lectro_ctrl_layout.png)
 
