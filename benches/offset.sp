@@ -1,4 +1,4 @@
-LECTRO comparator offsets at the threshold common mode
+LECTRO comparator offsets as the oscillator uses them, stored and then crossed slowly
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -7,20 +7,23 @@ ven en 0 {vdd}
 xbias vdd vss en ib_a ib_b lectro_bias
 xthreshold vdd vss en vref x xa_switch xb_switch ya yb phi_a phi_b lectro_threshold
 
-* switches held open, capacitor tops discharged
+* charge switches held open, capacitor tops discharged
 vphia phi_a 0 0
 vphib phi_b 0 0
 rx x 0 1meg
 rya ya 0 1k
 ryb yb 0 1k
 
-* both sense nodes stepped together about vref
-vdelta drive vref dc 0
-rxa drive xa 10k
-rxb drive xb 10k
+* Both comparators zero until 2.5 us, when the bias and vref have settled at every corner, then
+* compare. Both sense nodes step from 0 V to 15 mV below the divider's level and ramp across
+* it at 0.02 mV/ns, which reads the comparators' delay as about 0.2 mV, the same for every sample.
+vphi compare 0 pwl(0 0 2.5u 0 2.502u {vdd})
+vsense ramp 0 pwl(0 0 2.5u 0 2.516u {0.32*vdd - 15m} 4.016u {0.32*vdd + 15m})
+rxa ramp xa 10k
+rxb ramp xb 10k
 
-xcompa vdd vss vref xa ib_a reset_n lectro_comparator
-xcompb vdd vss vref xb ib_b set_n lectro_comparator
+xcompa vdd vss vref xa ib_a compare reset_n lectro_comparator
+xcompb vdd vss vref xb ib_b compare set_n lectro_comparator
 
 * latch inputs, outputs left to their own nets
 xlatch vdd vss en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch
@@ -29,31 +32,17 @@ cw_reseta reset_n 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(reset_n) v(set_n)
-* coarse sweep, then 0.1 mV steps on the same grid around each crossing; the fine points
-* are those of a single 0.1 mV sweep over +-15 mV, at a fifth of its cost
-dc vdelta -15m 15m 1m
+save v(vdd) v(vref) v(xa) v(reset_n) v(set_n)
+tran 0.5n 4.1u 0 5n
 let half = v(vdd)[0]/2
-meas dc coarse_a when v(reset_n)=$&half fall=1
-meas dc coarse_b when v(set_n)=$&half fall=1
-* each dc run makes a new plot, so the levels are kept as variables
-set half = "$&half"
-let edge = (floor(coarse_a*1e4 + 0.5) - 15)*1e-4
-set from_a = "$&edge"
-let edge = (floor(coarse_a*1e4 + 0.5) + 15)*1e-4
-set to_a = "$&edge"
-let edge = (floor(coarse_b*1e4 + 0.5) - 15)*1e-4
-set from_b = "$&edge"
-let edge = (floor(coarse_b*1e4 + 0.5) + 15)*1e-4
-set to_b = "$&edge"
-dc vdelta $from_a $to_a 0.1m
-meas dc ta when v(reset_n)=$half fall=1
-let a_mv = 1000*ta
-set a_mv = "$&a_mv"
-dc vdelta $from_b $to_b 0.1m
-meas dc tb when v(set_n)=$half fall=1
-let a_mv = $a_mv
-let b_mv = 1000*tb
+* vref settled and undisturbed, just before the comparators freeze it
+meas tran vref_level avg v(vref) from=2.3u to=2.49u
+meas tran trip_a when v(reset_n)=$&half fall=1 td=2.6u
+meas tran trip_b when v(set_n)=$&half fall=1 td=2.6u
+meas tran sense_a find v(xa) at=trip_a
+meas tran sense_b find v(xa) at=trip_b
+let a_mv = 1000*(sense_a - vref_level)
+let b_mv = 1000*(sense_b - vref_level)
 print a_mv b_mv
 .endc
 .end

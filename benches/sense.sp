@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ib_a ib_b lectro_bias
 xthreshold vdd 0 en vref x xa xb ya yb phi_a phi_b lectro_threshold
-xcompa vdd 0 vref xa ib_a reset_n lectro_comparator
-xcompb vdd 0 vref xb ib_b set_n lectro_comparator
+xcompa vdd 0 vref xa ib_a phi_a reset_n lectro_comparator
+xcompb vdd 0 vref xb ib_b phi_b set_n lectro_comparator
 xdrivers vdd 0 rng
 + tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 tf12 tf13 tf14 tf15
 + tf16 tf17 tf18 tf19 tf20 tf21 tf22 tf23 tf24 tf25 tf26 tf27 tf28 tf29 tf30 ts0

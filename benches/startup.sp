@@ -9,7 +9,7 @@ cload clk 0 50f
 * block on the same enable feeds a comparator through a 0 V source.
 xbias_probe vdd 0 en probe_ib_a probe_ib_b lectro_bias
 vprobe probe_ibias probe_ib_a 0
-xcomp_probe vdd 0 probe_vref 0 probe_ibias probe_out lectro_comparator
+xcomp_probe vdd 0 probe_vref 0 probe_ibias 0 probe_out lectro_comparator
 rprobe_ref vdd probe_vref 1meg
 cprobe_ref probe_vref 0 1p
 cprobe_out probe_out 0 10f

@@ -39,9 +39,10 @@ xtiming vdd vss x xa xb ya yb
 + ts17_n ts18_n ts19_n ts20_n ts21_n ts22_n ts23_n ts24_n ts25_n ts26_n ts27_n ts28_n ts29_n ts30_n
 + lectro_timing
 
-* comparators: out falls when the sense node rises above vref
-xcompa vdd vss vref xa ib_a reset_n lectro_comparator
-xcompb vdd vss vref xb ib_b set_n lectro_comparator
+* comparators: each zeroes while its side is held discharged, and its out falls when the sense
+* node rises above the vref it stored
+xcompa vdd vss vref xa ib_a phi_a reset_n lectro_comparator
+xcompb vdd vss vref xb ib_b phi_b set_n lectro_comparator
 
 * latch and output
 xlatch vdd vss en set_n reset_n phi_a phi_b clk lectro_latch

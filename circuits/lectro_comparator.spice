@@ -1,17 +1,17 @@
-* LECTRO comparator: auto-zeroed NMOS first stage on a coupling capacitor, PMOS pair against the
-* stored first-stage level, NMOS output stage, gated output
+* LECTRO comparator: auto-zeroed NMOS first stage on a coupling capacitor, auto-zeroed PMOS pair,
+* NMOS output stage, gated output
 
 .subckt lectro_comparator vdd vss inp inn ibias phi out
 
 * bias mirror
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/4 um, takes the 2 uA reference
-xl1 d1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 5 uA, first stage; its gm over the load on d1 sets most of the delay
+xl1 d1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 4 uA, first stage; its gm over the load on d1 sets most of the delay
 xt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 3 uA, second-stage tail
-xl3 d3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 1.5 uA, output stage
+xl3 d3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3 uA, output stage, whose rise sets the last part of the delay
 
 * input plate
 * The plate sits on vref while the comparator zeroes and on the sense node while it compares,
@@ -30,56 +30,50 @@ xcc g1 pl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Its own offset is stored on xcc by the feedback switch. The diode limits the gain to about 15
 * and holds d1 about 0.3 V above its zero level before the crossing, so that d1 only has to
 * come back that far instead of from vdd.
-xa1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 5/0.5 um, moderate inversion at 5 uA
-xk1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.89 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* a 45th of xa1's W/L
+xa1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.5 um, moderate inversion at 4 uA
+xk1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.575 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a 30th of xa1's W/L
 xsf d1 zero g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * feedback switch
-xsfd g1 zero_n g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* half-size dummy, takes back the charge that xsf leaves on g1
-
-* first-stage level, stored
-* Sampled about 20 ns after the feedback switch opens, once d1 has settled from that switch's
-* charge, so the second stage compares d1 with the level it had at the freeze and the first
-* stage's injection cancels.
-xsm d1 hold m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsmd m hold_n m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* half-size dummy
-xcm m vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 200 fF, below 0.1 mV at the input from xsm over supply and temperature
+xsfd g1 zero_n g1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Dummy, takes back the charge that xsf leaves on g1. Slightly over half size, which was
+* found to null the change of the stored offset with the supply.
 
 * second stage
-xp1 o2 d1 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.5 um, small gate on d1; its offset is divided by the first stage's gain
-xp2 md m cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* as xp1
+* A PMOS pair, its mirror and a diode for a gain of about 10. While zeroing, the hold switch closes
+* the pair around m, so m stores the level that balances the pair at the first stage's zero level,
+* the pair's and mirror's offsets included. The diode also holds o2 about 0.1 V above its zero
+* level before the crossing.
+xp1 o2 m cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/0.5 um, its offset is stored on m
+xp2 md d1 cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xp1, small gate on d1
 xn1 md md vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* mirror, at the density of xa3 so that xa3 trips where the pair balances
+* mirror
 xn2 o2 md vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * as xn1
-
-* second-stage clamp
-* Holds o2 about four thermal voltages below xa3's trip level while d1 is above m, so that o2
-* has little to slew after the crossing. A shallower clamp lets o2 creep up to the trip level
-* before the pair balances, an offset that follows temperature.
-xct clamp_top ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.25 uA
-xcr clamp_top clamp_top clamp_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* replica of xcl
-xcb clamp_bottom clamp_bottom vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica of xa3 at a quarter of its density
-xcl cs2 clamp_top o2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* three times xcr, it carries half the tail while clamping
+xk2 o2 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* a tenth of the mirror's W/L
+xsm o2 zero m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* hold switch, on the feedback switch's gate
+xsmd m zero_n m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* half-size dummy
+xcm m vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 200 fF, keeps xsm's charge under 0.05 mV at the input
 
 * output stage
-xa3 d3 o2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1.5 uA at the mirror's density
-xpu d3 sense_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Holds d3 at "not crossed" until the plate has joined the sense node. While zeroing, every stage
-* sits at its trip level and d3 could read either way.
-xdecp decided d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdecn decided d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa3 d3 o2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* at xa1's current density, so it trips near the level that o2 holds while zeroing
+xbp crossed_n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* low trip, d3 rises from near 0 V after the crossing
+xbn crossed_n d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* decided = !(crossed_n | !sense_on)
+* Reads "not crossed" until the plate has joined the sense node, whatever d3 does while zeroing.
+xdp1 decided_p crossed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdp2 decided sense_on_n decided_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdn1 decided crossed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn2 decided sense_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output gate
 * out = !(compare & armed & decided), inactive high while zeroing and until armed
@@ -102,34 +96,24 @@ xcip compare compare_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 xcin compare compare_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sequence delays
-* Each step is an inverter of long devices slewing a MOS capacitor, then a minimum inverter.
-* The first step gives d1 about 20 ns to settle before m is sampled (12 to 30 ns over the
-* corners), the others about 6 ns each. The whole sequence ends 54 to 75 ns after phi rises, well
-* before the earliest crossing.
-xd1p delay1_mid compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1n delay1_mid compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1c vss delay1_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MOS capacitor, about 130 fF
+* Each step is an inverter of long devices, slewing a MOS capacitor in the last one, then a
+* minimum inverter. The steps are short and close together because every edge costs the whole
+* oscillator's simulation small time steps: the first two order the plate switches, the third
+* waits for the stages to settle after the plate joins the sense node.
+xd1p delay1_mid compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1n delay1_mid compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1op step1 delay1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1on step1 delay1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2p delay2_mid step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2n delay2_mid step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2c vss delay2_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MOS capacitor, about 35 fF
+xd2p delay2_mid step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2n delay2_mid step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd2op step2 delay2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd2on step2 delay2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd3p delay3_mid step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd3n delay3_mid step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd3c vss delay3_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MOS capacitor, about 35 fF
-xd3op step3 delay3_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd3on step3 delay3_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd4p delay4_mid step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd4n delay4_mid step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd4c vss delay4_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MOS capacitor, about 35 fF
-xd4op armed delay4_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd4on armed delay4_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3op armed delay3_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3on armed delay3_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * switch gates
 * zero = !(compare | step1): opens at once when comparing starts, closes one step after it ends
@@ -139,22 +123,17 @@ xzn1 zero compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xzn2 zero step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xzip zero_n zero vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xzin zero_n zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold = !step1
-xhp hold step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhn hold step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhip hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhin hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* sense_on = compare & step3: off at once when comparing ends
+* sense_on = compare & step2: off at once when comparing ends
 xsop1 sense_on_n compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsop2 sense_on_n step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsop2 sense_on_n step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xson1 sense_on_n compare sense_on_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xson2 sense_on_s step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xson2 sense_on_s step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsoip sense_on sense_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsoin sense_on sense_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ref_on = !(step2 | sense_on): never on together with sense_on
-xrp1 ref_on_p step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* ref_on = !(step1 | sense_on): never on together with sense_on
+xrp1 ref_on_p step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrp2 ref_on sense_on ref_on_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrn1 ref_on step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrn1 ref_on step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrn2 ref_on sense_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrip ref_on_n ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrin ref_on_n ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
