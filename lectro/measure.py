@@ -1,5 +1,6 @@
 """Edges, periods and frequencies of a clock waveform written by ngspice's wrdata."""
 
+import bisect
 import math
 
 
@@ -58,6 +59,24 @@ def settled_frequency(edges, start, stop=math.inf, discard=1, count=2):
         raise WaveformError(f"{len(inside)} rising edges between {start:.4g} s and {stop:.4g} s, and {needed} are needed")
     first, last = inside[discard], inside[discard + count]
     return count / (last - first)
+
+
+def sample_at(time, value, moments):
+    """value at each of moments, interpolated linearly; a moment outside the waveform fails."""
+    if not moments:
+        raise WaveformError("no moment to sample at")
+    samples = []
+    for moment in moments:
+        if not time[0] <= moment <= time[-1]:
+            raise WaveformError(f"{moment:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+        index = bisect.bisect_left(time, moment)
+        if time[index] == moment:
+            samples.append(value[index])
+            continue
+        before, after = index - 1, index
+        share = (moment - time[before]) / (time[after] - time[before])
+        samples.append(value[before] + share * (value[after] - value[before]))
+    return samples
 
 
 def largest_step_pct(frequencies):

@@ -3,8 +3,8 @@
 import importlib.util
 from pathlib import Path
 
-from .measure import settled_frequency
-from .simulate import Stimulus, transient
+from .measure import WaveformError, rising_edges, sample_at, settled_frequency
+from .simulate import SimulationError, Stimulus, transient, waveforms
 
 TARGET_HZ = {"fast": 1.2e6, "slow": 150e3}
 RESET_CODE = 17
@@ -50,14 +50,46 @@ def write(stimulus, time, code):
 
 def frequency(setting, band, code, temp=None, vdd=None, name=None):
     """One transient from enable: the code is written while disabled, then one settled period is measured."""
+    stimulus, stop = _single_code(setting, band, code, vdd)
+    edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, _longest_step(band))
+    # vref settles from vdd for about a microsecond after enable, so two periods are dropped
+    return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
+
+
+FREEZE_PROBES = ("v(xdut.vref)", "v(xdut.phi_a)", "v(xdut.phi_b)")
+
+
+def frequency_and_freeze(setting, band, code, temp=None, vdd=None, name=None):
+    """As frequency, and the mean of vref at the rising edges of phi_a and phi_b inside the measured period.
+
+    Each comparator stores its threshold from vref as its phase rises, so this is the level that the
+    crossings are made against.
+    """
+    supply = setting.vdd if vdd is None else vdd
+    stimulus, stop = _single_code(setting, band, code, vdd)
+    name = name or f"{band}_code{code}"
+    table = waveforms(setting, name, stimulus, stop, temp, vdd, _longest_step(band), FREEZE_PROBES)
+    try:
+        time = table["time"]
+        edges = rising_edges(time, table["v(clk)"], supply / 2)
+        found = settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
+        start, end = [edge for edge in edges if edge > ENABLE_AT][2:4]
+        freezes = [moment for phase in ("v(xdut.phi_a)", "v(xdut.phi_b)")
+                   for moment in rising_edges(time, table[phase], supply / 2) if start <= moment < end]
+        if len(freezes) != 2:
+            raise WaveformError(f"{len(freezes)} phase edges in the measured period, 2 expected")
+        levels = sample_at(time, table["v(xdut.vref)"], freezes)
+    except WaveformError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return found, sum(levels) / len(levels)
+
+
+def _single_code(setting, band, code, vdd):
     stimulus = Stimulus(setting.vdd if vdd is None else vdd)
     prepare(stimulus, band)
     write(stimulus, WRITE_AT, code)
     stimulus.set("en", ENABLE_AT, 1)
-    stop = ENABLE_AT + RUN_PERIODS[band] * nominal_period(band, code) * MARGIN
-    edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, _longest_step(band))
-    # vref settles from vdd for about a microsecond after enable, so two periods are dropped
-    return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
+    return stimulus, ENABLE_AT + RUN_PERIODS[band] * nominal_period(band, code) * MARGIN
 
 
 def stepped(setting, band, codes, temp=27, vdd=1.8):

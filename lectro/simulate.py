@@ -130,6 +130,16 @@ def cpu_lines():
 def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9):
     """Run the whole oscillator, and return the rising edges of clk at half the supply."""
     vdd = setting.vdd if vdd is None else vdd
+    table = waveforms(setting, name, stimulus, stop, temp, vdd, longest_step)
+    try:
+        return rising_edges(table["time"], table["v(clk)"], vdd / 2)
+    except WaveformError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9, probes=()):
+    """Run the whole oscillator, and return its waveforms by name: time, v(clk), i(vsupply) and probes."""
+    vdd = setting.vdd if vdd is None else vdd
     temp = setting.temp if temp is None else temp
     waveform = setting.folder / f"{name}.txt"
     waveform.unlink(missing_ok=True)
@@ -149,7 +159,7 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 1n {stop:.6g} 0 {longest_step:.4g}",
-        f"wrdata {waveform.name} v(clk) i(vsupply)",
+        f"wrdata {waveform.name} v(clk) i(vsupply) {' '.join(probes)}".rstrip(),
         ".endc",
         ".end",
     ]
@@ -169,12 +179,14 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         raise SimulationError(f"ngspice wrote no waveform in {name}; see {name}.log")
     try:
         table = read_table(waveform.read_text())
-        edges = rising_edges(table["time"], table["v(clk)"], vdd / 2)
-    except (WaveformError, KeyError) as error:
+        missing = [column for column in ("time", "v(clk)", *probes) if column not in table]
+    except WaveformError as error:
         raise SimulationError(f"{name}: {error}") from None
+    if missing:
+        raise SimulationError(f"{name}: no column {missing[0]} in its waveform")
     if table["time"][-1] < stop * 0.999:
         raise SimulationError(f"{name} stopped at {table['time'][-1]:.4g} s of {stop:.4g} s")
-    return edges
+    return table
 
 
 # ngspice runs at once in one command bench, each on one thread. In CI the trim, drift and model
