@@ -131,30 +131,23 @@ proc bulk {name type} {
 # delay steps, NMOS
 set rows {}
 lappend rows {gap 0.8 devices {
-    xd1n  nfet_01v8 0.42 8    1 {vss delay1_mid} compare 0
-    xd1c  nfet_01v8 4    4    1 {vss vss} delay1_mid 0
+    xd1n  nfet_01v8 0.42 4    1 {vss delay1_mid} compare 0
     xd1on nfet_01v8 0.42 0.15 1 {vss step1} delay1_mid 0
-    xd2n  nfet_01v8 0.42 6    1 {vss delay2_mid} step1 0
-    xd2c  nfet_01v8 2    2    1 {vss vss} delay2_mid 0
+    xd2n  nfet_01v8 0.42 4    1 {vss delay2_mid} step1 0
     xd2on nfet_01v8 0.42 0.15 1 {vss step2} delay2_mid 0
     xd3n  nfet_01v8 0.42 6    1 {vss delay3_mid} step2 0
     xd3c  nfet_01v8 2    2    1 {vss vss} delay3_mid 0
-    xd3on nfet_01v8 0.42 0.15 1 {vss step3} delay3_mid 0
-    xd4n  nfet_01v8 0.42 6    1 {vss delay4_mid} step3 0
-    xd4c  nfet_01v8 2    2    1 {vss vss} delay4_mid 0
-    xd4on nfet_01v8 0.42 0.15 1 {vss armed} delay4_mid 0
+    xd3on nfet_01v8 0.42 0.15 1 {vss armed} delay3_mid 0
 }}
 
 # delay steps, PMOS, gates down to meet the NMOS gates
 lappend rows {gap 1.4 devices {
-    xd1p  pfet_01v8 0.42 8    1 {vdd delay1_mid} compare 1
+    xd1p  pfet_01v8 0.42 4    1 {vdd delay1_mid} compare 1
     xd1op pfet_01v8 0.42 0.15 1 {vdd step1} delay1_mid 1
-    xd2p  pfet_01v8 0.42 6    1 {vdd delay2_mid} step1 1
+    xd2p  pfet_01v8 0.42 4    1 {vdd delay2_mid} step1 1
     xd2op pfet_01v8 0.42 0.15 1 {vdd step2} delay2_mid 1
     xd3p  pfet_01v8 0.42 6    1 {vdd delay3_mid} step2 1
-    xd3op pfet_01v8 0.42 0.15 1 {vdd step3} delay3_mid 1
-    xd4p  pfet_01v8 0.42 6    1 {vdd delay4_mid} step3 1
-    xd4op pfet_01v8 0.42 0.15 1 {vdd armed} delay4_mid 1
+    xd3op pfet_01v8 0.42 0.15 1 {vdd armed} delay3_mid 1
     xdpull pfet_01v8 0.42 16  1 {vdd bias_off} bias_tap 1
 }}
 
@@ -167,15 +160,15 @@ lappend rows {gap 0.8 devices {
     xzn1  nfet_01v8 0.42 0.15 1 {vss zero} compare 0
     xzn2  nfet_01v8 0.42 0.15 1 {vss zero} step1 0
     xzin  nfet_01v8 0.42 0.15 1 {vss zero_n} zero 0
-    xhn   nfet_01v8 0.42 0.15 1 {vss hold} step1 0
-    xhin  nfet_01v8 0.42 0.15 1 {vss hold_n} hold 0
-    xson2 nfet_01v8 0.42 0.15 1 {vss sense_on_s} step3 0
+    xson2 nfet_01v8 0.42 0.15 1 {vss sense_on_s} step2 0
     xson1 nfet_01v8 0.42 0.15 1 {sense_on_s sense_on_n} compare 0
     xsoin nfet_01v8 0.42 0.15 1 {vss sense_on} sense_on_n 0
-    xrn1  nfet_01v8 0.42 0.15 1 {vss ref_on} step2 0
+    xrn1  nfet_01v8 0.42 0.15 1 {vss ref_on} step1 0
     xrn2  nfet_01v8 0.42 0.15 1 {vss ref_on} sense_on 0
     xrin  nfet_01v8 0.42 0.15 1 {vss ref_on_n} ref_on 0
-    xdecn nfet_01v8 0.42 0.15 1 {vss decided} d3 0
+    xbn   nfet_01v8 1    0.15 1 {vss crossed_n} d3 0
+    xdn1  nfet_01v8 0.42 0.15 1 {vss decided} crossed_n 0
+    xdn2  nfet_01v8 0.42 0.15 1 {vss decided} sense_on_n 0
     xon3  nfet_01v8 1    0.15 1 {vss out_s2} compare 0
     xon2  nfet_01v8 1    0.15 1 {out_s2 out_s1} armed 0
     xon1  nfet_01v8 1    0.15 1 {out_s1 out} decided 0
@@ -190,16 +183,15 @@ lappend rows {gap 1.4 devices {
     xzp1  pfet_01v8 0.84 0.15 1 {vdd zero_p} compare 1
     xzp2  pfet_01v8 0.84 0.15 1 {zero_p zero} step1 1
     xzip  pfet_01v8 0.84 0.15 1 {vdd zero_n} zero 1
-    xhp   pfet_01v8 0.84 0.15 1 {vdd hold} step1 1
-    xhip  pfet_01v8 0.84 0.15 1 {vdd hold_n} hold 1
-    xsop2 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} step3 1
+    xsop2 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} step2 1
     xsop1 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} compare 1
     xsoip pfet_01v8 0.84 0.15 1 {vdd sense_on} sense_on_n 1
-    xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} step2 1
+    xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} step1 1
     xrp2  pfet_01v8 0.84 0.15 1 {ref_on_p ref_on} sense_on 1
     xrip  pfet_01v8 0.84 0.15 1 {vdd ref_on_n} ref_on 1
-    xdecp pfet_01v8 0.84 0.15 1 {vdd decided} d3 1
-    xpu   pfet_01v8 0.42 0.15 1 {vdd d3} sense_on 1
+    xbp   pfet_01v8 0.42 0.35 1 {vdd crossed_n} d3 1
+    xdp1  pfet_01v8 0.84 0.15 1 {vdd decided_p} crossed_n 1
+    xdp2  pfet_01v8 0.84 0.15 1 {decided_p decided} sense_on_n 1
     xop1  pfet_01v8 1    0.15 1 {vdd out} compare 1
     xop2  pfet_01v8 1    0.15 1 {vdd out} armed 1
     xop3  pfet_01v8 1    0.15 1 {vdd out} decided 1
@@ -210,27 +202,24 @@ lappend rows {gap 1.4 devices {
     xdkick pfet_01v8_lvt 0.42 1 1 {vdd bias_off} bias_steady 0
     xdfast pfet_01v8_lvt 4    8 1 {vdd bias_steady} ibias 0
     xdtap  pfet_01v8_lvt 1    8 1 {vdd bias_tap} ibias 0
-    xct    pfet_01v8_lvt 1    8 1 {vdd clamp_top} ibias 0
-    xl3    pfet_01v8_lvt 3    4 1 {vdd d3} ibias 0
+    xl3    pfet_01v8_lvt 3    4 2 {vdd d3 vdd} ibias 0
     xmref  pfet_01v8_lvt 4    4 1 {vdd ibias} ibias 0
     xt2    pfet_01v8_lvt 3    4 2 {vdd cs2 vdd} ibias 0
-    xl1    pfet_01v8_lvt 5    4 2 {vdd d1 vdd} ibias 0
+    xl1    pfet_01v8_lvt 4    4 2 {vdd d1 vdd} ibias 0
 }}
 
-# Second-stage pair, lower row, then the mirror, clamp and output stage. The pair's two rows
+# Second-stage pair, lower row, then the mirror, diode and output stage. The pair's two rows
 # hold two fingers of 0.5/0.5 um a side each, B B A A below and A A B B above.
 lappend rows {gap 1.4 devices {
-    xpb   pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 md cs2 o2 cs2 cs2} {tie m m d1 d1 tie} 0
+    xpb   pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 md cs2 o2 cs2 cs2} {tie d1 d1 m m tie} 0
     xnm   nfet_01v8 0.75 0.5 6 {vss vss md vss o2 vss vss} {tie md md md md tie} 0
-    xcl   nfet_01v8 1.26 0.5 1 {o2 cs2} clamp_top 0
-    xcr   nfet_01v8 0.42 0.5 1 {clamp_bottom clamp_top} clamp_top 0
-    xcb   nfet_01v8 1    0.5 1 {vss clamp_bottom} clamp_bottom 0
-    xa3   nfet_01v8 1.5  0.5 1 {vss d3} o2 0
+    xk2   nfet_01v8 0.42 1.4 1 {vss o2} o2 0
+    xa3   nfet_01v8 1.5  0.5 2 {vss d3 vss} o2 0
 }}
 
 # second-stage pair, upper row, and the power-down sinks
 lappend rows {gap 1.4 devices {
-    xpa    pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 o2 cs2 md cs2 cs2} {tie d1 d1 m m tie} 0
+    xpa    pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 o2 cs2 md cs2 cs2} {tie m m d1 d1 tie} 0
     xddio  nfet_01v8 0.42 4 1 {vss bias_tap} bias_tap 0
     xdsink nfet_01v8 0.84 4 1 {vss bias_off} bias_tap 0
     xdmem  nfet_01v8 0.84 4 1 {vss bias_steady} bias_tap 0
@@ -238,17 +227,19 @@ lappend rows {gap 1.4 devices {
 }}
 
 # First stage and switches, under the capacitors. The switches rise so that g1, pl and the
-# plate's inputs meet the capacitors in the top channel, while their gates stay below.
+# plate's inputs meet the capacitors in the top channel, while their gates stay below. The
+# generator centres each gate on the 5 nm grid, so xk1's 1.575 um is drawn as 1.58 um, which
+# LVS accepts.
 lappend rows {gap 0.8 devices {
     xsin   nfet_01v8 1    0.15 1 {inn pl} sense_on 1
     xsref  nfet_01v8 0.42 0.15 1 {inp pl} ref_on 1
     xsrefd nfet_01v8 0.42 0.15 1 {inp inp} ref_on_n 1
-    xsfd   nfet_01v8 0.42 0.15 1 {g1 g1} zero_n 1
-    xa1    nfet_01v8 2.5  0.5  2 {vss d1 vss} g1 0
+    xsfd   nfet_01v8 0.5  0.15 1 {g1 g1} zero_n 1
+    xa1    nfet_01v8 2    0.5  2 {vss d1 vss} g1 0
     xsf    nfet_01v8 0.84 0.15 1 {g1 d1} zero 1
-    xk1    nfet_01v8 0.42 1.89 1 {vss d1} d1 0
-    xsm    nfet_01v8 0.84 0.15 1 {d1 m} hold 1
-    xsmd   nfet_01v8 0.42 0.15 1 {m m} hold_n 1
+    xk1    nfet_01v8 0.42 1.575 1 {vss d1} d1 0
+    xsm    nfet_01v8 0.84 0.15 1 {o2 m} zero 1
+    xsmd   nfet_01v8 0.42 0.15 1 {m m} zero_n 1
 }}
 
 set ports {vdd vss inp inn ibias phi out}
@@ -478,11 +469,17 @@ foreach d $drops {
     }
 }
 
-# a metal3 trunk at the clear x nearest to x, searched outwards in steps of 0.1 um
+# A metal3 trunk at the clear x nearest to x, searched outwards in steps of 0.1 um. The trunks
+# of the stored and sensed nets keep 1.5 um from the switch gates' metal3, so that no edge
+# couples into them along a trunk.
+set quiet {g1 pl inn m d1}
+set fast {zero zero_n sense_on sense_on_n ref_on ref_on_n compare compare_n step1 step2 armed}
 proc clear {net x lo hi} {
+    set quiet [expr {$net in $::quiet}]
     foreach s $::shapes {
         lassign $s layer n sa sb sc sd
-        if {$layer ne "metal3" || $sa >= $x + 0.5 || $x - 0.5 >= $sc || $sb >= $hi + 0.3 || $lo - 0.3 >= $sd} continue
+        set r [expr {$quiet && $n in $::fast ? 1.7 : 0.5}]
+        if {$layer ne "metal3" || $sa >= $x + $r || $x - $r >= $sc || $sb >= $hi + 0.3 || $lo - 0.3 >= $sd} continue
         # a shape of the same net may overlap the trunk but not leave a notch beside it
         if {$n eq $net && $sa < $x + 0.2 && $x - 0.2 < $sc} continue
         return 0
@@ -540,18 +537,36 @@ dict for {net channels} $spans {
     }
 }
 
-# ports, labelled on their trunks at the highest track
-set index 1
-foreach net $ports {
-    set sx [dict get $trunks $net]
+# Ports and the internal nets that the benches name, labelled on their trunks at the highest
+# track, or on their one track where they have no trunk
+proc netlabel {net} {
+    global trunks spans trackys
     set hi 0
     dict for {channel range} [dict get $spans $net] {
-        set hi [expr {max($hi, [dict get $trackys $channel $net])}]
+        set ty [dict get $trackys $channel $net]
+        if {$ty > $hi} {
+            set hi $ty
+            lassign $range lo up
+        }
     }
-    box [grid [expr {$sx - 0.2}]]um [grid [expr {$hi - 0.3}]]um [grid [expr {$sx + 0.2}]]um [grid [expr {$hi + 0.3}]]um
-    label $net c metal3
+    if {[dict exists $trunks $net]} {
+        set sx [dict get $trunks $net]
+        box [grid [expr {$sx - 0.2}]]um [grid [expr {$hi - 0.3}]]um [grid [expr {$sx + 0.2}]]um [grid [expr {$hi + 0.3}]]um
+        label $net c metal3
+    } else {
+        set sx [expr {($lo + $up) / 2}]
+        box [grid [expr {$sx - 0.1}]]um [grid [expr {$hi - 0.1}]]um [grid [expr {$sx + 0.1}]]um [grid [expr {$hi + 0.1}]]um
+        label $net c metal2
+    }
+}
+set index 1
+foreach net $ports {
+    netlabel $net
     port make $index
     incr index
+}
+foreach net {cs2 g1 d1 m o2 d3} {
+    netlabel $net
 }
 puts "conflicts: $conflicts"
 puts "size: [grid $xmax] x [grid [expr {$capy + $caph / 2}]]"
