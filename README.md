@@ -205,7 +205,7 @@ height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)
 
-The comparator is drawn by `layout/lectro_comparator.tcl` in 75.6 x 130 um.
+The comparator is drawn by `layout/lectro_comparator.tcl` in 70.1 x 118.1 um.
 Its devices are the kit's generator cells, placed in rows with a channel of
 metal2 tracks below and above each row, and a net that reaches more than one
 channel runs on a metal3 trunk. The logic and the delay steps fill the lower
