@@ -35,11 +35,13 @@ xtiming vdd 0 x xa xb ya yb
 + ts17_n ts18_n ts19_n ts20_n ts21_n ts22_n ts23_n ts24_n ts25_n ts26_n ts27_n ts28_n ts29_n ts30_n
 + lectro_timing
 
-* side A charges from 2.5 us, when the bias and vref have settled at every corner. x has risen
-* to vdd while both switches were open and kicks xa above vref for a few ns as the switch closes,
-* so the crossing is taken after 2.55 us.
+* side A charges from 2.5 us, when the bias and vref have settled at every corner. x is held at
+* 0 V until then by a switch, because with both charge switches open it would rise to vdd and kick
+* xa above vref as side A's switch closes, which the oscillator never does.
 bphia phia_src 0 v = v(vdd) * min(max((time - 2.5u) / 2n, 0), 1)
 rphia phia_src phi_a 1k
+bxhold xhold 0 v = v(vdd) * (1 - min(max((time - 2.499u) / 1n, 0), 1))
+xxhold x xhold 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vphib phib 0 0
 rphib phib phi_b 1k
 
@@ -145,7 +147,7 @@ print headroom_mv
 * the corner's own condition first, then both supply ends at -20 and 85 C
 tran 0.5n 3.2u 0 2n
 let half = v(vdd)[0]/2
-meas tran tcross when v(xa)=v(vref) rise=1 td=2.55u
+meas tran tcross when v(xa)=v(vref) rise=1 td=2.5u
 meas tran tout when v(reset_n)=$&half fall=1 td=2.5u
 let delay = 1e9*(tout-tcross)
 meas tran early_low min v(reset_n) from=2.5u to=$&tcross
@@ -158,7 +160,7 @@ option temp=-20
 alter vsupply dc=1.62
 tran 0.5n 3.2u 0 2n
 let half = v(vdd)[0]/2
-meas tran tcross when v(xa)=v(vref) rise=1 td=2.55u
+meas tran tcross when v(xa)=v(vref) rise=1 td=2.5u
 meas tran tout when v(reset_n)=$&half fall=1 td=2.5u
 let delay = 1e9*(tout-tcross)
 set delay_cold_low = "$&delay"
@@ -167,7 +169,7 @@ option temp=-20
 alter vsupply dc=1.98
 tran 0.5n 3.2u 0 2n
 let half = v(vdd)[0]/2
-meas tran tcross when v(xa)=v(vref) rise=1 td=2.55u
+meas tran tcross when v(xa)=v(vref) rise=1 td=2.5u
 meas tran tout when v(reset_n)=$&half fall=1 td=2.5u
 let delay = 1e9*(tout-tcross)
 set delay_cold_high = "$&delay"
@@ -176,7 +178,7 @@ option temp=85
 alter vsupply dc=1.62
 tran 0.5n 3.2u 0 2n
 let half = v(vdd)[0]/2
-meas tran tcross when v(xa)=v(vref) rise=1 td=2.55u
+meas tran tcross when v(xa)=v(vref) rise=1 td=2.5u
 meas tran tout when v(reset_n)=$&half fall=1 td=2.5u
 let delay = 1e9*(tout-tcross)
 set delay_hot_low = "$&delay"
@@ -185,7 +187,7 @@ option temp=85
 alter vsupply dc=1.98
 tran 0.5n 3.2u 0 2n
 let half = v(vdd)[0]/2
-meas tran tcross when v(xa)=v(vref) rise=1 td=2.55u
+meas tran tcross when v(xa)=v(vref) rise=1 td=2.5u
 meas tran tout when v(reset_n)=$&half fall=1 td=2.5u
 let delay = 1e9*(tout-tcross)
 set delay_hot_high = "$&delay"
