@@ -34,6 +34,8 @@ YIELD_SAMPLES = 100
 YIELD_SEED = 20261220
 OFFSET_SIGMAS = {"a": 2.67e-3, "b": 1.56e-3}
 TIMING_CELL = ROOT / "circuits" / "lectro_timing.spice"
+# the delay that the model's waveforms for the delay runs take, about what those runs find
+DELAY_GUESS = 8e-9
 
 
 class Blocks:
@@ -187,9 +189,11 @@ class Blocks:
                      f"ven en_src 0 pwl(0 0 100n 0 102n {supply})", "ren en_src en 1k",
                      "xbias vdd 0 en ib_a ib_b lectro_bias",
                      "xthreshold vdd 0 en vref x xa xb ya yb phia phib lectro_threshold",
-                     f"vphia phia 0 {supply}", "vphib phib 0 0", "rya ya 0 1k", "ryb yb 0 1k", "rxb xb 0 1meg",
-                     "xcompa vdd 0 vref xa ib_a reset_n lectro_comparator",
-                     "xcompb vdd 0 vref xb ib_b set_n lectro_comparator",
+                     # A stores vref once it has settled, not during its start-up overshoot, and then compares
+                     f"vphia phia 0 pwl(0 0 2.5u 0 2.502u {supply})", "vphib phib 0 0",
+                     "rya ya 0 1k", "ryb yb 0 1k", "rxb xb 0 1meg",
+                     "xcompa vdd 0 vref xa ib_a phia reset_n lectro_comparator",
+                     "xcompb vdd 0 vref xb ib_b phib set_n lectro_comparator",
                      "xlatch vdd 0 en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch",
                      f"cw_x x 0 {WIRE_X}", f"cw_xa xa 0 {WIRE_SENSE}", f"cw_xb xb 0 {WIRE_SENSE}",
                      f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}",
@@ -223,32 +227,13 @@ class Blocks:
         found.update(self.run("sense_x", lines_x))
         return found
 
-    # comparator offsets at the threshold's common mode, without mismatch
+    # comparator offsets as the oscillator uses them, stored on vref and then crossed slowly, without mismatch
 
     def offsets(self):
-        lines = ["vsupply vdd 0 1.8", "ven en 0 1.8",
-                 "xbias vdd 0 en ib_a ib_b lectro_bias",
-                 "xthreshold vdd 0 en vref x xa_switch xb_switch ya yb 0 0 lectro_threshold",
-                 "rx x 0 1meg", "rya ya 0 1k", "ryb yb 0 1k",
-                 "vdelta drive vref dc 0", "rxa drive xa 10k", "rxb drive xb 10k",
-                 "xcompa vdd 0 vref xa ib_a reset_n lectro_comparator",
-                 "xcompb vdd 0 vref xb ib_b set_n lectro_comparator",
-                 "xlatch vdd 0 en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch",
-                 f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}",
-                 ".control", "set num_threads=1"]
+        found = {}
         for temp, supply in CONDITIONS:
-            tag = f"{temp + 100}_{supply * 100:.0f}"
-            lines += [f"option temp={temp}", f"alter vsupply dc={supply}", f"alter ven dc={supply}"]
-            for side, out in (("a", "reset_n"), ("b", "set_n")):
-                lines += ["dc vdelta -15m 15m 1m",
-                          f"meas dc coarse when v({out})={supply / 2} fall=1",
-                          "let edge = (floor(coarse*1e4 + 0.5) - 15)*1e-4", 'set from = "$&edge"',
-                          "let edge = (floor(coarse*1e4 + 0.5) + 15)*1e-4", 'set to = "$&edge"',
-                          "dc vdelta $from $to 0.1m",
-                          f"meas dc offset_{side}_{tag} when v({out})={supply / 2} fall=1",
-                          f'echo "offset_{side}_{tag} = $&offset_{side}_{tag}"']
-        lines.append(".endc")
-        return self.run("offsets", lines)
+            found.update(self.run(f"offsets_{temp + 100}_{supply * 100:.0f}", offset_lines(temp, supply)))
+        return found
 
     # delay from the threshold crossing to the swapped phases, on the sense-node waveform
 
@@ -256,45 +241,86 @@ class Blocks:
         """waveform: (time, volts) of the sense node from the model, from the switch closing to past the
         crossing. The two sense nodes take turns of length half as in the oscillator, B, A, then B again,
         each rising to the end of its waveform and then falling back to 0 V as through R2."""
-        first = 2.6e-6
+        # The latch is enabled only once the bias and vref have settled, so that A does not store a
+        # threshold during vref's start-up overshoot. A then fires on the last part of its own
+        # waveform, and each threshold that is measured was stored at a swap of the phases.
+        kick = 2.6e-6
+        first = kick + KICK
         stop = first + 3 * half + 100e-9
 
         def turn(start):
             rise = [(start + time, volts) for time, volts in waveform]
             end, top = waveform[-1]
-            # the fall ends before the same node's next turn, 2 * half after this one
-            span = min(300e-9, 0.9 * (2 * half - end))
-            fall = [(start + end + share * span, top * math.exp(-share * span / 60e-9)) for share in (0.07, 0.2, 0.5)]
-            return rise + fall + [(start + end + span, 0.0)]
+            return rise + fall(start + end, top, 2 * half - end)
+
+        def fall(start, top, room):
+            # the fall ends before the same node's next turn
+            span = min(300e-9, 0.9 * room)
+            return [(start + share * span, top * math.exp(-share * span / 60e-9)) for share in (0.07, 0.2, 0.5)] + [(start + span, 0.0)]
 
         def pwl(points):
             return "pwl(0 0 " + " ".join(f"{time:.7g} {volts:.5f}" for time, volts in points) + ")"
 
+        end = waveform[-1][0]
+        tail = [(kick + time - end + KICK, volts) for time, volts in waveform if time > end - KICK]
+        kicked = [(kick - 1e-9, 0.0), *tail, *fall(kick + KICK, waveform[-1][1], half)]
         lines = [f"vsupply vdd 0 {supply}", f"ven en_src 0 pwl(0 0 100n 0 102n {supply})", "ren en_src en 1k",
                  "xbias vdd 0 en ib_a ib_b lectro_bias",
                  "xthreshold vdd 0 en vref x xa xb ya yb phi_a phi_b lectro_threshold",
                  "rya ya 0 1k", "ryb yb 0 1k",
-                 "xcompa vdd 0 vref xa ib_a reset_n lectro_comparator",
-                 "xcompb vdd 0 vref xb ib_b set_n lectro_comparator",
-                 "xlatch vdd 0 en set_n reset_n phi_a phi_b clk lectro_latch",
+                 "xcompa vdd 0 vref xa ib_a phi_a reset_n lectro_comparator",
+                 "xcompb vdd 0 vref xb ib_b phi_b set_n lectro_comparator",
+                 f"vrun run_src 0 pwl(0 0 2.5u 0 2.502u {supply})", "rrun run_src run 1k",
+                 "xlatch vdd 0 run set_n reset_n phi_a phi_b clk lectro_latch",
                  f"cw_x x 0 {WIRE_X}", f"cw_xa xa 0 {WIRE_SENSE}", f"cw_xb xb 0 {WIRE_SENSE}",
                  f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}", "cload clk 0 50f",
-                 f"bthreshold_a threshold_a 0 v=v(vref)+{offsets['a']:.6g}",
-                 f"bthreshold_b threshold_b 0 v=v(vref)+{offsets['b']:.6g}",
-                 f"vsa sa 0 {pwl(turn(first + half))}",
+                 f"vsa sa 0 {pwl(kicked + turn(first + half))}",
                  f"vsb sb 0 {pwl(turn(first) + turn(first + 2 * half))}",
                  "rsa sa xa 1k", "rsb sb xb 1k",
                  f".temp {temp}",
                  ".control", "set num_threads=1",
                  f"tran 0.2n {stop:.7g} 0 1n"]
-        for side, node, phase, start in (("a", "xa", "phi_b", first + half), ("b", "xb", "phi_a", first + 2 * half)):
-            lines += [f"meas tran cross_{side} when v({node})=v(threshold_{side}) rise=1 td={start:.7g}",
-                      f"meas tran swap_{side} when v({phase})={supply / 2} rise=1 td={start:.7g}",
-                      f"meas tran at_{side} find v(vref) when v({node})=v(threshold_{side}) rise=1 td={start:.7g}",
-                      f'echo "vref_{side} = $&at_{side}"',
+        # each threshold is vref when the comparator's own phase rose, plus its offset
+        turns = (("a", "xa", "phi_a", "phi_b", first, first + half), ("b", "xb", "phi_b", "phi_a", first + half, first + 2 * half))
+        for side, node, own, other, before, start in turns:
+            lines += [f"meas tran stored_{side} find v(vref) when v({own})={supply / 2} rise=1 td={before:.7g}",
+                      f"let level_{side} = stored_{side} + {offsets[side]:.6g}",
+                      f"meas tran cross_{side} when v({node})=$&level_{side} rise=1 td={start:.7g}",
+                      f"meas tran swap_{side} when v({other})={supply / 2} rise=1 td={start:.7g}",
+                      f'echo "vref_{side} = $&stored_{side}"',
                       f"let delay_{side} = swap_{side} - cross_{side}", f'echo "delay_{side} = $&delay_{side}"']
         lines.append(".endc")
         return self.run(name, lines)
+
+
+def offset_lines(temp, supply):
+    """Both comparators zero on vref until 2.5 us, then compare while both sense nodes step to 15 mV
+    below the divider's level and ramp across it at 0.02 mV/ns. The offset is the sense node at the
+    output's fall against vref just before the threshold was stored."""
+    tag = f"{temp + 100}_{supply * 100:.0f}"
+    threshold = K_NOMINAL * supply
+    lines = [f"vsupply vdd 0 {supply}", f"ven en 0 {supply}",
+             "xbias vdd 0 en ib_a ib_b lectro_bias",
+             "xthreshold vdd 0 en vref x xa_switch xb_switch ya yb 0 0 lectro_threshold",
+             "rx x 0 1meg", "rya ya 0 1k", "ryb yb 0 1k",
+             f"vphi compare 0 pwl(0 0 2.5u 0 2.502u {supply})",
+             f"vramp ramp 0 pwl(0 0 2.5u 0 2.516u {threshold - 0.015:.5f} 4.016u {threshold + 0.015:.5f})",
+             "rxa ramp xa 10k", "rxb ramp xb 10k",
+             "xcompa vdd 0 vref xa ib_a compare reset_n lectro_comparator",
+             "xcompb vdd 0 vref xb ib_b compare set_n lectro_comparator",
+             "xlatch vdd 0 en set_n reset_n phi_a_free phi_b_free clk_free lectro_latch",
+             f"cw_set set_n 0 {WIRE_OUT}", f"cw_reset reset_n 0 {WIRE_OUT}",
+             f".temp {temp}",
+             ".control", "set num_threads=1",
+             "save v(vref) v(xa) v(xb) v(reset_n) v(set_n)",
+             "tran 0.5n 4.1u 0 5n",
+             "meas tran vref_level avg v(vref) from=2.3u to=2.49u"]
+    for side, node, out in (("a", "xa", "reset_n"), ("b", "xb", "set_n")):
+        lines += [f"meas tran trip_{side} when v({out})={supply / 2} fall=1 td=2.6u",
+                  f"meas tran sense_{side} find v({node}) at=trip_{side}",
+                  f"let offset_{side}_{tag} = sense_{side} - vref_level",
+                  f'echo "offset_{side}_{tag} = $&offset_{side}_{tag}"']
+    return lines + [".endc"]
 
 
 def values(text, name):
@@ -444,7 +470,7 @@ class Corner:
         in temperature at 1.8 V, shifted by the supply's effect at 27 C, and by the slope's at 27 C and 1.8 V."""
         table = self.delay_table
         if not table:
-            return 40e-9 if key in ("a", "b") else 0.0
+            return DELAY_GUESS if key in ("a", "b") else 0.0
 
         base = across_conditions(lambda temp_, supply: table[band, temp_, supply][key], temp, vdd)
         slopes = self.slope_table.get(band)
@@ -509,6 +535,8 @@ def gather(futures):
 # comparator still does not fire is made again with turns half as long again.
 TURN = 100e-9
 LONGER_TURN = 1.5
+# A's kick is the last 120 ns of its waveform, which starts 20 ns before the model's crossing
+KICK = TURN + 20e-9
 
 
 def delay_runs(pool, corner, runs, label="delay"):
@@ -529,8 +557,7 @@ def delay_runs(pool, corner, runs, label="delay"):
             longer = TURN * LONGER_TURN
             waveform, slope, crossing = sense_waveform(blocks, temp, supply, band, code, longer)
             found = runner.delays(name + "_longer", supply, temp, band, waveform, offsets, crossing + longer)
-        # vref as the comparator meets it, disturbed by the sense node's jump at the switch closing,
-        # against its level at rest
+        # vref as the comparator stored it, against its level at rest
         rest = corner.dc[temp, supply]["vref"]
         values_ = {side: need(found, f"delay_{side}") for side in "ab"}
         values_.update({f"shift_{side}": need(found, f"vref_{side}") - rest for side in "ab"})
@@ -592,7 +619,7 @@ def sweep(setting):
                      f"C slow {corner.c_top(temp, 'slow', model.RESET_CODE) * 1e12:.4f} pF")
     for (band, temp, supply, code), (slope, found) in sorted(delays.items()):
         lines.append(f"* delay {band} {temp} C {supply} V code {code}: slope {slope * 1e-6:.4f} mV/ns, "
-                     f"A {found['a'] * 1e9:.2f} ns, B {found['b'] * 1e9:.2f} ns, vref at the crossings "
+                     f"A {found['a'] * 1e9:.2f} ns, B {found['b'] * 1e9:.2f} ns, vref stored "
                      f"{found['shift_a'] * 1e3:+.3f} and {found['shift_b'] * 1e3:+.3f} mV from rest")
     for temp, supply in CONDITIONS:
         lines.append(f"* offset {temp} C {supply} V: A {corner.offset(temp, supply, 'a') * 1e3:.3f} mV, "

@@ -4,6 +4,7 @@ from dataclasses import replace
 import pytest
 
 from lectro import model
+from lectro import model_bench
 from lectro.model_bench import columns, need, values
 from lectro.simulate import SimulationError
 
@@ -134,3 +135,45 @@ def test_search_finds_the_table_best_code():
     tried = model.search(blocks, "fast", step)
     assert model.best_code(tried, "fast") == model.best_code(table, "fast")
     assert len(tried) < 8
+
+
+class DeckRecorder(model_bench.Blocks):
+    """Keeps the block decks' lines in place of running them."""
+
+    def __init__(self):
+        super().__init__(setting=None)
+        self.decks = {}
+
+    def run(self, name, lines):
+        self.decks[name] = lines
+        return {}
+
+
+def comparators(lines):
+    return {line.split()[0]: line.split()[1:-1] for line in lines if line.endswith(" lectro_comparator")}
+
+
+def test_block_decks_give_each_comparator_its_phase():
+    recorder = DeckRecorder()
+    recorder.sense()
+    recorder.offsets()
+    waveform = [(0.0, 0.0), (2e-9, 0.3), (700e-9, 0.62)]
+    recorder.delays("delay", 1.8, 27, "fast", waveform, {"a": 0.0, "b": 0.0}, 700e-9)
+    for name, lines in recorder.decks.items():
+        for ports in comparators(lines).values():
+            assert len(ports) == 7, name
+    sense = comparators(recorder.decks["sense_127_180"])
+    assert sense["xcompa"][5] == "phia" and sense["xcompb"][5] == "phib"
+    delays = comparators(recorder.decks["delay"])
+    assert delays["xcompa"][5] == "phi_a" and delays["xcompb"][5] == "phi_b"
+
+
+def test_offset_decks_follow_their_supply():
+    for temp, supply in model_bench.CONDITIONS:
+        text = "\n".join(model_bench.offset_lines(temp, supply))
+        threshold = 0.32 * supply
+        assert f"2.502u {supply})" in text
+        assert f"{threshold - 0.015:.5f} 4.016u {threshold + 0.015:.5f}" in text
+        assert f".temp {temp}" in text
+        tag = f"{temp + 100}_{supply * 100:.0f}"
+        assert f'echo "offset_a_{tag} = ' in text and f'echo "offset_b_{tag} = ' in text
