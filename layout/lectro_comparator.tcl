@@ -128,27 +128,19 @@ proc bulk {name type} {
 # columns repeat over the nf + 1 source and drain columns. Gates names one net, or one net a
 # finger where "tie" joins a dummy's gate to its outer column. A flipped device (flip 1) has
 # its gate contact below and its columns rising.
-# delay steps, NMOS
+# arming delay, NMOS
 set rows {}
 lappend rows {gap 0.8 devices {
-    xd1n  nfet_01v8 0.42 4    1 {vss delay1_mid} compare 0
-    xd1on nfet_01v8 0.42 0.15 1 {vss step1} delay1_mid 0
-    xd2n  nfet_01v8 0.42 4    1 {vss delay2_mid} step1 0
-    xd2on nfet_01v8 0.42 0.15 1 {vss step2} delay2_mid 0
-    xd3n  nfet_01v8 0.42 6    1 {vss delay3_mid} step2 0
-    xd3c  nfet_01v8 2    2    1 {vss vss} delay3_mid 0
-    xd3on nfet_01v8 0.42 0.15 1 {vss armed} delay3_mid 0
+    xarn nfet_01v8 0.42 6    1 {vss arm_mid} compare 0
+    xarc nfet_01v8 2    2    1 {vss vss} arm_mid 0
+    xaon nfet_01v8 0.42 0.15 1 {vss armed} arm_mid 0
 }}
 
-# delay steps, PMOS, gates down to meet the NMOS gates
+# arming delay, PMOS, gates down to meet the NMOS gates
 lappend rows {gap 1.4 devices {
-    xd1p  pfet_01v8 0.42 4    1 {vdd delay1_mid} compare 1
-    xd1op pfet_01v8 0.42 0.15 1 {vdd step1} delay1_mid 1
-    xd2p  pfet_01v8 0.42 4    1 {vdd delay2_mid} step1 1
-    xd2op pfet_01v8 0.42 0.15 1 {vdd step2} delay2_mid 1
-    xd3p  pfet_01v8 0.42 6    1 {vdd delay3_mid} step2 1
-    xd3op pfet_01v8 0.42 0.15 1 {vdd armed} delay3_mid 1
-    xdpull pfet_01v8 0.42 16  1 {vdd bias_off} bias_tap 1
+    xarp   pfet_01v8 0.42 0.15 1 {vdd arm_mid} compare 1
+    xaop   pfet_01v8 0.42 0.15 1 {vdd armed} arm_mid 1
+    xdpull pfet_01v8 0.42 16   1 {vdd bias_off} bias_tap 1
 }}
 
 # switch gates and output gate, NMOS
@@ -157,13 +149,12 @@ lappend rows {gap 0.8 devices {
     xcen2 nfet_01v8 0.42 0.15 1 {vss compare_s} bias_on 0
     xcen1 nfet_01v8 0.42 0.15 1 {compare_s compare_n} phi 0
     xcin  nfet_01v8 0.42 0.15 1 {vss compare} compare_n 0
-    xzn1  nfet_01v8 0.42 0.15 1 {vss zero} compare 0
-    xzn2  nfet_01v8 0.42 0.15 1 {vss zero} step1 0
+    xzn   nfet_01v8 0.42 0.15 1 {vss zero} compare 0
     xzin  nfet_01v8 0.42 0.15 1 {vss zero_n} zero 0
-    xson2 nfet_01v8 0.42 0.15 1 {vss sense_on_s} step2 0
+    xson2 nfet_01v8 0.42 0.15 1 {vss sense_on_s} ref_on_n 0
     xson1 nfet_01v8 0.42 0.15 1 {sense_on_s sense_on_n} compare 0
     xsoin nfet_01v8 0.42 0.15 1 {vss sense_on} sense_on_n 0
-    xrn1  nfet_01v8 0.42 0.15 1 {vss ref_on} step1 0
+    xrn1  nfet_01v8 0.42 0.15 1 {vss ref_on} compare 0
     xrn2  nfet_01v8 0.42 0.15 1 {vss ref_on} sense_on 0
     xrin  nfet_01v8 0.42 0.15 1 {vss ref_on_n} ref_on 0
     xbn   nfet_01v8 1    0.15 1 {vss crossed_n} d3 0
@@ -180,15 +171,15 @@ lappend rows {gap 1.4 devices {
     xcep2 pfet_01v8 0.42 0.15 1 {vdd compare_n} bias_on 1
     xcep1 pfet_01v8 0.42 0.15 1 {vdd compare_n} phi 1
     xcip  pfet_01v8 0.84 0.15 1 {vdd compare} compare_n 1
-    xzp1  pfet_01v8 0.84 0.15 1 {vdd zero_p} compare 1
-    xzp2  pfet_01v8 0.84 0.15 1 {zero_p zero} step1 1
+    xzp   pfet_01v8 0.84 0.15 1 {vdd zero} compare 1
     xzip  pfet_01v8 0.84 0.15 1 {vdd zero_n} zero 1
-    xsop2 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} step2 1
+    xsop2 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} ref_on_n 1
     xsop1 pfet_01v8 0.42 0.15 1 {vdd sense_on_n} compare 1
     xsoip pfet_01v8 0.84 0.15 1 {vdd sense_on} sense_on_n 1
-    xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} step1 1
+    xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} compare 1
     xrp2  pfet_01v8 0.84 0.15 1 {ref_on_p ref_on} sense_on 1
     xrip  pfet_01v8 0.84 0.15 1 {vdd ref_on_n} ref_on 1
+    xdoff pfet_01v8 0.42 0.15 1 {vdd d3} bias_on 1
     xbp   pfet_01v8 0.42 0.35 1 {vdd crossed_n} d3 1
     xdp1  pfet_01v8 0.84 0.15 1 {vdd decided_p} crossed_n 1
     xdp2  pfet_01v8 0.84 0.15 1 {decided_p decided} sense_on_n 1
@@ -473,7 +464,7 @@ foreach d $drops {
 # of the stored and sensed nets keep 1.5 um from the switch gates' metal3, so that no edge
 # couples into them along a trunk.
 set quiet {g1 pl inn m d1}
-set fast {zero zero_n sense_on sense_on_n ref_on ref_on_n compare compare_n step1 step2 armed}
+set fast {zero zero_n sense_on sense_on_n ref_on ref_on_n compare compare_n armed}
 proc clear {net x lo hi} {
     set quiet [expr {$net in $::quiet}]
     foreach s $::shapes {
