@@ -205,10 +205,10 @@ height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)
 
-The comparator is drawn by `layout/lectro_comparator.tcl` in 70.1 x 118.1 um.
+The comparator is drawn by `layout/lectro_comparator.tcl` in 70.9 x 109.7 um.
 Its devices are the kit's generator cells, placed in rows with a channel of
 metal2 tracks below and above each row, and a net that reaches more than one
-channel runs on a metal3 trunk. The logic and the delay steps fill the lower
+channel runs on a metal3 trunk. The logic and the arming delay fill the lower
 rows, NMOS under PMOS with their gates in the channel between. The bias row,
 the second stage and the first stage follow above. The second-stage pair is a
 two-row common centroid of 0.5/0.5 um fingers with dummies at the row ends,
