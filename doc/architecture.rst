@@ -79,30 +79,40 @@ clears it.
 Comparator
 ----------
 
-A pfet_01v8_lvt pair of 40/1.5 um (60 um2 per device) on res_high_po loads
-of about 70 kOhm (four series segments each, so that the layout can
-interleave them), a PMOS gain stage of 12/2 um with a 6/6 um NMOS mirror load
-and a clamp on its output, an NMOS gain stage and two inverters. The second
-stage and mirror are large because they are referred to the input through a
-first-stage gain of only about 2.2, and they set a third of the offset. The
-first stage takes 4 uA and the comparator about 11.5 uA in all, from a 2 uA
-reference sunk by the bias block. The loads are kept small so that the
-sense-side device stays out of triode while its sense node idles at 0 V;
-otherwise its gate-drain capacitance lands on the sense node and grows with
-temperature. A detector on the reference mirror holds the output high, and
-the clamp off, while no bias current flows. A second, fast detector compares
-the current of the reference line with the current that ``bias_tap``
-remembers on a MOS capacitor, so that a short drop of the bias (``en`` low
-for 50 ns) also holds the output until the second-stage mirror has
-recovered.
+Each side has its own comparator, which zeroes while its side is held
+discharged and compares while its side charges, so its phase (``phi_a`` or
+``phi_b``) is a port. While zeroing, its input plate sits on ``vref`` and
+each gain stage stores its own offset. When its phase rises it freezes the
+threshold at the ``vref`` of that moment, and the plate then leaves ``vref``
+and joins the sense node. No comparator that is comparing has any device on
+``vref``, so the sense node's step no longer reaches the reference.
+
+The first stage is an nfet_01v8 of 4/0.5 um on a 4 uA source, coupled to the
+plate by a 200 fF MIM capacitor and closed on itself by a feedback switch
+while zeroing. A diode of a 30th of its W/L sets its gain near 30 and holds
+its output about 0.3 V above its zero level before the crossing, so it comes
+back from there rather than from ``vdd``. The second stage is a
+pfet_01v8_lvt pair of 2/0.5 um on a 3 uA tail with a mirror and a diode for
+a gain of about 10. While zeroing, a switch closes the pair around its own
+input ``m``, a 200 fF MIM capacitor, which then holds the level that balances
+the pair against the first stage's zero level, with the pair's and mirror's
+offsets in it. The output stage is an nfet_01v8 at the first stage's current
+density on a 3 uA source.
+
+The switches act at the compare edge, ordered by logic depth: the feedback
+and hold switches open first, the plate leaves ``vref`` one gate later and
+joins the sense node two gates after that. The output is a NAND of the
+compare enable, an arming delay of about 8 ns and the decision, which is held
+at "not crossed" until the plate has joined. A detector on the reference
+mirror keeps the comparator zeroing, with its output inactive, while no bias
+current flows, and a second, fast detector does the same through a 50 ns
+``en`` drop. The comparator draws about 13 uA with its share of the
+reference.
 
 The comparator is drawn as one cell (``layout/lectro_comparator.tcl``) with
-its input pair, second-stage pair and mirror each in a two-row common
-centroid with dummies at the ends, and its loads interleaved. The top level
-places it twice, mirrored, beside the R2 ends of the timing cell. The
-oscillator's configuration simulates its extraction. Its wiring slows it
-(about 38 ns against 28.5 ns on the schematic at tt), and the units and the
-range segment are set with that delay in place.
+its second-stage pair in a two-row common centroid with dummies and its
+mirror matched. The top level places it twice, beside the R2 ends of the
+timing cell.
 
 Latch
 -----

@@ -314,3 +314,162 @@ corners and mode changes will expose, and for the cost of its simulations.
        every corner (simulation settings page).
      - Run time of ``make osc``: 3 minutes 24 seconds (205 s of CPU) in a
        fresh clone, with the build of both drawn cells.
+
+Review of the comparator path
+-----------------------------
+
+The drawn core and the model were reviewed as built, and the comparator
+path was then planned again. The findings that this work acts on are kept
+here; the rows named are in the oscillator's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-10
+     - high
+     - The continuous-time comparator takes 42.7 ns a half period at tt,
+       because it fires only 14 to 18 mV past vref on a 0.33 to 0.51 mV/ns
+       ramp. It carries 72% of the fast range's supply term, which no R2
+       segment can cancel.
+     - The auto-zeroed comparator below, 4.7 to 8.7 ns on the network's own
+       ramp on its schematic, with a supply change under 0.8 ns.
+     - Rows ``comparator_delay`` and ``comparator_delay_supply`` (comparator
+       bench, the real network's ramp, every corner),
+       ``drift_supply_fast`` (drift bench).
+   * - RV-11
+     - high
+     - vref rises 22 to 30 mV at each switch closing, through the active
+       comparator's input pair, and is still 0.2 to 2.9 mV off its level at
+       the crossing.
+     - No device of a comparator that is comparing sits on vref. The
+       comparator that zeroes holds its plate there, and each comparator
+       stores vref as its phase rises.
+     - Row ``vref_freeze_spread`` (drift bench, vref at each phase edge
+       against its level with the oscillator stopped, every corner).
+   * - RV-12
+     - high
+     - An offset of 2.2 mV per comparator moves the slow range's drift by
+       about 0.08 points per mV, past 1.0% on 18 to 35 of 100 parts.
+     - Offset cancelled in each comparator's idle half period.
+     - Rows ``offset_a_used`` and ``offset_b_used`` (1.0 mV, 30 samples),
+       ``offset_systematic``. The drift-yield rows of the model are not
+       built yet (pending).
+   * - CP-1
+     - high
+     - A 12 ns delay alone leaves 0.66 to 0.71% of supply spread at the slow
+       corner; the bench ramp was fixed at 0.45 mV/ns.
+     - Budget on the delay's change between 1.62 and 1.98 V, on a ramp that
+       follows the supply and the corner.
+     - Row ``comparator_delay_supply``; ``drift_supply_fast``.
+   * - CP-2
+     - medium
+     - A bound on vref at each corner's own condition passes 0.2 mV at tt
+       while vref sits 0.6 mV high at both temperature ends.
+     - The bound is on the spread over the drift grid, 0.15 mV.
+     - Row ``vref_freeze_spread``.
+   * - CP-3
+     - high
+     - A continuous-time comparator cannot buy 1.0 mV with area at 12 ns.
+     - Cancellation in each comparator's idle half period.
+     - Rows ``offset_a_used``, ``offset_b_used``.
+   * - CP-4
+     - high
+     - A loop around the first stage alone leaves the second stage's offset;
+       a comparator active while zeroing asserts set and reset together.
+     - Both gain stages ahead of the decision store their offsets; the
+       output is held inactive while zeroing and until armed.
+     - Offset rows; ``comparator_early_out``; ``sense_cp``.
+
+The changed plan (an auto-zeroed chain of three capacitively coupled
+single-ended stages, each with its own feedback switch, and a delay line
+that sequences the switches) was given to one fresh reviewer with the
+specification. It worked the cases below, partly by hand and partly with
+small ngspice decks of one comparator on the kit's models at tt, ss and ff
+at both supply ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CP2-1
+     - high
+     - The stages rest at their trip levels while zeroing, below the
+       decision inverter's trip, so the zero state reads "crossed". When the
+       output is enabled 3 ns after the plate joins the sense node, ``out``
+       fell for 0.35 ns at tt and 1.1 ns at ff (1.98 V), which swaps the
+       latch back.
+     - The decision is a NOR of the output stage and ``sense_on_n``, so it
+       reads "not crossed" by construction until the plate has joined, and
+       the output gate waits a further arming delay of about 8 ns.
+     - Row ``comparator_early_out`` (lowest output level from the phase
+       edge to the crossing, every corner).
+   * - CP2-2
+     - high
+     - The first stage's gain is 124 to 130, not 30, so it lags the ramp by
+       about ro·C = 100 ns and its output starts at the rail: 46.8 to
+       52.5 ns of delay.
+     - Every gain stage has a diode load that sets its gain (30 and about
+       10) and holds its output within about 0.3 and 0.1 V of its zero level
+       before the crossing.
+     - Row ``comparator_delay``.
+   * - CP2-3
+     - high
+     - The delay grows by 1.8 to 2.6 ns from 1.62 to 1.98 V, because the
+       stage outputs rest at vdd and slew down from it.
+     - Diode-limited swings from bias-derived levels; the last stage's
+       rise is a current from the bias.
+     - Row ``comparator_delay_supply``.
+   * - CP2-4
+     - high
+     - The feedback switch's charge grows with vdd, 0.2 to 0.33 mV of
+       offset change over the supply.
+     - The second stage's stored level is taken after the feedback switch
+       opens, and the feedback switch's dummy is sized (0.5 um against
+       0.84 um) for no change of the stored offset with supply at tt.
+     - Rows ``offset_systematic`` (offset bench without mismatch at both
+       supply ends, -20 and 85 C), ``comparator_delay_supply``.
+   * - CP2-5
+     - medium
+     - A slow-ramp offset bench reads the comparator's lag as offset.
+     - The ramp is 0.02 mV/ns, where the lag reads as about 0.2 mV and is
+       the same for every sample; the sigma rows are not moved by it.
+     - Offset rows.
+   * - CP2-6
+     - medium
+     - The plate of the comparator that starts comparing kicks vref by 1.2
+       to 2.3 mV as it leaves.
+     - A dummy of the same size on vref's side of the plate switch, which
+       takes back the channel charge that leaves into vref when the plate
+       floats.
+     - Row ``vref_freeze_spread``.
+   * - CP2-7
+     - low
+     - Every switching edge costs the whole oscillator small time steps;
+       four sequences a period add about 240 points to 1,400.
+     - The switches act at the compare edge ordered by logic depth, with one
+       arming delay. A fast-range transient of the oscillator still takes
+       about twice the time points of the continuous-time comparator (4,908
+       against 2,300 in 3 us at tt); see the simulation cost page.
+     - CI run time.
+
+Found while the comparator was built, after the review:
+
+* With each stage capacitively coupled, a railed stage pushes the next
+  gate beyond its zero level for the whole half period (up to 3.3 us in the
+  slow range), and the off feedback switch leaks it away at 85 C. The second
+  and later stages are therefore DC-coupled, and the second stage stores its
+  offset on its own input through a unity-gain loop while zeroing.
+* With only the first stage's offset stored, the second-stage pair and
+  mirror left 1.3 to 1.5 mV of sigma (30 and 24 samples at tt); with the
+  second stage stored, 0.28 mV (24 samples).
