@@ -2,10 +2,7 @@ LECTRO estimated cycle jitter from .noise, fast range at the reset code
 * ngspice has no periodic noise analysis, so this is an estimate. The blocks sit
 * as in the top level at the crossing of side A (latch replaced by sources,
 * capacitor top held by a DC source), with the capacitor top set so that
-* comparator A's output sits at mid-rail, where it is linear. The noise at its
-* output, from the timing network, switches, threshold and the comparator itself,
-* is integrated to 1 GHz and referred to the sense node by the DC gain, which
-* keeps what lies inside the comparator's bandwidth. Slope at the crossing:
+* xa sits at vref. Slope at the crossing:
 * (vdd - v(xa)) / ((R1 + R2) * C).
 
 vsupply vdd 0 {vdd}
@@ -124,64 +121,45 @@ cw_vref vref 0 30f
 cw_reset reset_n 0 10f
 cw_set set_n 0 10f
 
-* capacitor top held so that xa sits within a few mV of vref at tt
+* capacitor top held so that xa sits at vref: a first guess, then two corrections through the
+* divider that R1 and R2 form (xa moves by about 0.75 of ya)
 vya ya 0 dc {0.105 * vdd} ac 1
 vyb yb 0 0
 
 .control
-* capacitor top where comparator A's output crosses mid-rail, found in four sweeps of finer steps
-dc vya 0 0.4 10m
-let half = v(vdd)[0] / 2
-meas dc coarse when v(reset_n)=$&half fall=1
-set half = "$&half"
-let edge = coarse - 10m
-set from = "$&edge"
-let edge = coarse + 10m
-set to = "$&edge"
-dc vya $from $to 250u
-meas dc medium when v(reset_n)=$half fall=1
-let edge = medium - 250u
-set from = "$&edge"
-let edge = medium + 250u
-set to = "$&edge"
-dc vya $from $to 5u
-meas dc fine when v(reset_n)=$half fall=1
-let edge = fine - 5u
-set from = "$&edge"
-let edge = fine + 5u
-set to = "$&edge"
-dc vya $from $to 0.1u
-meas dc balanced when v(reset_n)=$half fall=1
-alter vya dc = $&balanced
-
+op
+let ya_level = v(ya) - (v(xa) - v(vref)) / 0.75
+alter vya dc = ya_level
+op
+let ya_level = v(ya) - (v(xa) - v(vref)) / 0.75
+alter vya dc = ya_level
 op
 let offset_mv = 1000 * (v(xa) - v(vref))
 let resistance = (v(vdd) - v(ya)) / abs(i(vya))
 let headroom = v(vdd) - v(xa)
-let out_v = v(reset_n)
 echo "crossing_offset_mv = $&offset_mv"
-echo "balanced_out_v = $&out_v"
 set resistance = "$&resistance"
 set headroom = "$&headroom"
 
-* timing capacitance seen from ya, and the comparator's gain from the sense node, at 10 kHz
+* timing capacitance seen from ya at 10 kHz
 ac lin 1 10k 10k
 let capacitance = abs(imag(i(vya))) / (2 * pi * 10e3)
-let gain = abs(v(reset_n) / v(xa))
 set capacitance = "$&capacitance"
-set gain = "$&gain"
 
-* the integrated noise is the current plot after the analysis
-noise v(reset_n) vya dec 20 1k 1g
+* The sense node's own noise, from the network, switches and threshold with the comparators'
+* input loading, integrated up to 50 MHz, about the bandwidth of the comparator's first stage
+* (a time constant near 3 ns on its schematic). It is an estimate: the comparator's own noise
+* is not in it, and its operating point here has the first stage's input at rest, not at
+* its zero level.
+noise v(xa) vya dec 20 1k 50meg
 let slope = $headroom / ($resistance * $capacitance)
-let noise_v = onoise_total / $gain
+let noise_v = onoise_total
 let sigma_t = noise_v / slope
 * two independent crossings a period, nominal period 1 / 1.2 MHz
 let cycle_pct = sqrt(2) * sigma_t * 1.2e6 * 100
 let noise_uv = noise_v * 1e6
 let slope_mv_ns = slope * 1e-6
-let gain_db = 20 * log10($gain)
-echo "gain_db = $&gain_db"
+echo "bandwidth_mhz = 50"
 echo "noise_uv = $&noise_uv"
 echo "slope_mv_ns = $&slope_mv_ns"
 echo "cycle_pct = $&cycle_pct"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from lectro.measure import (WaveformError, largest_deviation_pct, largest_step_pct, periods, read_table, rising_edges,
-                            settled_frequency, shortest_pulse, spare_codes)
+                            sample_at, settled_frequency, shortest_pulse, spare_codes)
 from lectro.oscillator import chunks
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -162,3 +162,22 @@ def test_average_of_a_ramp_and_a_window_without_points():
     assert average([0.0, 1.0, 2.0], [4.0, 2.0, 0.0], 0.0, 1.0) == pytest.approx(3.0)
     with pytest.raises(WaveformError):
         average([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.2, 1.8)
+
+
+def test_sample_at_interpolates_between_points():
+    time = [0.0, 1.0, 2.0, 4.0]
+    value = [0.0, 10.0, 20.0, 0.0]
+    assert sample_at(time, value, [0.5, 2.0, 3.0]) == [5.0, 20.0, 10.0]
+
+
+def test_sample_at_keeps_the_order_of_the_moments():
+    time = [0.0, 1.0, 2.0]
+    value = [1.0, 3.0, 2.0]
+    assert sample_at(time, value, [2.0, 0.0]) == [2.0, 1.0]
+
+
+def test_sample_at_outside_the_waveform_fails():
+    with pytest.raises(WaveformError):
+        sample_at([0.0, 1.0], [0.0, 1.0], [1.5])
+    with pytest.raises(WaveformError):
+        sample_at([0.0, 1.0], [0.0, 1.0], [])
