@@ -66,3 +66,15 @@ analysis points to more first-stage current (a 7 to 8 uA tail), which the
 supply-current row leaves room for only if the second stage gives some back.
 After three attempts the row stays unmet, with 19 to 22 ns in the design and
 12.4 to 14.4 ns as the best figure of a candidate.
+
+## Attempt 4: the auto-zeroed comparator
+
+The continuous-time comparator was replaced by one that stores its offsets
+while its side is discharged (architecture page, section Comparator). The
+bench now drives the sense node through the timing network itself, fast range
+at the reset code, so the ramp at the crossing follows the corner, the
+temperature and the supply. On its schematic the prototype runs gave 6.6 ns
+at tt, 8.5 ns at slow, and 4.7 to 7.4 ns at fast (the last `signoff sim`
+runs of the comparator bench before the CI run, schematic comparator). The
+figures of the drawn comparator are those of the CI run named on the pending
+list and in the README.
