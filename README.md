@@ -95,7 +95,7 @@ benches:
 | R1, R2 in each range, charge-switch resistance, vref at rest | DC sweep of the timing cell and the threshold block over -20 to 85 C, at 1.62, 1.8 and 1.98 V |
 | capacitance at the capacitor top for every code, the wiring at the sense node and at x, R1's body capacitance | AC at 10 kHz on the timing cell and on one R1 strip |
 | Cp in stretches, x's capacitance | a ramp on the sense node with the comparators, threshold, bias and latch, at three temperatures and both ends of the supply |
-| comparator offsets | DC sweeps without mismatch, at the same conditions |
+| comparator offsets | each comparator stores its offset and a slow ramp (0.02 mV/ns) crosses the threshold, without mismatch, at the same conditions |
 | delay from the crossing to the swapped phases, and vref at the crossing | the comparators, threshold, bias and latch, with both sense nodes driven in turns by the model's own waveform, at the same conditions and at codes 0 and 31 |
 
 It then runs the whole oscillator at the reset code in both ranges at -20, 27
