@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -191,17 +192,54 @@ def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
 
 # ngspice runs at once in one command bench, each on one thread. In CI the trim, drift and model
 # benches run at three corners side by side, and at four each the trim and drift benches alone held
-# about three processes a core, which cost them 1.5 to 1.7 times their CPU.
+# about three processes a core, which cost them 1.5 to 1.7 times their CPU. Two runs always go;
+# up to MOST_WORKERS go while the machine has a core to spare, which it has near the end of the
+# sign-off, when the last corners' runs would otherwise wait for each other on an idle machine.
 WORKERS = 2
+MOST_WORKERS = 4
+SPARE_LOAD = 1.5
+WAIT = 5.0
+
+
+class _Slots:
+    """Admits a run at once while fewer than WORKERS of this bench run, and a further one up to
+    MOST_WORKERS only while the load average leaves SPARE_LOAD cores free."""
+
+    def __init__(self):
+        self.running = 0
+        self.lock = threading.Condition()
+
+    def __enter__(self):
+        with self.lock:
+            while not self._admits():
+                self.lock.wait(WAIT)
+            self.running += 1
+        return self
+
+    def __exit__(self, *exc):
+        with self.lock:
+            self.running -= 1
+            self.lock.notify_all()
+
+    def _admits(self):
+        if self.running < WORKERS:
+            return True
+        return self.running < MOST_WORKERS and os.getloadavg()[0] < (os.cpu_count() or 1) - SPARE_LOAD
 
 
 def in_parallel(work, items):
-    """work(item) for every item, WORKERS at a time; the results in the order of items.
+    """work(item) for every item, two or more at a time (see WORKERS); the results in the order of items.
 
     The first failure cancels the runs that have not started and is raised once the running ones end.
     """
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(work, item) for item in items]
+    slots = _Slots()
+
+    def admitted(item):
+        with slots:
+            return work(item)
+
+    with ThreadPoolExecutor(MOST_WORKERS) as pool:
+        futures = [pool.submit(admitted, item) for item in items]
         wait(futures, return_when=FIRST_EXCEPTION)
         failed = [future for future in futures if future.done() and not future.cancelled() and future.exception()]
         if failed:
