@@ -21,24 +21,35 @@ def trim_run(setting, band, code):
 
 
 def trim(setting):
-    """Best code of each range at 27 C and 1.8 V, found from the reset code's error and the nominal step, then its neighbours."""
+    """Best code of each range at 27 C and 1.8 V: the reset code, the code that its error and the nominal
+    step point to, then that code's neighbour towards the target.
+
+    A higher code always runs faster, so the neighbour away from the target is farther from it than the
+    guess, and these runs find the same best code as the guess and both its neighbours would.
+    """
     measured = {band: {} for band in BANDS}
     for band, found in zip(BANDS, in_parallel(lambda band: trim_run(setting, band, RESET_CODE), BANDS)):
         measured[band][RESET_CODE] = found
 
-    runs = []
+    guesses = {}
     for band in BANDS:
         guess = RESET_CODE + round(math.log(TARGET_HZ[band] / measured[band][RESET_CODE][0]) / math.log(STEP))
-        guess = min(max(guess, CODES[0]), CODES[-1])
-        runs += [(band, code) for code in (guess, guess - 1, guess + 1) if code in CODES and code not in measured[band]]
-    for (band, code), found in zip(runs, in_parallel(lambda run: trim_run(setting, *run), runs)):
-        measured[band][code] = found
+        guesses[band] = min(max(guess, CODES[0]), CODES[-1])
+    _measure(setting, measured, [(band, code) for band, code in guesses.items() if code not in measured[band]])
+    _measure(setting, measured, [(band, code) for band, code in
+                                 ((band, guesses[band] + (1 if measured[band][guesses[band]][0] < TARGET_HZ[band] else -1))
+                                  for band in BANDS) if code in CODES and code not in measured[band]])
 
     best = {}
     for band in BANDS:
         code = min(measured[band], key=lambda code: abs(measured[band][code][0] / TARGET_HZ[band] - 1))
         best[band] = code, measured[band][code]
     return best
+
+
+def _measure(setting, measured, runs):
+    for (band, code), found in zip(runs, in_parallel(lambda run: trim_run(setting, *run), runs)):
+        measured[band][code] = found
 
 
 def reference_levels(setting):
