@@ -65,8 +65,10 @@ xcm m vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * output stage
 xa3 d3 o2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * at xa1's current density, so it trips near the level that o2 holds while zeroing
-xdoff d3 bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* holds d3 high while unbiased, when nothing else drives it, so crossed_n draws no current
+xdlow d3 arm_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Holds d3 low ("not crossed") until the output is armed, and while unbiased. While zeroing, o2
+* sits near xa3's trip level and d3 can read either way; at -20 C the extracted cell rested with
+* d3 high and had not pulled it down when the output was armed.
 xbp crossed_n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * low trip, d3 rises from near 0 V after the crossing
 xbn crossed_n d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -158,6 +158,7 @@ lappend rows {gap 0.8 devices {
     xrn2  nfet_01v8 0.42 0.15 1 {vss ref_on} sense_on 0
     xrin  nfet_01v8 0.42 0.15 1 {vss ref_on_n} ref_on 0
     xbn   nfet_01v8 1    0.15 1 {vss crossed_n} d3 0
+    xdlow nfet_01v8 0.42 0.15 1 {vss d3} arm_mid 0
     xdn1  nfet_01v8 0.42 0.15 1 {vss decided} crossed_n 0
     xdn2  nfet_01v8 0.42 0.15 1 {vss decided} sense_on_n 0
     xon3  nfet_01v8 1    0.15 1 {vss out_s2} compare 0
@@ -179,7 +180,6 @@ lappend rows {gap 1.4 devices {
     xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} compare 1
     xrp2  pfet_01v8 0.84 0.15 1 {ref_on_p ref_on} sense_on 1
     xrip  pfet_01v8 0.84 0.15 1 {vdd ref_on_n} ref_on 1
-    xdoff pfet_01v8 0.42 0.15 1 {vdd d3} bias_on 1
     xbp   pfet_01v8 0.42 0.35 1 {vdd crossed_n} d3 1
     xdp1  pfet_01v8 0.84 0.15 1 {vdd decided_p} crossed_n 1
     xdp2  pfet_01v8 0.84 0.15 1 {decided_p decided} sense_on_n 1
