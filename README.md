@@ -122,50 +122,47 @@ logic`) runs both and prints `failures` and `unknown_outputs`.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every figure at every corner, each
-marked as coming from the extracted circuit or from the model, with its plots.
-Its figures, and the table below, come from one run of `.ci/run` in a fresh
-clone of commit 2a85dad with an empty HOME (the whole `signoff run` on every
-configuration), which took 4076 s, 476 s over the 60-minute budget (see
-`doc/simulation_cost.md`). Both drawn cells' configurations ended
-SIGNOFF PASS and the oscillator's SIGNOFF OPEN: everything that failed is on
-the pending list, and all four planted faults were caught. The circuits are
-those of the CI runs of commits bf2c725 and 7881a9a, and every transistor
-figure equals theirs. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C,
-high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+The comparators were rebuilt as auto-zeroed comparators (design review,
+section "Review of the comparator path", and `doc/architecture.rst`), and
+the network and trim units are not yet refitted to them. The table below
+comes from one run of `.ci/run` in a fresh clone of commit 8883a0a with an
+empty HOME, and from `signoff sim` reruns of commit 4c52e96 for the rows that
+the CI run's misfire at -20 C spoiled (the comparator, drift and model
+benches); the pending list names the run behind each figure. The CI run's
+oscillator configuration finished its rows after 123 minutes and was stopped
+in its faults, about twice the 60-minute budget (`doc/simulation_cost.md`).
+Both drawn cells' configurations ended SIGNOFF PASS. Corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low
+R and C).
 
 | row | limit | worst corner | met |
 |---|---|---|---|
-| untrimmed frequency, fast and slow range (extracted) | 1.08 to 1.32 MHz, 135 to 165 kHz at tt | 1.1737 MHz, 146.58 kHz | yes |
-| trim reach, both ranges (extracted) | at most 1% | 0.67% (fast, tt) | yes |
-| trim spans, both ranges (extracted) | at least 20% | 20.13% (fast down, slow) | yes |
-| largest trim step, fast range (extracted) | at most 1.5% | **1.517%** (fast) | no |
-| largest trim step, slow range (extracted) | at most 1.5% | 1.476% (tt) | yes |
-| drift after trim, fast range (extracted) | at most 1.5% | **1.93%** (fast) | no |
-| drift after trim, slow range (extracted) | at most 1.0% | 0.86% (fast) | yes |
-| comparator offset sigma, A and B (extracted) | at most 3 mV | 2.67 mV (A, slow) | yes |
-| supply current, fast range (extracted) | at most 40 uA at tt | 30.3 uA | yes |
-| start-up, first full-swing edge (extracted) | at most 10 us | 3.95 us (slow) | yes |
-| model against transistors (model) | at most 0.5% | **2.15%** (fast range, fast corner) | no |
-| fast-range drift, model fine sweep (stretch) | at most 0.5% | **2.08%** (slow) | no |
-| cycle jitter, estimate from .noise (stretch) | at most 0.05% | 0.025% (tt) | yes |
+| untrimmed frequency, fast and slow range (extracted) | 1.08 to 1.32 MHz, 135 to 165 kHz at tt | 1.2632 MHz, 150.04 kHz | yes |
+| trim reach, fast range (extracted) | at most 1% | **7.96%** (fast) | no |
+| trim reach, slow range (extracted) | at most 1% | 0.43% (fast) | yes |
+| trim spans, fast range (extracted) | at least 20% | **19.80%** (down, slow) | no |
+| trim spans, slow range (extracted) | at least 20% | 22.24% (down, slow) | yes |
+| largest trim step, fast and slow range (extracted) | at most 1.5% | **1.516%** (fast range, fast), **1.5025%** (slow range, tt) | no |
+| drift after trim, fast range (extracted) | at most 1.5% | **1.71%** (slow; the tt and fast figures of the CI run are spoiled by the misfire) | no |
+| comparator offset sigma, A and B (extracted) | at most 3 mV | 0.75 mV (A, fast) | yes |
+| comparator offset as used, A and B (project) | at most 1.0 mV | 0.60 mV (A, tt) | yes |
+| comparator delay on the network's ramp (project) | at most 12 ns | **23.3 ns** (slow) | no |
+| comparator delay change, 1.62 to 1.98 V (project) | at most 0.8 ns | **1.74 ns** (slow) | no |
+| comparator offset change over supply and temperature (project) | at most 0.15 mV | **0.31 mV** (fast) | no |
+| vref at the freeze, spread over the drift grid (project) | at most 0.15 mV | **0.33 mV** (slow) | no |
+| trimmed fast range, 1.62 against 1.98 V (project) | at most 0.6% | **0.70%** (slow) | no |
+| supply current, fast range (extracted) | at most 40 uA at tt | 35.3 uA | yes |
+| start-up, first full-swing edge (extracted) | at most 10 us | 7.40 us (slow) | yes |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
 | routed logic: setup and hold slack, routing violations | at least 0, 0 | 14.97 ns, 0.30 ns, 0 | yes |
-| design-review rows: comparator delay on the ramp | at most 12 ns | **39.8 ns** (slow) | no |
-| project rows of the model: slow-range drift, trim reach | at most 1.0%, 1% | 0.93% (fast), 0.61% (slow range, slow) | yes |
-| project rows of the model: frequency yield | at least 99% | **74%** (fast range, fast corner) | no |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their
-reasons and their records in `doc/attempts/`. The fast range's drift misses
-through its supply term, which comes through the comparator's delay, and its
-largest step at the fast corner misses because its steps differ by 12%
-between the slow and fast corners. The comparator's delay misses as before.
-The model agrees within 0.43% in the slow range at every corner, and within
-0.59% in the fast range at the slow corner, but its fast range runs 0.8 to
-2.1% high at tt and fast (record of model_agreement attempts), and with it
-the fast range's yield at the process corners. The other project rows of the
-design review are met at every corner and are listed in the datasheet. The
-crossed corners, run outside CI, are in `doc/crossed_corners.md`.
+reasons and their records in `doc/attempts/`. On its schematic the comparator
+meets its delay (4.7 to 8.7 ns), but the drawn cell's wiring adds about
+12 ns, which the next layout must take out. The trim rows miss because the
+comparator's share of the fast period fell from about 10% to about 5%, which
+moves the fast corner past the top of the trim. The model's rows are in the
+datasheet with the reruns.
 
 The CPU time of each bench, and the budget of 60 minutes on 8 cores, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that
@@ -182,7 +179,7 @@ from the CI run named under Results.
 | cell | size | DRC, LVS | row on the cell alone | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | `lectro_timing` | 251.19 x 508.54 um (127,740 um2) | clean, match | capacitance at `ya` against `yb`, fast range at code 17 (at most 0.5%) | 0.17% | 0.15% | 0.19% |
-| `lectro_comparator` | 106.18 x 88.44 um (9,391 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 2.20 mV | 2.12 mV | 2.32 mV |
+| `lectro_comparator` | 70.9 x 109.7 um (7,772 um2; 7,786 um2 with the d3 pull-down of 4c52e96) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 0.61 mV | 0.52 mV | 0.78 mV |
 
 ![timing cell](doc/lectro_timing.png)
 

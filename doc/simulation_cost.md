@@ -321,3 +321,37 @@ tt, with four runs at once on the idle machine, against 598 s with two). The
 levers left are the start of the range bench, which follows the order of the
 specification's rows, and the runs that share the cores while trim and drift
 run; none is taken yet.
+
+## The auto-zeroed comparator
+
+Each comparator now switches at every phase edge: its feedback and hold
+switches, its plate switches, its arming delay and its decision gates. A
+fast-range transient of the whole oscillator at tt, 3 us from enable with the
+schematic comparator, took 4,908 time points and 161 s of one core, where the
+continuous-time comparator took 3,621 time points and 86 s for 5 us of the
+same deck. Most of the added points fall within a few nanoseconds of each
+phase edge (scratch decks of this work, not kept). An earlier version that
+spread its switching over a 40 ns delay line cost about 7,800 points in the
+same 3 us; the switches now act at the compare edge in order of logic depth,
+with one arming delay.
+
+The CI run of commit 8883a0a took 123 minutes to the end of the oscillator's
+rows and was stopped in its faults, against the 60-minute budget. Its
+comparator misfired at -20 C (failure note on the cold misfire), and the runs
+in which the oscillator then ran at tens of megahertz were the costliest of
+the drift bench (760 s against about 250 s). The trim bench at the fast
+corner took 71 minutes, and the drift bench at the fast corner, the longest
+chain, only started 47 minutes in, because five jobs at once start the
+benches in the order of the rows. Three changes follow, none yet measured in
+a whole CI run:
+
+- seven jobs at once, so that every corner of the trim and drift benches
+  starts within the first ten minutes;
+- up to four ngspice runs a command bench while the machine has cores to
+  spare, which it has in the last half hour of the run;
+- the drift bench's trim search runs the guess and its neighbour towards the
+  target only, which finds the same code as the guess and both neighbours.
+
+With the misfire gone the drift runs at -20 C cost what the others do. The
+run time of the next CI run is what tells whether the 120-minute limit of a
+CI run is safe; the 60-minute budget is not met.
