@@ -473,3 +473,13 @@ Found while the comparator was built, after the review:
 * With only the first stage's offset stored, the second-stage pair and
   mirror left 1.3 to 1.5 mV of sigma (30 and 24 samples at tt); with the
   second stage stored, 0.28 mV (24 samples).
+* In the CI run of commit 8883a0a the drawn comparator misfired at -20 C
+  (failure note on the cold misfire), because its zero state could read
+  "crossed" and only the arming delay's race kept it quiet. The output
+  stage's node is now held at "not crossed" until the output is armed, and
+  the comparator bench's early-output row covers every corner at its own
+  condition; the delay runs at -20 and 85 C show no misfire.
+* The drawn cell's wiring adds about 12 ns to the comparator's delay (15.5
+  to 23.4 ns extracted against 4.7 to 8.7 ns on the schematic), so
+  ``comparator_delay`` and ``comparator_delay_supply`` miss on the
+  extraction (pending).

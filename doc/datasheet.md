@@ -77,6 +77,15 @@ point of the cycle, and the period settles within one cycle.
 
 ## Characteristics
 
+
+The comparators have since been rebuilt as auto-zeroed comparators, and the
+network and trim are not yet refitted to them. The tables below are those of
+the continuous-time comparator, from the CI run of commit 2a85dad, and no
+longer describe the circuit. The figures of the present circuit, from the CI
+run of commit 8883a0a and the reruns of commit 4c52e96, are in the README's
+results and in the pending list until the refit, when these tables are made
+again by `lectro/tables.py`.
+
 Figures are per corner: tt (typical process, 1.8 V, 27 C), slow (ss, 1.62 V,
 -20 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low
 resistance and capacitance), each with its source. "Extracted" means the
