@@ -77,7 +77,6 @@ point of the cycle, and the period settles within one cycle.
 
 ## Characteristics
 
-
 The comparators have since been rebuilt as auto-zeroed comparators, and the
 network and trim are not yet refitted to them. The tables below are those of
 the continuous-time comparator, from the CI run of commit 2a85dad, and no
