@@ -14,7 +14,7 @@ on the stored level.
 | 4 | 0.50 um, first-stage gain 30 | 0.06 mV | 0.12 mV | 0.31 mV | offset_drift bench of the CI run of commit 8883a0a, extracted |
 
 On the schematic, `signoff sim` of the offset_drift bench at tt gave 0.24,
-0.29 and 0.51 mV with dummies of 0.50, 0.52 and 0.55 um (A at 85 C and
-1.98 V lies 0.2 to 0.3 mV below the other three conditions in each). The
+0.25 and 0.32 mV with dummies of 0.50, 0.52 and 0.55 um (A at 85 C and
+1.98 V lies 0.14 to 0.32 mV below the other three conditions in each). The
 offsets that the prototype decks read after a second zeroing were flatter
 than the bench's first crossing after power-up, which is not explained yet.
