@@ -16,7 +16,9 @@ set net ""
 set shapes {}
 set conflicts 0
 array set spacing {metal1 0.14 metal2 0.14 metal3 0.3}
+set dry 0
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     set xa [grid [expr {min($x1, $x2)}]]
     set xb [grid [expr {max($x1, $x2)}]]
     set ya [grid [expr {min($y1, $y2)}]]
@@ -105,6 +107,7 @@ proc welledge {type w} { return [expr {[ringedge $type $w] + ([string match p* $
 set generated [dict create]
 proc place {name device x y args} {
     global generated
+    if {$::dry} return
     set key "$device $args"
     if {![dict exists $generated $key]} {
         box 0 0 0 0
@@ -126,14 +129,19 @@ proc bulk {name type} {
 
 # Rows of devices, bottom first, each device as {name type w l nf columns gates flip}. The
 # columns repeat over the nf + 1 source and drain columns. Gates names one net, or one net a
-# finger where "tie" joins a dummy's gate to its outer column. A flipped device (flip 1) has
-# its gate contact below and its columns rising.
-# arming delay, NMOS
+# finger where "tie" joins a dummy's gate to its outer column (on a one-finger device, the
+# right column, which makes a diode). A flipped device (flip 1) has its gate contact below and
+# its columns rising.
+# arming delay and power-down sinks, NMOS
 set rows {}
 lappend rows {gap 0.8 devices {
-    xarn nfet_01v8 0.42 6    1 {vss arm_mid} compare 0
-    xarc nfet_01v8 2    2    1 {vss vss} arm_mid 0
-    xaon nfet_01v8 0.42 0.15 1 {vss armed} arm_mid 0
+    xarn   nfet_01v8 0.42 6    1 {vss arm_mid} compare 0
+    xarc   nfet_01v8 2    2    1 {vss vss} arm_mid 0
+    xaon   nfet_01v8 0.42 0.15 1 {vss armed} arm_mid 0
+    xddio  nfet_01v8 0.42 4    1 {vss bias_tap} bias_tap 0
+    xdsink nfet_01v8 0.84 4    1 {vss bias_off} bias_tap 0
+    xdmem  nfet_01v8 0.84 4    1 {vss bias_steady} bias_tap 0
+    xdhold nfet_01v8 4    4    1 {vss vss} bias_tap 0
 }}
 
 # arming delay, PMOS, gates down to meet the NMOS gates
@@ -157,8 +165,6 @@ lappend rows {gap 0.8 devices {
     xrn1  nfet_01v8 0.42 0.15 1 {vss ref_on} compare 0
     xrn2  nfet_01v8 0.42 0.15 1 {vss ref_on} sense_on 0
     xrin  nfet_01v8 0.42 0.15 1 {vss ref_on_n} ref_on 0
-    xbn   nfet_01v8 1    0.15 1 {vss crossed_n} d3 0
-    xdlow nfet_01v8 0.42 0.15 1 {vss d3} arm_mid 0
     xdn1  nfet_01v8 0.42 0.15 1 {vss decided} crossed_n 0
     xdn2  nfet_01v8 0.42 0.15 1 {vss decided} sense_on_n 0
     xon3  nfet_01v8 1    0.15 1 {vss out_s2} compare 0
@@ -180,7 +186,6 @@ lappend rows {gap 1.4 devices {
     xrp1  pfet_01v8 0.84 0.15 1 {vdd ref_on_p} compare 1
     xrp2  pfet_01v8 0.84 0.15 1 {ref_on_p ref_on} sense_on 1
     xrip  pfet_01v8 0.84 0.15 1 {vdd ref_on_n} ref_on 1
-    xbp   pfet_01v8 0.42 0.35 1 {vdd crossed_n} d3 1
     xdp1  pfet_01v8 0.84 0.15 1 {vdd decided_p} crossed_n 1
     xdp2  pfet_01v8 0.84 0.15 1 {decided_p decided} sense_on_n 1
     xop1  pfet_01v8 1    0.15 1 {vdd out} compare 1
@@ -193,44 +198,51 @@ lappend rows {gap 1.4 devices {
     xdkick pfet_01v8_lvt 0.42 1 1 {vdd bias_off} bias_steady 0
     xdfast pfet_01v8_lvt 4    8 1 {vdd bias_steady} ibias 0
     xdtap  pfet_01v8_lvt 1    8 1 {vdd bias_tap} ibias 0
-    xl3    pfet_01v8_lvt 3    4 2 {vdd d3 vdd} ibias 0
     xmref  pfet_01v8_lvt 4    4 1 {vdd ibias} ibias 0
-    xt2    pfet_01v8_lvt 3    4 2 {vdd cs2 vdd} ibias 0
-    xl1    pfet_01v8_lvt 4    4 2 {vdd d1 vdd} ibias 0
 }}
 
-# Second-stage pair, lower row, then the mirror, diode and output stage. The pair's two rows
-# hold two fingers of 0.5/0.5 um a side each, B B A A below and A A B B above.
-lappend rows {gap 1.4 devices {
-    xpb   pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 md cs2 o2 cs2 cs2} {tie d1 d1 m m tie} 0
-    xnm   nfet_01v8 0.75 0.5 6 {vss vss md vss o2 vss vss} {tie md md md md tie} 0
-    xk2   nfet_01v8 0.42 1.4 1 {vss o2} o2 0
-    xa3   nfet_01v8 1.5  0.5 2 {vss d3 vss} o2 0
+# Signal path. The second stage's and the output stage's sources turn their gates down to
+# the bias row and their drains up, each under the devices that it feeds, so that cs2 and d3
+# stay in the channel above.
+lappend rows {gap 1.4 quiet 1 devices {
+    xl3    pfet_01v8_lvt 3    4 2 {vdd d3 vdd} ibias 1
+    xt2    pfet_01v8_lvt 3    4 2 {vdd cs2 vdd} ibias 1
 }}
 
-# second-stage pair, upper row, and the power-down sinks
-lappend rows {gap 1.4 devices {
-    xpa    pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 o2 cs2 md cs2 cs2} {tie m m d1 d1 tie} 0
-    xddio  nfet_01v8 0.42 4 1 {vss bias_tap} bias_tap 0
-    xdsink nfet_01v8 0.84 4 1 {vss bias_off} bias_tap 0
-    xdmem  nfet_01v8 0.84 4 1 {vss bias_steady} bias_tap 0
-    xdhold nfet_01v8 4    4 1 {vss vss} bias_tap 0
-}}
-
-# First stage and switches, under the capacitors. The switches rise so that g1, pl and the
-# plate's inputs meet the capacitors in the top channel, while their gates stay below. The
+# Output stage and its readers, the lower row of the second-stage pair, and the first stage.
+# The pair's two rows hold two fingers of 0.5/0.5 um a side each, A A B B below and B B A A
+# above, and the upper row is turned over so that both rows' gates meet in the channel between.
+# The first stage is turned over too, so that every terminal of d1 lies in that channel. The
 # generator centres each gate on the 5 nm grid, so xk1's 1.575 um is drawn as 1.58 um, which
 # LVS accepts.
-lappend rows {gap 0.8 devices {
+lappend rows {gap 1.4 quiet 1 devices {
+    xbp   pfet_01v8 0.42 0.35 1 {vdd crossed_n} d3 1
+    xbn   nfet_01v8 1    0.15 1 {vss crossed_n} d3 1
+    xdlow nfet_01v8 0.42 0.15 1 {vss d3} arm_mid 0
+    xa3   nfet_01v8 1.5  0.5  2 {vss d3 vss} o2 0
+    xpb   pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 o2 cs2 md cs2 cs2} {tie m m d1 d1 tie} 0
+    xk1   nfet_01v8 0.42 1.575 1 {vss d1} tie 1
+    xa1   nfet_01v8 2    0.5  2 {vss d1 vss} g1 1
+    xl1   pfet_01v8_lvt 4    4 2 {vdd d1 vdd} ibias 1
+}}
+
+# mirror, diode, upper row of the pair and the zeroing switches
+lappend rows {gap 1.4 quiet 1 devices {
+    xk2   nfet_01v8 0.42 1.4 1 {vss o2} tie 0
+    xnm   nfet_01v8 0.75 0.5 6 {vss vss md vss o2 vss vss} {tie md md md md tie} 0
+    xpa   pfet_01v8_lvt 0.5 0.5 6 {cs2 cs2 md cs2 o2 cs2 cs2} {tie d1 d1 m m tie} 1
+    xsm   nfet_01v8 0.84 0.15 1 {o2 m} zero 0
+    xsmd  nfet_01v8 0.42 0.15 1 {m m} zero_n 0
+    xsf   nfet_01v8 0.84 0.15 1 {d1 g1} zero 0
+    xsfd  nfet_01v8 0.5  0.15 1 {g1 g1} zero_n 0
+}}
+
+# Plate switches under the coupling capacitor, turned over so that pl and the inputs meet the
+# capacitor in the top channel while their gates stay below
+lappend rows {gap 0.8 start {xsfd 2.0} devices {
     xsin   nfet_01v8 1    0.15 1 {inn pl} sense_on 1
     xsref  nfet_01v8 0.42 0.15 1 {inp pl} ref_on 1
     xsrefd nfet_01v8 0.42 0.15 1 {inp inp} ref_on_n 1
-    xsfd   nfet_01v8 0.5  0.15 1 {g1 g1} zero_n 1
-    xa1    nfet_01v8 2    0.5  2 {vss d1 vss} g1 0
-    xsf    nfet_01v8 0.84 0.15 1 {g1 d1} zero 1
-    xk1    nfet_01v8 0.42 1.575 1 {vss d1} d1 0
-    xsm    nfet_01v8 0.84 0.15 1 {o2 m} zero 1
-    xsmd   nfet_01v8 0.42 0.15 1 {m m} zero_n 1
 }}
 
 set ports {vdd vss inp inn ibias phi out}
@@ -273,23 +285,80 @@ foreach {name top bottom} $caps {
 }
 
 # Tracks from the top of each channel down: nets from the row above first, nets from both
-# rows next and nets from the row below last, so that few wires from either side cross.
+# rows next and nets from the row below last, so that few wires from either side cross. Once
+# the spans of a trial placement are known, nets whose spans lie 1.6 um apart share a track,
+# except nets with a trunk, whose track reaches wherever the trunk lands.
 set trackys [dict create]
+set trackof [dict create]
 proc channel_tracks {channel top} {
-    global members trackys pitch
-    set y [expr {$top - 0.5}]
-    foreach side {above both below} {
-        foreach net [lsort [dict keys [dict get $members $channel]]] {
-            if {[dict get $members $channel $net] ne $side} continue
-            dict set trackys $channel $net $y
-            set y [expr {$y - $pitch}]
-        }
+    global members trackys trackof pitch
+    dict for {net side} [dict get $members $channel] {
+        dict set trackys $channel $net [expr {$top - 0.5 - [dict get $trackof $channel $net] * $pitch}]
     }
 }
 proc channel_height {channel} {
-    global members pitch
-    set n [expr {[dict exists $members $channel] ? [dict size [dict get $members $channel]] : 0}]
+    global members trackof pitch
+    if {![dict exists $trackof $channel]} {
+        set k 0
+        foreach side {above both below} {
+            foreach net [lsort [dict keys [dict get $members $channel]]] {
+                if {[dict get $members $channel $net] ne $side} continue
+                dict set trackof $channel $net $k
+                incr k
+            }
+        }
+    }
+    set n 0
+    if {[dict exists $members $channel]} {
+        dict for {net side} [dict get $members $channel] {
+            set n [expr {max($n, [dict get $trackof $channel $net] + 1)}]
+        }
+    }
     return [expr {max(2.0, ($n - 1) * $pitch + 1.0)}]
+}
+proc share_tracks {} {
+    global members trackof drops
+    set reach [dict create]
+    foreach d $drops {
+        lassign $d channel net x
+        if {[dict exists $reach $channel $net]} {
+            lassign [dict get $reach $channel $net] lo hi
+            dict set reach $channel $net [list [expr {min($lo, $x - 0.8)}] [expr {max($hi, $x + 0.8)}]]
+        } else {
+            dict set reach $channel $net [list [expr {$x - 0.8}] [expr {$x + 0.8}]]
+        }
+    }
+    set count [dict create]
+    dict for {channel nets} $members {
+        dict for {net side} $nets { dict incr count $net }
+    }
+    set trackof [dict create]
+    dict for {channel nets} $members {
+        set used {}
+        foreach side {above both below} {
+            foreach net [lsort [dict keys $nets]] {
+                if {[dict get $nets $net] ne $side} continue
+                if {[dict get $count $net] > 1 || $net in $::ports} {
+                    dict set trackof $channel $net [llength $used]
+                    lappend used {{-1e9 1e9}}
+                    continue
+                }
+                lassign [dict get $reach $channel $net] lo hi
+                set k 0
+                while {$k < [llength $used]} {
+                    set free 1
+                    foreach span [lindex $used $k] {
+                        if {$lo < [lindex $span 1] && [lindex $span 0] < $hi} { set free 0 }
+                    }
+                    if {$free} break
+                    incr k
+                }
+                if {$k == [llength $used]} { lappend used {} }
+                lset used $k [concat [lindex $used $k] [list [list $lo $hi]]]
+                dict set trackof $channel $net $k
+            }
+        }
+    }
 }
 
 # row heights from their tallest device
@@ -302,22 +371,24 @@ proc row_half {row} {
 }
 
 # Floorplan: channel and row heights bottom up. The logic rows come first, NMOS below PMOS
-# with their gates in the channel between, then the bias row, the second stage and the first
-# stage, so that the switch gates rise to the first stage on trunks and the analog nets stay
-# in the upper channels.
+# with their gates in the channel between, then the bias row and the signal path, with the
+# capacitors on top. The switch gates rise to the top rows on trunks beside the signal path.
 set x0 2.0
-set y 0.0
-set rowys {}
-for {set r 0} {$r < $nrows} {incr r} {
-    set top [expr {$y + [channel_height $r]}]
-    channel_tracks $r $top
-    set half [row_half [lindex $rows $r]]
-    lappend rowys [expr {$top + $half}]
-    set y [expr {$top + 2 * $half}]
+proc floorplan {} {
+    global rowys rows nrows caps_bottom
+    set y 0.0
+    set rowys {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        set top [expr {$y + [channel_height $r]}]
+        channel_tracks $r $top
+        set half [row_half [lindex $rows $r]]
+        lappend rowys [expr {$top + $half}]
+        set y [expr {$top + 2 * $half}]
+    }
+    set top [expr {$y + [channel_height $nrows]}]
+    channel_tracks $nrows $top
+    set caps_bottom $top
 }
-set top [expr {$y + [channel_height $nrows]}]
-channel_tracks $nrows $top
-set caps_bottom $top
 
 set drops {}
 
@@ -355,7 +426,7 @@ proc rowdevice {name type w l nf x y columns gates flip ring r} {
     place $name $type $x $y w $w l $l nf $nf guard 1 viagl 100 [expr {$flip ? "topc" : "botc"}] 0
     set py [expr {$yd + $sign * [pady $type $w]}]
     foreach f {0 end} k [list 0 $nf] side {-1 1} {
-        if {[lindex $gates $f] ne "tie"} continue
+        if {[lindex $gates $f] ne "tie" || ($nf == 1 && $k == 0)} continue
         set cx [expr {$x + [colx $l $nf $k]}]
         set gx [expr {$x + [gatex $l $nf [expr {$k == 0 ? 0 : $nf - 1}]]}]
         set ::net [lindex $columns [expr {$k % [llength $columns]}]]
@@ -399,40 +470,71 @@ proc blocked {r x y type w l nf columns gates flip ring} {
 }
 
 # devices, left to right in each row
-set xmax 0
-for {set r 0} {$r < $nrows} {incr r} {
-    set row [lindex $rows $r]
-    set x $x0
-    foreach {name type w l nf columns gates flip} [dict get $row devices] {
-        set half [expr {[ringx $l $nf] + 0.3}]
-        set x [expr {$x + $half}]
-        set y [lindex $rowys $r]
-        while {[blocked $r $x $y $type $w $l $nf $columns $gates $flip [bulk $name $type]]} { set x [expr {$x + 0.1}] }
-        rowdevice $name $type $w $l $nf $x $y $columns $gates $flip [bulk $name $type] $r
-        set x [expr {$x + $half + [dict get $row gap]}]
+proc place_rows {} {
+    global rows nrows rowys x0 xmax centres fence
+    set xmax 0
+    set fence 0
+    set centres [dict create]
+    for {set r 0} {$r < $nrows} {incr r} {
+        set row [lindex $rows $r]
+        set x $x0
+        if {[dict exists $row start]} {
+            lassign [dict get $row start] after offset
+            set x [expr {[dict get $centres $after] + $offset}]
+        }
+        foreach {name type w l nf columns gates flip} [dict get $row devices] {
+            set half [expr {[ringx $l $nf] + 0.3}]
+            set x [expr {$x + $half}]
+            set y [lindex $rowys $r]
+            while {[blocked $r $x $y $type $w $l $nf $columns $gates $flip [bulk $name $type]]} { set x [expr {$x + 0.1}] }
+            rowdevice $name $type $w $l $nf $x $y $columns $gates $flip [bulk $name $type] $r
+            dict set centres $name $x
+            if {[dict exists $row quiet]} { set fence [expr {max($fence, $x + $half + 1.0)}] }
+            set x [expr {$x + $half + [dict get $row gap]}]
+        }
+        set xmax [expr {max($xmax, $x)}]
     }
-    set xmax [expr {max($xmax, $x)}]
 }
 
-# Capacitors side by side above the top channel, the coupling capacitor over the first stage.
+# Capacitors side by side above the top channel, the coupling capacitor over the switches and
+# the hold capacitor to its left, over the pair.
 # Both plates leave on metal4 (the bottom plate through the generator's strip on the right)
 # and drop to metal3 1.3 um below the bottom plate, which no other metal3 may come nearer to
 # than 1.2 um.
 set caph 10.4
-set capy [expr {$caps_bottom + 1.6 + $caph / 2}]
-set capx [dict create xcc 14.0 xcm 27.0]
-foreach {name top bottom} $caps {
-    set cx [dict get $capx $name]
-    place $name cap_mim_m3_1 $cx $capy w 10 l 10
-    set vy [expr {$capy - $caph / 2 - 1.5}]
-    foreach net [list $top $bottom] x [list [expr {$cx - 2.0}] [expr {$cx + 5.67}]] from [list 4.6 5.0] {
-        set ::net $net
-        rect metal4 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$capy - $from}]
-        via3 $x $vy
-        rect metal3 [expr {$x - 0.2}] [expr {$vy - 1.0}] [expr {$x + 0.2}] $vy
-        lappend drops [list $nrows $net $x $vy metal3]
+proc cap_drops {} {
+    global caps caph capy caps_bottom centres drops nrows
+    set capy [expr {$caps_bottom + 1.6 + $caph / 2}]
+    set ccx [expr {[dict get $centres xsfd] + 2.0}]
+    set capx [dict create xcc $ccx xcm [expr {$ccx - 13.0}]]
+    foreach {name top bottom} $caps {
+        set cx [dict get $capx $name]
+        place $name cap_mim_m3_1 $cx $capy w 10 l 10
+        set vy [expr {$capy - $caph / 2 - 1.5}]
+        foreach net [list $top $bottom] x [list [expr {$cx - 2.0}] [expr {$cx + 5.67}]] from [list 4.6 5.0] {
+            set ::net $net
+            rect metal4 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$capy - $from}]
+            via3 $x $vy
+            rect metal3 [expr {$x - 0.2}] [expr {$vy - 1.0}] [expr {$x + 0.2}] $vy
+            lappend drops [list $nrows $net $x $vy metal3]
+        }
     }
 }
+
+# A trial placement with a track for each net gives the spans, then the real one follows on
+# shared tracks.
+set dry 1
+set drops {}
+floorplan
+place_rows
+cap_drops
+share_tracks
+set dry 0
+set drops {}
+set vias {}
+floorplan
+place_rows
+cap_drops
 
 # drops to their tracks
 foreach d $drops {
@@ -461,15 +563,16 @@ foreach d $drops {
 }
 
 # A metal3 trunk at the clear x nearest to x, searched outwards in steps of 0.1 um. The trunks
-# of the stored and sensed nets keep 1.5 um from the switch gates' metal3, so that no edge
-# couples into them along a trunk.
+# of the stored and sensed nets and those of the switch gates keep 1.5 um from each other's
+# metal3, so that no edge couples into a stored node along a trunk.
 set quiet {g1 pl inn m d1}
 set fast {zero zero_n sense_on sense_on_n ref_on ref_on_n compare compare_n armed}
 proc clear {net x lo hi} {
     set quiet [expr {$net in $::quiet}]
+    set fast [expr {$net in $::fast}]
     foreach s $::shapes {
         lassign $s layer n sa sb sc sd
-        set r [expr {$quiet && $n in $::fast ? 1.7 : 0.5}]
+        set r [expr {($quiet && $n in $::fast) || ($fast && $n in $::quiet) ? 1.7 : 0.5}]
         if {$layer ne "metal3" || $sa >= $x + $r || $x - $r >= $sc || $sb >= $hi + 0.3 || $lo - 0.3 >= $sd} continue
         # a shape of the same net may overlap the trunk but not leave a notch beside it
         if {$n eq $net && $sa < $x + 0.2 && $x - 0.2 < $sc} continue
@@ -477,9 +580,13 @@ proc clear {net x lo hi} {
     }
     return 1
 }
+# The switch gates' trunks stay right of the signal path's rows (rows marked quiet), since over
+# the devices they would kick g1 and m through the devices' own metal, which no trunk sees.
 proc clearx {net x lo hi} {
+    if {$net in $::fast} { set x [expr {max($x, $::fence)}] }
     for {set k 0} {$k < 2000} {incr k} {
         foreach candidate [list [expr {$x + $k * 0.1}] [expr {$x - $k * 0.1}]] {
+            if {$net in $::fast && $candidate < $::fence} continue
             if {[clear $net $candidate $lo $hi]} { return [grid $candidate] }
         }
     }
