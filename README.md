@@ -179,7 +179,7 @@ from the CI run named under Results.
 | cell | size | DRC, LVS | row on the cell alone | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | `lectro_timing` | 251.19 x 508.54 um (127,740 um2) | clean, match | capacitance at `ya` against `yb`, fast range at code 17 (at most 0.5%) | 0.17% | 0.15% | 0.19% |
-| `lectro_comparator` | 70.9 x 109.7 um (7,772 um2; 7,786 um2 with the d3 pull-down of 4c52e96) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 0.61 mV | 0.52 mV | 0.78 mV |
+| `lectro_comparator` | 63.4 x 112.8 um (7,151 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 0.61 mV | 0.52 mV | 0.78 mV |
 
 ![timing cell](doc/lectro_timing.png)
 
@@ -202,17 +202,26 @@ height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)
 
-The comparator is drawn by `layout/lectro_comparator.tcl` in 70.9 x 109.7 um.
+The comparator is drawn by `layout/lectro_comparator.tcl` in 63.4 x 112.8 um.
 Its devices are the kit's generator cells, placed in rows with a channel of
 metal2 tracks below and above each row, and a net that reaches more than one
-channel runs on a metal3 trunk. The logic and the arming delay fill the lower
-rows, NMOS under PMOS with their gates in the channel between. The bias row,
-the second stage and the first stage follow above. The second-stage pair is a
-two-row common centroid of 0.5/0.5 um fingers with dummies at the row ends,
-and the mirror is one row with xn1's fingers beside xn2's. The coupling and
-hold capacitors sit side by side over the first stage. Its switches are
-turned over so that g1 and pl stay in the top channel, away from the switch
-gates. The oscillator's configuration simulates this extraction.
+channel runs on a metal3 trunk. The logic, the arming delay and the power-down
+detector fill the lower rows, NMOS under PMOS with their gates in the channel
+between, and the bias row follows. The signal path takes the three rows above
+it at the left edge. The sources of the second and output stages sit under the
+devices they feed, so d3 stays in one channel, and the first stage's devices
+and xl1 are turned over so that every terminal of d1 lies in the channel
+between the two rows of the second-stage pair. That pair is a two-row common
+centroid of 0.5/0.5 um fingers with dummies at the row ends, its upper row
+turned over so that both rows' gates meet in that channel, and the mirror is
+one row with xn1's fingers beside xn2's. The coupling and hold capacitors sit
+side by side on top, with the plate switches under the coupling capacitor.
+The switch gates rise on trunks right of the signal path, because a trunk
+over its devices kicked g1 and m by several millivolts at the compare edge.
+After a trial placement, nets with no trunk share tracks where their spans
+leave room. In the extraction the wiring adds 12.7 fF to d1, 8.4 fF to d3 and
+14.3 fF to o2, and about 10 fF of m's 20.6 fF is the MIM's own fringe to its
+bottom plate. The oscillator's configuration simulates this extraction.
 
 ![control logic](doc/lectro_ctrl_layout.png)
 
