@@ -3,8 +3,9 @@
 import importlib.util
 from pathlib import Path
 
+from . import stepper as stepping
 from .measure import WaveformError, rising_edges, sample_at, settled_frequency
-from .simulate import SimulationError, Stimulus, transient, waveforms
+from .simulate import SimulationError, Stimulus, waveforms
 
 TARGET_HZ = {"fast": 1.2e6, "slow": 150e3}
 RESET_CODE = 17
@@ -15,9 +16,10 @@ WRITE_AT = 150e-9
 ENABLE_AT = 300e-9
 # The slow corner runs up to about 25% below target before trim.
 MARGIN = 1.3
-# Nominal periods from enable to the end of a single-code run. vref settles for about 1.4 us after
-# enable at the slow corner, nearly two fast-range periods, so the fast range needs more of them.
-RUN_PERIODS = {"fast": 3.7, "slow": 3.4}
+# Latest end of a run, in nominal periods from enable, reached only when the oscillator runs far
+# slower than expected. A run ends as soon as its last code is measured.
+SETTLE_PERIODS = 5
+PERIODS_PER_CODE = 2
 
 
 # where code 17 sits and the step, as the generator of the timing network sizes them
@@ -42,18 +44,10 @@ def prepare(stimulus, band):
     stimulus.set("trim_range", 0.0, high)
 
 
-def write(stimulus, time, code):
-    stimulus.code(time, code)
-    stimulus.set("trim_we", time + 20e-9, 1)
-    stimulus.set("trim_we", time + 60e-9, 0)
-
-
 def frequency(setting, band, code, temp=None, vdd=None, name=None):
-    """One transient from enable: the code is written while disabled, then one settled period is measured."""
-    stimulus, stop = _single_code(setting, band, code, vdd)
-    edges = transient(setting, name or f"{band}_code{code}", stimulus, stop, temp, vdd, _longest_step(band))
-    # vref settles from vdd for about a microsecond after enable, so two periods are dropped
-    return settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
+    """One transient from enable with the code written while disabled, measured over its third period."""
+    table = _single_code(setting, band, code, temp, vdd, name or f"{band}_code{code}")
+    return _first_frequency(table, setting.vdd if vdd is None else vdd, name or f"{band}_code{code}")
 
 
 FREEZE_PROBES = ("v(xdut.vref)", "v(xdut.phi_a)", "v(xdut.phi_b)")
@@ -66,13 +60,12 @@ def frequency_and_freeze(setting, band, code, temp=None, vdd=None, name=None):
     crossings are made against.
     """
     supply = setting.vdd if vdd is None else vdd
-    stimulus, stop = _single_code(setting, band, code, vdd)
     name = name or f"{band}_code{code}"
-    table = waveforms(setting, name, stimulus, stop, temp, vdd, _longest_step(band), FREEZE_PROBES)
+    table = _single_code(setting, band, code, temp, vdd, name, FREEZE_PROBES)
     try:
         time = table["time"]
         edges = rising_edges(time, table["v(clk)"], supply / 2)
-        found = settled_frequency(edges, ENABLE_AT, stop, discard=2, count=1)
+        found = settled_frequency(edges, ENABLE_AT, discard=2, count=1)
         start, end = [edge for edge in edges if edge > ENABLE_AT][2:4]
         freezes = [moment for phase in ("v(xdut.phi_a)", "v(xdut.phi_b)")
                    for moment in rising_edges(time, table[phase], supply / 2) if start <= moment < end]
@@ -84,39 +77,41 @@ def frequency_and_freeze(setting, band, code, temp=None, vdd=None, name=None):
     return found, sum(levels) / len(levels)
 
 
-def _single_code(setting, band, code, vdd):
+def _single_code(setting, band, code, temp, vdd, name, probes=()):
+    """Waveforms of a run from enable that ends with the fourth rising edge of clk after it."""
     stimulus = Stimulus(setting.vdd if vdd is None else vdd)
     prepare(stimulus, band)
-    write(stimulus, WRITE_AT, code)
     stimulus.set("en", ENABLE_AT, 1)
-    return stimulus, ENABLE_AT + RUN_PERIODS[band] * nominal_period(band, code) * MARGIN
+    stop = ENABLE_AT + (SETTLE_PERIODS + 1) * nominal_period(band, code) * MARGIN
+    return waveforms(setting, name, stimulus, stop, temp, vdd, _longest_step(band), probes, ([code], ENABLE_AT))
+
+
+def _first_frequency(table, vdd, name):
+    try:
+        return settled_frequency(rising_edges(table["time"], table["v(clk)"], vdd / 2), ENABLE_AT, discard=2, count=1)
+    except WaveformError as error:
+        raise SimulationError(f"{name}: {error}") from None
 
 
 def stepped(setting, band, codes, temp=27, vdd=1.8):
     """One transient from enable that writes each of codes in turn while running; {code: frequency}.
 
-    Each code is measured over one whole period after the one that holds its write. In the
-    whole-oscillator runs so far, successive settled periods agreed within 0.01%, so a second
-    period would add simulation time and no information.
+    The first code is written while disabled and measured as in a single-code run, each further
+    one is written at a clk edge by lectro.stepper. The first edges are counted from 60 ns after
+    enable.
     """
     stimulus = Stimulus(vdd)
     prepare(stimulus, band)
-    write(stimulus, WRITE_AT, codes[0])
     stimulus.set("en", ENABLE_AT, 1)
-    windows, time = [], ENABLE_AT
-    for code in codes:
-        if code != codes[0]:
-            write(stimulus, time, code)
-        # the first window also holds the start-up and the long first period while vref settles
-        periods = 5.0 if code == codes[0] else 2.0
-        end = time + periods * nominal_period(band, code) * MARGIN
-        windows.append((code, time + 60e-9, end))
-        time = end
-    edges = transient(setting, f"{band}_codes{codes[0]}to{codes[-1]}", stimulus, time, temp, vdd, _longest_step(band))
-    # The period that holds the write is cut off by starting after it; the next one is whole.
-    # After enable, the first window also drops two periods while vref settles.
-    return {code: settled_frequency(edges, start, end, discard=2 if code == codes[0] else 0, count=1)
-            for code, start, end in windows}
+    gate = ENABLE_AT + 60e-9
+    longest = max(nominal_period(band, code) for code in codes)
+    stop = gate + (SETTLE_PERIODS + PERIODS_PER_CODE * len(codes)) * longest * MARGIN
+    name = f"{band}_codes{codes[0]}to{codes[-1]}"
+    table = waveforms(setting, name, stimulus, stop, temp, vdd, _longest_step(band), (), (codes, gate))
+    try:
+        return stepping.periods(table["time"], table["v(clk)"], table["v(trim_we)"], vdd, codes, gate)
+    except WaveformError as error:
+        raise SimulationError(f"{name}: {error}") from None
 
 
 def chunks(codes, count):

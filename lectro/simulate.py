@@ -8,6 +8,7 @@ import threading
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
+from . import stepper as stepping
 from .measure import WaveformError, read_table, rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,12 +139,26 @@ def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         raise SimulationError(f"{name}: {error}") from None
 
 
-def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9, probes=()):
-    """Run the whole oscillator, and return its waveforms by name: time, v(clk), i(vsupply) and probes."""
+def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9, probes=(), steps=None):
+    """Run the whole oscillator, and return its waveforms by name: time, v(clk), i(vsupply) and probes.
+
+    With steps, a (codes, gate) pair, the trim pins follow the clk-timed writes of lectro.stepper
+    instead of the stimulus, and the run ends once the last code is measured; stop is then only
+    the latest time that this may take.
+    """
     vdd = setting.vdd if vdd is None else vdd
     temp = setting.temp if temp is None else temp
     waveform = setting.folder / f"{name}.txt"
     waveform.unlink(missing_ok=True)
+    pins, stepper_cards, until = PINS, [], []
+    if steps:
+        codes, gate = steps
+        table = setting.folder / f"{name.lower()}.states"
+        table.write_text(stepping.state_table(codes))
+        pins = [pin for pin in PINS if pin not in stepping.OUTPUTS]
+        stepper_cards = stepping.cards(table.name, vdd, gate)
+        until = [f"stop when v(stepper_done) > {vdd / 2:g}"]
+        probes = (*probes, "v(trim_we)", "v(stepper_done)")
     deck = [
         f"* LECTRO {name}",
         f'.include "{setting.header}"',
@@ -155,10 +170,12 @@ def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         "vsupply vdd 0 {vdd}",
         "xdut vdd 0 en range trim0 trim1 trim2 trim3 trim4 trim_we trim_range rst_n clk lectro",
         "cload clk 0 50f",
-        *stimulus.cards(PINS),
+        *stimulus.cards(pins),
+        *stepper_cards,
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
+        *until,
         f"tran 1n {stop:.6g} 0 {longest_step:.4g}",
         f"wrdata {waveform.name} v(clk) i(vsupply) {' '.join(probes)}".rstrip(),
         ".endc",
@@ -185,7 +202,10 @@ def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         raise SimulationError(f"{name}: {error}") from None
     if missing:
         raise SimulationError(f"{name}: no column {missing[0]} in its waveform")
-    if table["time"][-1] < stop * 0.999:
+    if steps:
+        if table["v(stepper_done)"][-1] < vdd / 2:
+            raise SimulationError(f"{name} ran to {table['time'][-1]:.4g} s and its last code was not measured by then")
+    elif table["time"][-1] < stop * 0.999:
         raise SimulationError(f"{name} stopped at {table['time'][-1]:.4g} s of {stop:.4g} s")
     return table
 

@@ -41,31 +41,27 @@ signoff's default parallel samples took 955 s, close to the 915 s here.
 ## Structure of the trim and drift benches
 
 The trim bench runs each range's 32 codes as four transients of eight
-codes, each from enable with its own start-up window (five nominal periods,
-two of them dropped while vref settles) and then two periods for each
-further code. The eight runs go three at a time (four until the CI run of
-commit 9ac1764), slow range first because its runs are the longest. Across the joins the steps between codes
-continue smoothly (at tt within 0.005 points of their neighbours), so the
-first code of a run is measured as it would be in the middle of one. The
-split costs about 13% more CPU than one run per range (76 periods against
-67), and it keeps every ngspice run near four minutes.
+codes. Each starts from enable with the first code written while disabled,
+drops two periods while vref settles and measures the third, as a
+single-code run does. The further codes are written at clk edges by an
+XSPICE state machine in the bench (`lectro/stepper.py`), clocked by both
+edges of clk. A code is written at an edge, the half period in which the
+write lands is dropped, and the whole period from the next edge to the one
+after it of the same sense is measured. The next code is written at that
+closing edge, so a code costs one and a half periods. The Python side
+checks that every write follows the edge where it belongs and fails the
+run otherwise.
 
-The drift bench runs its 24 transients in three groups, three at a time:
-the reset code of both ranges, then the best-code guess and its neighbours
-(up to six runs), then the eight conditions of each range (16 runs).
+Writes at fixed times had to leave room for two whole periods at the
+slowest corner, 2.6 nominal periods a code, and the runs had to last long
+enough for the slow corner as well. Now every run, single-code runs of the
+drift and model benches included, ends as soon as its last code is
+measured (`stop when` on the state machine's done output), and its stop
+time is only a ceiling.
 
-| bench | runs per corner | at once | longest run (CPU) | bench wall time, 4 free cores |
-|---|---|---|---|---|
-| trim | 8 | 4 | 297 s (fast corner) | 476 s at tt, 387 s at slow, 616 s at fast |
-| drift | 24 | 4 | 51 s | 324 s at tt, 295 s at slow, 455 s at fast |
-
-Each of these benches starts at most three ngspice processes at once, one
-thread each. signoff runs the corners side by side, so trim and drift at
-three corners can hold up to 18 ngspice processes on the CI's 8 cores if
-they meet (24 at four a bench, which cost them 1.5 to 1.7 times their CPU
-in the CI run of commit 9ac1764, next sections). That stretches their wall time, not their CPU, so the `minutes` of both
-benches leave room for it (40 for trim and 30 for drift, against 115
-before).
+The drift bench runs its 22 transients in three groups: the reset code of
+both ranges, then the best-code guess and its neighbour towards the target,
+then the eight conditions of each range (16 runs).
 
 ## Critical path and budget
 
