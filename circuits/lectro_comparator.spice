@@ -10,8 +10,12 @@ xl1 d1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * 4 uA, first stage; its gm over the load on d1 sets most of the delay
 xt2 cs2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 3 uA, second-stage tail
-xl3 d3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 3 uA, output stage, whose rise sets the last part of the delay
+xl3 d3s ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5 uA while armed. d3 must rise before xa3 lets go of it, and at 3 uA that alone
+* took most of the delay at the slow corner.
+xl3s d3 arm_mid d3s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Off until armed. While zeroing, xdlow holds d3 low and would otherwise sink the output
+* stage's current for half of every period.
 
 * input plate
 * The plate sits on vref while the comparator zeroes and on the sense node while it compares,
@@ -64,7 +68,8 @@ xcm m vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output stage
 xa3 d3 o2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* at xa1's current density, so it trips near the level that o2 holds while zeroing
+* Against xl3's 5 uA it trips a little above o2's zero level. Before the crossing o2 sits
+* about 0.1 V higher still, so after it o2 has only a short way to fall.
 xdlow d3 arm_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Holds d3 low ("not crossed") until the output is armed, and while unbiased. While zeroing, o2
 * sits near xa3's trip level and d3 can read either way; at -20 C the extracted cell rested with

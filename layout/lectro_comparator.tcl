@@ -205,7 +205,8 @@ lappend rows {gap 1.4 devices {
 # the bias row and their drains up, each under the devices that it feeds, so that cs2 and d3
 # stay in the channel above.
 lappend rows {gap 1.4 quiet 1 devices {
-    xl3    pfet_01v8_lvt 3    4 2 {vdd d3 vdd} ibias 1
+    xl3    pfet_01v8_lvt 5    4 2 {vdd d3s vdd} ibias 1
+    xl3s   pfet_01v8     1    0.15 1 {d3s d3} arm_mid 1
     xt2    pfet_01v8_lvt 3    4 2 {vdd cs2 vdd} ibias 1
 }}
 

@@ -78,3 +78,41 @@ at tt, 8.5 ns at slow, and 4.7 to 7.4 ns at fast (the last `signoff sim`
 runs of the comparator bench before the CI run, schematic comparator). The
 figures of the drawn comparator are those of the CI run named on the pending
 list and in the README.
+
+## Attempt 5: a compact layout
+
+The drawn cell of attempt 4 added about 12 ns to the schematic's delay.
+Removing the extracted wiring capacitors of one net at a time from the
+comparator bench's deck at tt (commit 249e46c, 19.06 ns as drawn) gave
+14.5 ns without those of d1, 13.2 ns without d3's and 17.0 ns without o2's.
+The layout was redrawn with the signal path in three rows of its own
+(commit 1b05cdc). The wiring on d1 fell from 31 to 12.7 fF, on d3 from 17
+to 8.4 fF and on o2 from 19 to 14.3 fF, and `signoff sim` of the comparator
+bench gave 11.49 ns at tt, 14.90 ns at slow and 8.58 ns at fast.
+
+## Attempt 6: the output stage's source at 5 uA, on only while armed
+
+On attempt 5's extraction at slow, removing d3's wiring alone took the delay
+from 14.9 to 11.2 ns, and removing o2's to 12.7 ns. Before the crossing o2
+sits about 0.1 V above its zero level, which holds xa3 on, and after it o2
+has to fall until xa3 sinks less than xl3 gives. Raising xl3 moves that
+point up towards where o2 already is. Edited copies of the slow corner's
+deck (xl3 switched off until armed in each) gave:
+
+| xl3 | delay at slow |
+|---|---|
+| 3 uA | 14.81 ns |
+| 4.5 uA | 10.02 ns |
+| 5 uA | 8.59 ns |
+| 6 uA | 6.06 ns |
+
+A faster first stage (xl1 at 5 uA) made it slower (15.37 ns), and a 4 uA
+second-stage tail gained only 0.2 ns and took the tail's headroom under
+100 mV. An lvt NMOS in the crossed_n inverter gained 0.7 ns and was left
+out.
+
+xl3 is now 10/4 um (5 uA) behind a switch that is off until armed, so the
+average current stays near what the 3 uA source drew before (commit with
+this record). On the cell as drawn with it, `signoff sim
+signoff/lectro.toml comparator` gave 5.77 ns at tt, 8.49 ns at slow and
+3.00 ns at fast, which meets the row at every corner.

@@ -24,3 +24,10 @@ The specification's own figure is the trimmed fast range's spread between
 one the plan names: a small supply dependence of the threshold itself, in the
 divider rather than in the comparator's offset, so that the offset rows stay
 flat. It is not built.
+
+Attempts 5 and 6 are those of the delay's own record. With the compact
+layout (attempt 5) the change was 1.27 ns at tt, 1.74 ns at slow and
+0.70 ns at fast. With xl3 at 5 uA and switched (attempt 6) the
+comparator bench gave 0.347 ns at tt, 0.779 ns at slow and 0.583 ns at
+fast, so the row is met, with 0.02 ns to spare at slow. At 6 uA the slow
+corner gave 0.26 ns (edited deck, the delay's attempt 6).

@@ -18,3 +18,26 @@ On the schematic, `signoff sim` of the offset_drift bench at tt gave 0.24,
 1.98 V lies 0.14 to 0.32 mV below the other three conditions in each). The
 offsets that the prototype decks read after a second zeroing were flatter
 than the bench's first crossing after power-up, which is not explained yet.
+
+Attempt 5 varied the dummy on the drawn cell. The offset_drift bench of
+commit 249e46c was run with `signoff sim` at each corner, and its deck was
+then rerun with the dummy's width changed in the extracted comparator. The
+offsets of A, at (-20 C, 1.62 V), (-20 C, 1.98 V), (85 C, 1.62 V) and
+(85 C, 1.98 V), in mV:
+
+| dummy width | tt | fast | spread at tt | spread at fast |
+|---|---|---|---|---|
+| 0.50 um (as drawn) | -0.19, -0.10, -0.25, -0.17 | -0.65, -0.46, -0.79, -0.63 | 0.16 | 0.33 |
+| 0.56 um | -0.47, -0.52, -0.57, -0.63 | -1.00, -0.98, -1.17, -1.18 | 0.16 | 0.20 |
+| 0.62 um | -0.76, -0.95, -0.89, -1.09 | -1.35, -1.50, -1.55, -1.72 | 0.33 | 0.37 |
+
+At 0.56 um the supply term is gone at the fast corner, but 0.17 to 0.20 mV
+of temperature term stays, and the mean offset doubles. The charge that the
+switch and its dummy exchange scales with vdd - Vt, so a dummy that cancels
+the supply term should also cancel most of the temperature term. What
+remains is therefore likely the output stage, whose trip level is not
+stored. It sits behind a gain of about 300 (30 and 10), so 30 to 50 mV of
+difference between o2's zero level and xa3's trip level over temperature
+gives 0.1 to 0.17 mV at the input. The dummy stays at 0.50 um. The next step is
+to store the output stage's trip level as well, or to raise the gain ahead
+of it.
