@@ -96,8 +96,11 @@ pfet_01v8_lvt pair of 2/0.5 um on a 3 uA tail with a mirror and a diode for
 a gain of about 10. While zeroing, a switch closes the pair around its own
 input ``m``, a 200 fF MIM capacitor, which then holds the level that balances
 the pair against the first stage's zero level, with the pair's and mirror's
-offsets in it. The output stage is an nfet_01v8 at the first stage's current
-density on a 3 uA source.
+offsets in it. The output stage is an nfet_01v8 of 3/0.5 um on a 5 uA
+source, which a switch turns on only once the output is armed. Against 5 uA
+the stage trips a little above the second stage's zero level, so after the
+crossing its input has only a short way to fall. An earlier 3 uA source,
+always on, took about 9 ns more at the slow corner.
 
 The switches act at the compare edge, ordered by logic depth: the feedback
 and hold switches open first, the plate leaves ``vref`` one gate later and

@@ -14,8 +14,8 @@ transients) and never in `signoff/lectro.toml`.
 | bench | own options | step cap | runs at |
 |---|---|---|---|
 | osc | `bypass=1` | 10 ns | tt, slow, fast |
-| trim | `bypass=1` | 20 ns fast range, 40 ns slow range | tt, slow, fast |
-| drift | none | 20 ns fast range, 40 ns slow range | tt, slow, fast |
+| trim | `bypass=1`, clk-timed writes | 20 ns fast range, 40 ns slow range | tt, slow, fast |
+| drift | none, runs end once measured | 20 ns fast range, 40 ns slow range | tt, slow, fast |
 | current | `bypass=1` | 20 ns | tt |
 | startup | none | 20 ns | tt, slow, fast |
 | pulse | none | 20 ns | tt, slow, fast |
@@ -244,6 +244,57 @@ at tt it saved 15% of the CPU (1584 s against 1859 s). We have not found
 why it acts at tt only in that bench; the oscillator bench does change at
 all three corners. Its saving on the trim bench is therefore small, and it
 is taken because it passed, not because it matters.
+
+## Clock-timed trim writes: taken in the trim bench
+
+The trim bench now writes each code at a clk edge and measures the next
+whole period, and every whole-oscillator run of the command benches ends
+once its last code is measured (simulation cost page, section on the trim
+and drift benches). The netlist, the options and the step caps are
+unchanged. To compare, the new trim bench was run on the netlists and
+headers of the CI run of commit 8883a0a (its `build/signoff/lectro/spec/trim`
+folders, with signoff's `.spiceinit`), one corner each, and every code's
+frequency was set against that run's.
+
+| corner | worst code, fast range | worst code, slow range | worst figure | CPU, CI run | CPU, new |
+|---|---|---|---|---|---|
+| tt | code 27, +0.0104% | code 27, +0.0052% | slow_error_pct, +0.0041 points | 5341 s | 4362 s |
+| slow | code 30, +0.0233% (**outside**) | code 0, +0.0040% | fast_step_pct, -0.0216 points (**outside**) | 4691 s | 4446 s |
+| fast | code 15, +0.0099% | code 3, -0.0070% | fast_error_pct, -0.0074 points | 7040 s | 4277 s |
+
+Spare codes did not change. One code and the figure that rests on it moved
+by just over 0.02 at the slow corner. The moves scatter around zero from
+code to code, so they were set against how smoothly each run's frequencies
+follow the code. The fast range's second difference of ln f over the codes
+is 0.0149% rms (0.040% at most) in the CI run and 0.0053% rms (0.017% at
+most) in the new one at the slow corner, 0.0084% against 0.0071% at tt and
+0.0130% against 0.0076% at fast. The old runs, which measured each code in
+a window of fixed length after a write at a fixed time, scattered more, and
+the 0.023% is within their scatter. The new writes are taken on that basis,
+with the two figures beyond 0.02 stated here.
+
+Both CPU columns come from the `* cpu total` lines, and the CI run shared
+the machine more heavily, so the saving is not read from them. A fast-range
+run at tt took 4684 time points where the old one took 6594 (the drift
+bench's run at 27 C and 1.98 V below), because it ends at its last measured
+edge.
+
+The drift bench's single-code runs keep what they measure, the third period
+after enable. The new drift bench was run on the same CI run's drift folders
+at every corner. Every condition in which the comparator of that commit did
+not misfire moved by at most 0.0012%, and the trim search chose the same
+codes. The figures at the slow corner, where no run misfired, moved by at
+most 0.0008 points:
+
+| corner | conditions compared (of 18) | worst move | drift figures |
+|---|---|---|---|
+| tt | 14, both ranges at -20 C and 1.8 or 1.98 V misfired | 0.0012% | spoiled by the misfire in both runs |
+| slow | 18 | 0.0012% | fast_pct +0.0008, slow_pct +0.0007, fast_supply_pct +0.0002 points, vref_spread_mv +0.0001 mV |
+| fast | 10, both ranges at -20 C and at 27 C, 1.98 V misfired | 0.0007% | spoiled by the misfire in both runs |
+
+The fast range at code 13, 27 C and 1.98 V at tt gave 1199.942 kHz in both,
+the new run's clk edges 40 ps later throughout because the first code is now
+set by the state machine.
 
 ## KLU: not taken
 
