@@ -41,3 +41,27 @@ difference between o2's zero level and xa3's trip level over temperature
 gives 0.1 to 0.17 mV at the input. The dummy stays at 0.50 um. The next step is
 to store the output stage's trip level as well, or to raise the gain ahead
 of it.
+
+Attempt 6 is the output stage of the delay's attempt 6 (xl3 at 5 uA, on
+while armed). Its trip now lies a little above o2's zero level, and the
+stages ahead of it are not linear that far from their zero levels, so the
+comparator decides about 3 mV before the input reaches vref. That early
+decision is trimmed out with the period, but it moves with supply and
+temperature. `signoff sim` of the offset_drift bench on commit ba310a3 gave,
+for A at (-20 C, 1.62 V), (-20 C, 1.98 V), (85 C, 1.62 V) and (85 C, 1.98 V):
+
+| corner | offsets of A | spread |
+|---|---|---|
+| tt | -3.02, -3.49, -3.30, -3.61 mV | 0.59 mV |
+| slow | -2.43, -2.95, -2.58, -3.11 mV | 0.69 mV |
+| fast | -3.95, -4.08, -4.37, -4.61 mV | 0.67 mV |
+
+The row misses by more than before. The offset now falls as the supply
+rises, which is the direction that cancels the ramp's own effect on the
+delay, and the trimmed fast range's change between 1.62 and 1.98 V fell to
+0.26% at tt, 0.55% at slow and 0.003% at fast (drift bench, same commit).
+The same change took comparator B's offset sigma as used to 1.04 mV at the
+fast corner (0.89 mV at tt), against 0.78 mV for A, so the stage's trip level
+now reaches the input through B's samples of mismatch as well. A source
+between 3 and 5 uA, or an output stage whose trip is stored with the others,
+is the next step.
