@@ -232,7 +232,11 @@ class Blocks:
     def offsets(self):
         found = {}
         for temp, supply in CONDITIONS:
-            found.update(self.run(f"offsets_{temp + 100}_{supply * 100:.0f}", offset_lines(temp, supply)))
+            tag = f"{temp + 100}_{supply * 100:.0f}"
+            level = self.run(f"divider_{tag}", divider_lines(temp, supply, tag)).get(f"level_{tag}")
+            if level is None:
+                raise SimulationError(f"divider_{tag} printed no level; see divider_{tag}.log")
+            found.update(self.run(f"offsets_{tag}", offset_lines(temp, supply, level)))
         return found
 
     # delay from the threshold crossing to the swapped phases, on the sense-node waveform
@@ -293,16 +297,28 @@ class Blocks:
         return self.run(name, lines)
 
 
-def offset_lines(temp, supply):
+def divider_lines(temp, supply, tag):
+    """The divider's level with the oscillator stopped, as the offset runs cross it."""
+    return [*_divider(supply), f".temp {temp}", ".control", "set num_threads=1", "op",
+            f"let level_{tag} = v(vref)", f'echo "level_{tag} = $&level_{tag}"', ".endc"]
+
+
+def _divider(supply):
+    return [f"vsupply vdd 0 {supply}", f"ven en 0 {supply}",
+            "xbias vdd 0 en ib_a ib_b lectro_bias",
+            "xthreshold vdd 0 en vref x xa_switch xb_switch ya yb 0 0 lectro_threshold",
+            "rx x 0 1meg", "rya ya 0 1k", "ryb yb 0 1k"]
+
+
+def offset_lines(temp, supply, threshold):
     """Both comparators zero on vref until 2.5 us, then compare while both sense nodes step to 15 mV
     below the divider's level and ramp across it at 0.02 mV/ns. The offset is the sense node at the
-    output's fall against vref just before the threshold was stored."""
+    output's fall against vref just before the threshold was stored.
+
+    The ramp is centred on the level that the divider gives in this run's own netlist, so that a
+    divider off its ratio still leaves the crossing inside the ramp."""
     tag = f"{temp + 100}_{supply * 100:.0f}"
-    threshold = K_NOMINAL * supply
-    lines = [f"vsupply vdd 0 {supply}", f"ven en 0 {supply}",
-             "xbias vdd 0 en ib_a ib_b lectro_bias",
-             "xthreshold vdd 0 en vref x xa_switch xb_switch ya yb 0 0 lectro_threshold",
-             "rx x 0 1meg", "rya ya 0 1k", "ryb yb 0 1k",
+    lines = [*_divider(supply),
              f"vphi compare 0 pwl(0 0 2.5u 0 2.502u {supply})",
              f"vramp ramp 0 pwl(0 0 2.5u 0 2.516u {threshold - 0.015:.5f} 4.016u {threshold + 0.015:.5f})",
              "rxa ramp xa 10k", "rxb ramp xb 10k",

@@ -146,7 +146,7 @@ class DeckRecorder(model_bench.Blocks):
 
     def run(self, name, lines):
         self.decks[name] = lines
-        return {}
+        return {f"level_{name[len('divider_'):]}": 0.576} if name.startswith("divider_") else {}
 
 
 def comparators(lines):
@@ -168,12 +168,15 @@ def test_block_decks_give_each_comparator_its_phase():
     assert delays["xcompa"][5] == "phi_a" and delays["xcompb"][5] == "phi_b"
 
 
-def test_offset_decks_follow_their_supply():
+def test_offset_decks_follow_their_supply_and_divider():
     for temp, supply in model_bench.CONDITIONS:
-        text = "\n".join(model_bench.offset_lines(temp, supply))
-        threshold = 0.32 * supply
+        # a divider one unit low still has its crossing inside the ramp
+        threshold = 0.3 * supply
+        text = "\n".join(model_bench.offset_lines(temp, supply, threshold))
         assert f"2.502u {supply})" in text
         assert f"{threshold - 0.015:.5f} 4.016u {threshold + 0.015:.5f}" in text
         assert f".temp {temp}" in text
         tag = f"{temp + 100}_{supply * 100:.0f}"
         assert f'echo "offset_a_{tag} = ' in text and f'echo "offset_b_{tag} = ' in text
+        divider = "\n".join(model_bench.divider_lines(temp, supply, tag))
+        assert f'echo "level_{tag} = $&level_{tag}"' in divider and f".temp {temp}" in divider

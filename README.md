@@ -122,47 +122,60 @@ logic`) runs both and prints `failures` and `unknown_outputs`.
 
 ## Results
 
-The comparators were rebuilt as auto-zeroed comparators (design review,
-section "Review of the comparator path", and `doc/architecture.rst`), and
-the network and trim units are not yet refitted to them. The table below
-comes from one run of `.ci/run` in a fresh clone of commit 8883a0a with an
-empty HOME, and from `signoff sim` reruns of commit 4c52e96 for the rows that
-the CI run's misfire at -20 C spoiled (the comparator, drift and model
-benches); the pending list names the run behind each figure. The CI run's
-oscillator configuration finished its rows after 123 minutes and was stopped
-in its faults, about twice the 60-minute budget (`doc/simulation_cost.md`).
-Both drawn cells' configurations ended SIGNOFF PASS. Corners are tt (1.8 V,
-27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low
-R and C).
+The comparators are auto-zeroed (design review, section "Review of the
+comparator path", and `doc/architecture.rst`), drawn in a compact cell, and
+their output stage runs at 5 uA while armed. The network and trim units are
+not yet refitted to them. The table below comes from one run of `.ci/run` in
+a fresh clone of commit 167784b with an empty HOME, which took 5745 s
+(96 minutes, over the 60-minute budget). Both drawn cells' configurations
+ended SIGNOFF PASS. The oscillator's ended SIGNOFF FAIL on two items that are
+not figures of the circuit. The row of comparator B's offset as used was
+judged at tt only, where it passes, so its pending entry for the fast corner
+failed as stale; the row now names all three corners, as its offset bench
+runs. The planted divider fault made the model bench stop instead of failing
+its row, because the bench's offset ramp was centred on the nominal divider
+ratio; the ramp now follows the divider's own level. Both changes came after
+the CI run, and the model bench was rerun at tt with and without the fault
+(`signoff sim` on the commit that made both changes: the fault now gives 2.17 MHz, and without it every row kept its status). Corners are tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | worst corner | met |
 |---|---|---|---|
-| untrimmed frequency, fast and slow range (extracted) | 1.08 to 1.32 MHz, 135 to 165 kHz at tt | 1.2632 MHz, 150.04 kHz | yes |
-| trim reach, fast range (extracted) | at most 1% | **7.96%** (fast) | no |
-| trim reach, slow range (extracted) | at most 1% | 0.43% (fast) | yes |
-| trim spans, fast range (extracted) | at least 20% | **19.80%** (down, slow) | no |
-| trim spans, slow range (extracted) | at least 20% | 22.24% (down, slow) | yes |
-| largest trim step, fast and slow range (extracted) | at most 1.5% | **1.516%** (fast range, fast), **1.5025%** (slow range, tt) | no |
-| drift after trim, fast range (extracted) | at most 1.5% | **1.71%** (slow; the tt and fast figures of the CI run are spoiled by the misfire) | no |
-| comparator offset sigma, A and B (extracted) | at most 3 mV | 0.75 mV (A, fast) | yes |
-| comparator offset as used, A and B (project) | at most 1.0 mV | 0.60 mV (A, tt) | yes |
-| comparator delay on the network's ramp (project) | at most 12 ns | **23.3 ns** (slow) | no |
-| comparator delay change, 1.62 to 1.98 V (project) | at most 0.8 ns | **1.74 ns** (slow) | no |
-| comparator offset change over supply and temperature (project) | at most 0.15 mV | **0.31 mV** (fast) | no |
-| vref at the freeze, spread over the drift grid (project) | at most 0.15 mV | **0.33 mV** (slow) | no |
-| trimmed fast range, 1.62 against 1.98 V (project) | at most 0.6% | **0.70%** (slow) | no |
-| supply current, fast range (extracted) | at most 40 uA at tt | 35.3 uA | yes |
-| start-up, first full-swing edge (extracted) | at most 10 us | 7.40 us (slow) | yes |
+| untrimmed frequency, fast and slow range (extracted) | 1.08 to 1.32 MHz, 135 to 165 kHz at tt | 1.3027 MHz, 152.55 kHz | yes |
+| trim reach, fast range (extracted) | at most 1% | **12.18%** (fast) | no |
+| trim reach, slow range (extracted) | at most 1% | **2.46%** (fast) | no |
+| trim spans, fast range (extracted) | at least 20% | **19.75%** (down, slow) | no |
+| trim spans, slow range (extracted) | at least 20% | 22.27% (down, slow) | yes |
+| largest trim step, fast and slow range (extracted) | at most 1.5% | **1.506%** (fast range, fast), **1.505%** (slow range, tt) | no |
+| drift after trim, fast range (extracted) | at most 1.5% | **2.32%** (fast) | no |
+| drift after trim, slow range (extracted) | at most 1% | 0.82% (slow) | yes |
+| trimmed fast range, 1.62 against 1.98 V (project) | at most 0.6% | 0.55% (slow) | yes |
+| comparator offset sigma, A and B (extracted) | at most 3 mV | 1.04 mV (B, fast) | yes |
+| comparator offset as used, A and B (project) | at most 1.0 mV | **1.04 mV** (B, fast) | no |
+| comparator delay on the network's ramp (project) | at most 12 ns | 8.49 ns (slow) | yes |
+| comparator delay change, 1.62 to 1.98 V (project) | at most 0.8 ns | 0.78 ns (slow) | yes |
+| comparator offset change over supply and temperature (project) | at most 0.15 mV | **0.69 mV** (slow) | no |
+| vref at the freeze, spread over the drift grid (project) | at most 0.15 mV | **0.30 mV** (slow) | no |
+| supply current, fast range (extracted) | at most 40 uA at tt, design budget 36 uA | 35.39 uA | yes |
+| shortest clk pulse, 50 ns en drop (project) | at least 20 ns | **17.46 ns** (slow) | no |
+| start-up, first full-swing edge (extracted) | at most 10 us | 6.81 us (slow) | yes |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
 | routed logic: setup and hold slack, routing violations | at least 0, 0 | 14.97 ns, 0.30 ns, 0 | yes |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their
-reasons and their records in `doc/attempts/`. On its schematic the comparator
-meets its delay (4.7 to 8.7 ns), but the drawn cell's wiring adds about
-12 ns, which the next layout must take out. The trim rows miss because the
-comparator's share of the fast period fell from about 10% to about 5%, which
-moves the fast corner past the top of the trim. The model's rows are in the
-datasheet with the reruns.
+reasons and their records in `doc/attempts/`. The comparator now meets its
+delay and the delay's change with the supply, but part of that gain is an
+early decision. With the output stage's source at 5 uA its trip lies a little
+above the second stage's zero level, and the comparator decides about 3 mV
+before its input reaches vref. That level is trimmed out with the period, but
+it moves by up to 0.69 mV over supply and temperature, and the output stage's
+mismatch now reaches comparator B's offset. The early decision falls as the
+supply rises, which is the direction that offsets the ramp's own effect on
+the delay, and the trimmed fast range's supply spread fell from 0.70% to
+0.55% at the slow corner. The trim rows miss because the comparator's share
+of the fast period fell, which moves the fast corner past the top of both
+trims. The range bench at the fast corner ran as one ngspice run of about
+23 minutes, over the 15 minutes that a single run may take.
 
 The CPU time of each bench, and the budget of 60 minutes on 8 cores, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that
@@ -179,7 +192,7 @@ from the CI run named under Results.
 | cell | size | DRC, LVS | row on the cell alone | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | `lectro_timing` | 251.19 x 508.54 um (127,740 um2) | clean, match | capacitance at `ya` against `yb`, fast range at code 17 (at most 0.5%) | 0.17% | 0.15% | 0.19% |
-| `lectro_comparator` | 63.4 x 112.8 um (7,151 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 0.61 mV | 0.52 mV | 0.78 mV |
+| `lectro_comparator` | 64.1 x 116.0 um (7,435 um2) | clean, match | offset sigma of one comparator, 30 samples (at most 3 mV) | 0.53 mV | 0.43 mV | 0.78 mV |
 
 ![timing cell](doc/lectro_timing.png)
 
@@ -202,7 +215,7 @@ height unused and MIM covers only the middle of the resistor field.
 
 ![comparator](doc/lectro_comparator_layout.png)
 
-The comparator is drawn by `layout/lectro_comparator.tcl` in 63.4 x 112.8 um.
+The comparator is drawn by `layout/lectro_comparator.tcl` in 64.1 x 116.0 um.
 Its devices are the kit's generator cells, placed in rows with a channel of
 metal2 tracks below and above each row, and a net that reaches more than one
 channel runs on a metal3 trunk. The logic, the arming delay and the power-down
@@ -219,8 +232,8 @@ side by side on top, with the plate switches under the coupling capacitor.
 The switch gates rise on trunks right of the signal path, because a trunk
 over its devices kicked g1 and m by several millivolts at the compare edge.
 After a trial placement, nets with no trunk share tracks where their spans
-leave room. In the extraction the wiring adds 12.7 fF to d1, 8.4 fF to d3 and
-14.3 fF to o2, and about 10 fF of m's 20.6 fF is the MIM's own fringe to its
+leave room. In the extraction the wiring adds 12.6 fF to d1, 8.4 fF to d3 and
+14.2 fF to o2, and about 10 fF of m's 20.6 fF is the MIM's own fringe to its
 bottom plate. The oscillator's configuration simulates this extraction.
 
 ![control logic](doc/lectro_ctrl_layout.png)

@@ -37,13 +37,15 @@ edge of `trim_we` and 5 ns after it (the constraints the logic is timed with).
 
 | range | target | untrimmed spread (reset code) | trim span | trim step |
 |---|---|---|---|---|
-| fast (`range` low) | 1.2 MHz | -15% (ss) to +26% (ff) | at least 20% down and up from the reset code | at most 1.5% |
-| slow (`range` high) | 150 kHz | -17% (ss) to +26% (ff) | at least 20% down and up | at most 1.5% |
+| fast (`range` low) | 1.2 MHz | -7% (ss) to +44% (ff) | at least 20% down and up from the reset code | at most 1.5% |
+| slow (`range` high) | 150 kHz | -14% (ss) to +32% (ff) | at least 20% down and up | at most 1.5% |
 
 The untrimmed spread is at 27 C and 1.8 V with each corner's process and
 passives, from the model bench's whole-oscillator runs in the CI run of
-commit 2a85dad. Each code multiplies the period by about 1.0148. The reset code 17 sits near
-the middle, so that a part at either process corner has codes to spare.
+commit 167784b. Each code multiplies the period by about 1.0148, and the reset
+code 17 sits near the middle. The network is not yet refitted for the
+auto-zeroed comparator, so at the fast corner both ranges run past the top of
+their trim.
 
 ## Trim procedure
 
@@ -77,13 +79,13 @@ point of the cycle, and the period settles within one cycle.
 
 ## Characteristics
 
-The comparators have since been rebuilt as auto-zeroed comparators, and the
-network and trim are not yet refitted to them. The tables below are those of
-the continuous-time comparator, from the CI run of commit 2a85dad, and no
-longer describe the circuit. The figures of the present circuit, from the CI
-run of commit 8883a0a and the reruns of commit 4c52e96, are in the README's
-results and in the pending list until the refit, when these tables are made
-again by `lectro/tables.py`.
+The comparators are auto-zeroed, and the network and trim are not yet
+refitted to them, so the trim, drift and model rows at the corners miss (the
+README's results and the pending list give the reasons). The tables are
+printed by `lectro/tables.py` from the CI run of commit 167784b. In that run
+the rows of the offset as used were judged at tt only; at the slow and fast
+corners the same offset bench gave 0.52 and 0.78 mV for A and 0.75 and
+1.04 mV for B.
 
 Figures are per corner: tt (typical process, 1.8 V, 27 C), slow (ss, 1.62 V,
 -20 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low
@@ -96,42 +98,49 @@ block benches of the same corner.
 
 | figure | limit | source | tt | slow | fast |
 |---|---|---|---|---|---|
-| Untrimmed frequency, fast range, reset code | 1.08 to 1.32 MHz at tt | extracted | 1.1737 MHz |  |  |
-| Untrimmed frequency, slow range, reset code | 135 to 165 kHz at tt | extracted | 146.58 kHz |  |  |
+| Untrimmed frequency, fast range, reset code | 1.08 to 1.32 MHz at tt | extracted | 1.3027 MHz |  |  |
+| Untrimmed frequency, slow range, reset code | 135 to 165 kHz at tt | extracted | 152.54 kHz |  |  |
 | Output swing, smaller range | at least 90% of vdd | extracted | 104.0% | 105.0% | 103.1% |
-| Trim reach, fast range (best code) | at most 1% | extracted | 0.67% | 0.63% | 0.63% |
-| Trim reach, slow range (best code) | at most 1% | extracted | 0.62% | 0.58% | 0.54% |
-| Trim span down, fast range | at least 20% | extracted | 22.0% | 20.1% | 22.4% |
-| Trim span up, fast range | at least 20% | extracted | 22.7% | 20.2% | 23.3% |
-| Largest trim step, fast range | at most 1.5% | extracted | 1.490% | 1.362% | 1.517% |
-| Trim span down, slow range | at least 20% | extracted | 22.0% | 22.0% | 22.0% |
-| Trim span up, slow range | at least 20% | extracted | 22.7% | 22.7% | 22.7% |
-| Largest trim step, slow range | at most 1.5% | extracted | 1.476% | 1.474% | 1.475% |
-| Drift after trim, fast range, -20 to 85 C, 1.62 to 1.98 V | at most 1.5% | extracted | 1.70% | 1.64% | 1.93% |
-| Drift after trim, slow range | at most 1.0% | extracted | 0.81% | 0.75% | 0.86% |
-| Comparator A offset sigma, 30 samples | at most 3 mV | extracted | 2.64 mV | 2.67 mV | 2.61 mV |
-| Comparator B offset sigma, 30 samples | at most 3 mV | extracted | 1.55 mV | 1.56 mV | 1.54 mV |
-| Supply current, fast range, running | at most 40 uA at tt | extracted | 30.3 uA |  |  |
+| Trim reach, fast range (best code) | at most 1% | extracted | 0.10% | 0.33% | 12.18% |
+| Trim reach, slow range (best code) | at most 1% | extracted | 0.20% | 0.04% | 2.46% |
+| Trim span down, fast range | at least 20% | extracted | 21.8% | 19.7% | 22.3% |
+| Trim span up, fast range | at least 20% | extracted | 22.3% | 19.9% | 22.8% |
+| Largest trim step, fast range | at most 1.5% | extracted | 1.471% | 1.335% | 1.506% |
+| Trim span down, slow range | at least 20% | extracted | 22.3% | 22.3% | 22.3% |
+| Trim span up, slow range | at least 20% | extracted | 23.2% | 23.1% | 23.2% |
+| Largest trim step, slow range | at most 1.5% | extracted | 1.505% | 1.501% | 1.505% |
+| Drift after trim, fast range, -20 to 85 C, 1.62 to 1.98 V | at most 1.5% | extracted | 1.88% | 1.60% | 2.32% |
+| Drift after trim, slow range | at most 1.0% | extracted | 0.60% | 0.82% | 0.68% |
+| Comparator A offset sigma, 30 samples | at most 3 mV | extracted | 0.60 mV | 0.52 mV | 0.78 mV |
+| Comparator B offset sigma, 30 samples | at most 3 mV | extracted | 0.89 mV | 0.75 mV | 1.04 mV |
+| Comparator A offset sigma as used, 30 samples | at most 1.0 mV (project) | extracted | 0.60 mV |  |  |
+| Comparator B offset sigma as used, 30 samples | at most 1.0 mV (project) | extracted | 0.89 mV |  |  |
+| Comparator offset, change over supply and temperature | at most 0.15 mV (project) | extracted | 0.593 mV | 0.692 mV | 0.671 mV |
+| Comparator delay on the network's ramp | at most 12 ns (project) | extracted | 5.77 ns | 8.49 ns | 3.00 ns |
+| Comparator delay, change from 1.62 to 1.98 V | at most 0.8 ns (project) | extracted | 0.35 ns | 0.78 ns | 0.58 ns |
+| vref at the comparators' freeze, spread over the drift grid | at most 0.15 mV (project) | extracted | 0.206 mV | 0.303 mV | 0.158 mV |
+| Trimmed fast range, 1.62 against 1.98 V at 27 C | at most 0.6% (project) | extracted | 0.26% | 0.55% | 0.00% |
+| Supply current, fast range, running | at most 40 uA at tt | extracted | 35.4 uA |  |  |
 | Start-up, bias within 10% | at most 10 us | extracted | 0.29 us | 0.37 us | 0.25 us |
-| Start-up, first full-swing edge, later range | at most 10 us | extracted | 3.34 us | 3.95 us | 2.62 us |
-| Cycle jitter, fast range, estimate from .noise | at most 0.05% (stretch) | extracted | 0.025% | 0.021% | 0.020% |
-| Model against transistors, largest error | at most 0.5% | model | 1.09% | 0.59% | 2.15% |
-| Fast-range drift, model fine sweep | at most 0.5% (stretch) | model | 1.58% | 2.08% | 1.96% |
-| Slow-range drift, model fine sweep | at most 1.0% (project) | model | 0.86% | 0.76% | 0.93% |
-| Trim reach, fast range, model's own search | at most 1% (project) | model | 0.07% | 0.08% | 0.41% |
-| Trim reach, slow range, model's own search | at most 1% (project) | model | 0.47% | 0.61% | 0.07% |
-| Frequency yield, fast range, 100 mismatch samples | at least 99% (project) | model | 100% | 83% | 74% |
-| Frequency yield, slow range, 100 mismatch samples | at least 99% (project) | model | 100% | 100% | 99% |
+| Start-up, first full-swing edge, later range | at most 10 us | extracted | 4.34 us | 6.81 us | 3.04 us |
+| Cycle jitter, fast range, estimate from .noise | at most 0.05% (stretch) | extracted | 0.056% | 0.071% | 0.045% |
+| Model against transistors, largest error | at most 0.5% | model | 1.73% | 2.13% | 1.78% |
+| Fast-range drift, model fine sweep | at most 0.5% (stretch) | model | 1.69% | 1.16% | 2.15% |
+| Slow-range drift, model fine sweep | at most 1.0% (project) | model | 0.58% | 0.83% | 0.61% |
+| Trim reach, fast range, model's own search | at most 1% (project) | model | 0.23% | 0.28% | 11.31% |
+| Trim reach, slow range, model's own search | at most 1% (project) | model | 0.42% | 0.05% | 2.83% |
+| Frequency yield, fast range, 100 mismatch samples | at least 99% (project) | model | 100% | 100% | 0% |
+| Frequency yield, slow range, 100 mismatch samples | at least 99% (project) | model | 100% | 100% | 3% |
 
 | figure (-20, 27 and 85 C, 1.8 V) | source | tt | slow | fast |
 |---|---|---|---|---|
-| Duty cycle, fast range (%) | extracted | 50.01 | 50.01 to 50.02 | 50.01 |
+| Duty cycle, fast range (%) | extracted | 50.02 to 50.03 | 50.03 to 50.05 | 50.01 to 50.03 |
 | Duty cycle, slow range (%) | extracted | 49.98 | 49.98 | 49.98 |
 | clk rise 10-90% into 50 fF, fast range (ns) | extracted | 0.11 to 0.12 | 0.13 to 0.13 | 0.10 to 0.11 |
 | clk rise 10-90% into 50 fF, slow range (ns) | extracted | 0.12 to 0.12 | 0.13 to 0.13 | 0.10 to 0.11 |
 | clk fall 90-10% into 50 fF, fast range (ns) | extracted | 0.09 to 0.11 | 0.10 to 0.12 | 0.08 to 0.10 |
 | clk fall 90-10% into 50 fF, slow range (ns) | extracted | 0.09 to 0.11 | 0.10 to 0.12 | 0.08 to 0.10 |
-| Supply current while disabled (nA) | extracted | 0.74 to 347.21 | 0.47 to 56.64 | 9.13 to 2219.02 |
+| Supply current while disabled (nA) | extracted | 0.96 to 387.49 | 0.54 to 64.00 | 10.33 to 2444.38 |
 
 The first table holds the specification's rows and the model's rows; the
 second the output and the supply current while disabled, read from the model
@@ -140,7 +149,7 @@ C, 1.8 V, at each corner's process). The output figures are from the last
 whole period of each run, between the transient's own time points, and the
 current while disabled is the mean from 230 to 295 ns, after the reset and the
 trim write and before enable, so it may hold the tail of the write. Both are printed by `lectro/tables.py`
-from the CI run of commit 2a85dad. The untrimmed frequency and the supply
+from the CI run of commit 167784b. The untrimmed frequency and the supply
 current are rows at tt only. Every other transistor figure is from the
 whole oscillator with the logic in d_cosim, except the offsets, which come
 from the comparators, threshold, bias and latch with 30 fixed-seed mismatch
@@ -161,8 +170,10 @@ at every corner. In the fast range it is within 0.6% at the slow corner, and
 range are an outline and not a figure to design to (the project's record of
 model_agreement attempts). The yield counts the samples for which some code
 trims a range within 1% at 27 C and 1.8 V, over R2 and capacitor mismatch
-from the kit's mismatch constants and each comparator's offset at the sigma
-that the offset bench finds (2.67 and 1.56 mV).
+from the kit's mismatch constants and each comparator's offset at 2.67 and
+1.56 mV sigma, the figures of the continuous-time comparator's offset bench
+still typed into the model. The auto-zeroed comparator's bench gives 0.5 to
+1.0 mV.
 
 ## Curves
 
@@ -183,9 +194,9 @@ whole-oscillator runs. The first half period is longer while vref settles.
 
 ## Layout
 
-The timing cell (251 x 509 um, 127,740 um2) and the comparator (106 x 88 um,
-9,391 um2, placed twice) are drawn and extracted; the areas are those of the
-CI run of commit 2a85dad. The control logic is placed and routed by the stock
+The timing cell (251 x 509 um, 127,740 um2) and the comparator (64 x 116 um,
+7,435 um2, placed twice) are drawn and extracted; the areas are those of the
+CI run of commit 167784b. The control logic is placed and routed by the stock
 OpenROAD flow on sky130hd in 70 x 70 um. Their pictures are in the README.
 
 ![timing cell](lectro_timing.png)

@@ -7,6 +7,43 @@ logic's bridges are not the cost: at equal accuracy a variant without them
 takes as many time points (see "Tools: what is known to work and to fail
 here", section "Simulation cost of the whole oscillator").
 
+## Summary
+
+The budget is 60 minutes on 8 cores for the whole of `.ci/run`. The CI run
+of commit 167784b took 5745 s (96 minutes), under the two-hour limit of a CI
+run but not within the budget. Most of it is the whole-oscillator transients
+of the trim, drift and model benches at three corners, and the run ended
+with the range bench at the fast corner alone on the machine for its last
+ten minutes and the faults after it.
+
+With the auto-zeroed comparator a fast period of the whole oscillator takes
+about 1030 time points, four fifths of them within 5 ns of the two phase
+edges, where the latch, both comparators' switches and the capacitor
+discharge all move. The cost therefore follows the number of phase edges
+simulated, not the length of a run. The trim bench writes each code at a
+clk edge and spends three edges on it, and every command-bench run stops at
+its last measured edge (section on the trim and drift benches below).
+
+CPU of the command benches in that CI run, from their `* cpu total` lines
+(the `signoff sim` runs of commit ba310a3, four or five benches side by
+side, took 7 to 35% less):
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| trim | 3991 s | 4092 s | 3915 s |
+| drift | 3162 s | 3302 s | 2921 s |
+| model | 1489 s | 1581 s | 1555 s |
+
+The range bench at the fast corner, one 60 us transient, took about
+23 minutes, over the 15 minutes that one ngspice run may take.
+
+Levers already tried and their results are in the sections below and on the
+simulation settings page. reltol 3e-4 under-resolves the trim steps, bypass
+moved one drift condition by 0.0212%, and KLU moved the clock swing. Those
+left are the range bench, one 60 us run a corner that starts last, which
+could run its two changes of range side by side, and the number of ngspice
+runs a core holds while trim and drift run.
+
 ## CPU time per bench and corner
 
 CPU seconds (user and system) of one `signoff sim` run of each bench at

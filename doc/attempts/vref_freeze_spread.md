@@ -13,3 +13,10 @@ The divider was not stiffened. What is left is vref sitting 0.10 to 0.43 mV
 below its level, rising with temperature and supply, from the zeroing
 comparator's plate and switch kicks, which decay over two to three time
 constants of the 196 kOhm source before the next freeze.
+
+With the compact comparator layout and its output stage at 5 uA (commit
+ba310a3, not aimed at this row), the drift bench gave 0.21 mV at tt, 0.30 mV
+at slow and 0.16 mV at fast, vref sitting 0.14 to 0.48 mV below its level
+(`signoff sim` runs, one corner each). Stiffening the divider by the plan's
+2 uA would take the supply current from 35.4 uA to about 37.4 uA at tt, over
+the 36 uA design budget, so it waits until the current is found elsewhere.
