@@ -278,11 +278,10 @@ Two commands do all the set-up on a fresh machine:
     make osc     # the whole oscillator at the typical corner, both ranges; prints f_fast_mhz and f_slow_khz
     make test    # the tests of the measurement, model, logic-bench and flow code
 
-In a fresh clone of commit 290c43d with an empty HOME, `make test` passed
-its 83 tests in 0.7 s, and `make osc` then took 6 minutes 29 seconds (389 s
-of CPU), with the drawing and extraction of both cells, and printed 1.2630
-MHz and 149.99 kHz. The auto-zeroed comparator doubles the time points of the
-whole oscillator (simulation cost page). `make logic`, `make flow` and `make plots
+In a fresh clone of commit 40c3764 with an empty HOME, `make test` passed
+its 90 tests in 0.7 s, and `make osc` then took 6 minutes 49 seconds (410 s
+of CPU), with the drawing and extraction of both cells, and printed 1.3027
+MHz and 152.54 kHz. `make logic`, `make flow` and `make plots
 RUN=build/signoff/lectro/spec` run the logic's benches, its flow, and the
 datasheet's plots from a sign-off run.
 
