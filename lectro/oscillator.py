@@ -12,7 +12,6 @@ RESET_CODE = 17
 CODES = range(32)
 RESET_START = 20e-9
 RESET_END = 100e-9
-WRITE_AT = 150e-9
 ENABLE_AT = 300e-9
 # The slow corner runs up to about 25% below target before trim.
 MARGIN = 1.3

@@ -9,7 +9,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import stepper as stepping
-from .measure import WaveformError, read_table, rising_edges
+from .measure import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "lectro.spice"
@@ -75,10 +75,6 @@ class Stimulus:
         elif levels[-1][1] != high:
             levels.append((time, high))
 
-    def code(self, time, value):
-        for bit in range(5):
-            self.set(f"trim{bit}", time, value >> bit & 1)
-
     def cards(self, pins):
         lines = []
         for pin in pins:
@@ -127,16 +123,6 @@ def cpu_lines():
     """Comment lines for the bench's log: the CPU time of each run and their sum."""
     lines = [f"* cpu {name}: {seconds:.1f} s" for name, seconds in sorted(cpu_seconds.items())]
     return lines + [f"* cpu total: {sum(cpu_seconds.values()):.1f} s in {len(cpu_seconds)} runs"]
-
-
-def transient(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9):
-    """Run the whole oscillator, and return the rising edges of clk at half the supply."""
-    vdd = setting.vdd if vdd is None else vdd
-    table = waveforms(setting, name, stimulus, stop, temp, vdd, longest_step)
-    try:
-        return rising_edges(table["time"], table["v(clk)"], vdd / 2)
-    except WaveformError as error:
-        raise SimulationError(f"{name}: {error}") from None
 
 
 def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=20e-9, probes=(), steps=None):
