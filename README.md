@@ -173,11 +173,11 @@ before its input reaches vref. That level is trimmed out with the period, but
 it moves by up to 0.69 mV over supply and temperature, and the output stage's
 mismatch now reaches comparator B's offset. The early decision falls as the
 supply rises, which is the direction that offsets the ramp's own effect on
-the delay, and the trimmed fast range's supply spread fell from 0.70% to
-0.55% at the slow corner. The trim rows miss because the comparator's share
+the delay, and the trimmed fast range's supply spread fell from 0.70% (CI
+run of 8883a0a) to 0.55% at the slow corner. The trim rows miss because the comparator's share
 of the fast period fell, which moves the fast corner past the top of both
-trims. The range bench at the fast corner ran as one ngspice run of about
-23 minutes, over the 15 minutes that a single run may take.
+trims. In the CI run the range bench at the fast corner ran as one ngspice
+run of about 23 minutes, over the 15 minutes that a single run may take.
 
 The CPU time of each bench, and the budget of 60 minutes on 8 cores, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that
@@ -234,7 +234,8 @@ side by side on top, with the plate switches under the coupling capacitor.
 The switch gates rise on trunks right of the signal path, because a trunk
 over its devices kicked g1 and m by several millivolts at the compare edge.
 After a trial placement, nets with no trunk share tracks where their spans
-leave room. In the extraction the wiring adds 12.6 fF to d1, 8.4 fF to d3 and
+leave room. In the extraction (`signoff sim` of the comparator bench on commit
+ba310a3) the wiring adds 12.6 fF to d1, 8.4 fF to d3 and
 14.2 fF to o2, and about 10 fF of m's 20.6 fF is the MIM's own fringe to its
 bottom plate. The oscillator's configuration simulates this extraction.
 
