@@ -37,7 +37,7 @@ ROWS = [
     ("supply_current", "Supply current, fast range, running", "at most 40 uA at tt", "extracted", 1, " uA"),
     ("startup_bias", "Start-up, bias within 10%", "at most 10 us", "extracted", 2, " us"),
     ("startup_edge", "Start-up, first full-swing edge, later range", "at most 10 us", "extracted", 2, " us"),
-    ("jitter", "Cycle jitter, fast range, estimate from .noise", "at most 0.05% (stretch)", "extracted", 3, "%"),
+    ("jitter", "Cycle jitter, fast range, network's noise only (a lower bound, stretch row not met)", "at most 0.05% (stretch)", "extracted", 3, "%"),
     ("model_agreement", "Model against transistors, largest error", "at most 0.5%", "model", 2, "%"),
     ("drift_fast_model", "Fast-range drift, model fine sweep", "at most 0.5% (stretch)", "model", 2, "%"),
     ("model_drift_slow", "Slow-range drift, model fine sweep", "at most 1.0% (project)", "model", 2, "%"),

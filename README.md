@@ -159,7 +159,7 @@ C).
 | comparator offset change over supply and temperature (project) | at most 0.15 mV | **0.69 mV** (slow) | no |
 | vref at the freeze, spread over the drift grid (project) | at most 0.15 mV | **0.30 mV** (slow) | no |
 | supply current, fast range (extracted) | at most 40 uA at tt, design budget 36 uA | 35.39 uA | yes |
-| shortest clk pulse, 50 ns en drop (project) | at least 20 ns | **17.46 ns** (slow) | no |
+| shortest clk pulse, 50 ns en drop (project) | at least 20 ns | **17.46 ns** (slow), also missed at tt when en drops late in a clk high half | no |
 | start-up, first full-swing edge (extracted) | at most 10 us | 6.81 us (slow) | yes |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
 | routed logic: setup and hold slack, routing violations | at least 0, 0 | 14.97 ns, 0.30 ns, 0 | yes |

@@ -123,7 +123,7 @@ block benches of the same corner.
 | Supply current, fast range, running | at most 40 uA at tt | extracted | 35.4 uA |  |  |
 | Start-up, bias within 10% | at most 10 us | extracted | 0.29 us | 0.37 us | 0.25 us |
 | Start-up, first full-swing edge, later range | at most 10 us | extracted | 4.34 us | 6.81 us | 3.04 us |
-| Cycle jitter, fast range, estimate from .noise | at most 0.05% (stretch) | extracted | 0.056% | 0.071% | 0.045% |
+| Cycle jitter, fast range, network's noise only (a lower bound, stretch row not met) | at most 0.05% (stretch) | extracted | 0.056% | 0.071% | 0.045% |
 | Model against transistors, largest error | at most 0.5% | model | 1.73% | 2.13% | 1.78% |
 | Fast-range drift, model fine sweep | at most 0.5% (stretch) | model | 1.69% | 1.16% | 2.15% |
 | Slow-range drift, model fine sweep | at most 1.0% (project) | model | 0.58% | 0.83% | 0.61% |
@@ -155,14 +155,20 @@ whole oscillator with the logic in d_cosim, except the offsets, which come
 from the comparators, threshold, bias and latch with 30 fixed-seed mismatch
 samples.
 
-Cycle jitter is an estimate. ngspice has no periodic noise analysis, and its
-devices are silent in a transient, so the jitter bench holds the fast range
-at the crossing of side A with the capacitor top set so that comparator A's
-output sits on the steep part of its transfer, integrates the noise at its
-output from 1 kHz to 1 GHz with `.noise`, refers it to the sense node by the
-comparator's gain, and divides by the slope at the crossing. That keeps the
-noise of the timing network, switches and threshold, and the comparator's
-own, inside the comparator's bandwidth.
+Cycle jitter is an estimate of the timing network's share alone. ngspice has
+no periodic noise analysis, and its devices are silent in a transient, so the
+jitter bench holds the fast range at the crossing of side A, with the latch
+replaced by sources and the capacitor top set so that the sense node sits at
+vref. It integrates the sense node's own noise, from the network, switches
+and threshold, with `.noise` from 1 kHz to 50 MHz (a bandwidth typed in, near
+that of the comparator's first stage on its schematic), divides it by the
+slope at the crossing, and counts two independent crossings a period. The
+estimate leaves out the comparators' own noise and the noise that each
+comparator stores on its 200 fF coupling capacitor when its feedback switch
+opens. That stored noise is a new random offset at every decision, at least
+kT/C of 200 fF (0.14 mV rms at 27 C), which is of the same order as the
+network's noise. The cycle jitter is therefore higher than the figures in the
+table, and the stretch row is not met at any corner.
 
 The model's frequency is 0.3 to 0.4% above the transistors' in the slow range
 at every corner. In the fast range it is within 0.6% at the slow corner, and

@@ -10,6 +10,15 @@ later, so comparator A decided almost at once after the restart instead of a
 half period later. The commit before the output stage changed, 4c52e96, gave
 25.3 ns at its worst.
 
+The bench drops en at two fixed times, and at tt and fast both land where
+the restart does not misfire, so its 51.9 and 52.0 ns hold for those times
+alone. At tt a 50 ns drop late in a clk high half gives the same early
+decision of comparator A after the restart, and a clk high pulse under 20 ns
+once en returns, after which the oscillator runs on normally. A drop early in
+the high half does not. This was seen in whole-oscillator runs at tt with the
+drop moved, which are not kept in the project, and the pulse bench was not
+changed.
+
 ## Cause
 
 Read from that waveform and the change, not yet from the comparator's
