@@ -167,8 +167,10 @@ estimate leaves out the comparators' own noise and the noise that each
 comparator stores on its 200 fF coupling capacitor when its feedback switch
 opens. That stored noise is a new random offset at every decision, at least
 kT/C of 200 fF (0.14 mV rms at 27 C), which is of the same order as the
-network's noise. The cycle jitter is therefore higher than the figures in the
-table, and the stretch row is not met at any corner.
+network's noise. In the CI run of commit e35ae05 the bench gives 112 to 139
+uV at the sense node, and adding 0.14 mV rms at each crossing takes the fast
+corner's 0.045% to about 0.065%. The cycle jitter is therefore higher than
+the figures in the table, and the stretch row is not met at any corner.
 
 The model's frequency is 0.3 to 0.4% above the transistors' in the slow range
 at every corner. In the fast range it is within 0.6% at the slow corner, and
