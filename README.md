@@ -125,21 +125,24 @@ logic`) runs both and prints `failures` and `unknown_outputs`.
 The comparators are auto-zeroed (design review, section "Review of the
 comparator path", and `doc/architecture.rst`), drawn in a compact cell, and
 their output stage runs at 5 uA while armed. The network and trim units are
-not yet refitted to them. The table below comes from one run of `.ci/run` in a
-fresh clone of commit 167784b with an empty HOME, which took 5745 s (96
+not yet refitted to them. The table below comes from one run of `.ci/run` in
+a fresh clone of commit 167784b with an empty HOME, which took 5745 s (96
 minutes, over the 60-minute budget). Both drawn cells' configurations ended
 SIGNOFF PASS. The oscillator's ended SIGNOFF FAIL on two items that are not
-figures of the circuit. The row of comparator B's offset as used was judged at
-tt only, where it passes, so its pending entry for the fast corner failed as
-stale; the row now names all three corners, as its offset bench runs. The
+figures of the circuit. The row of comparator B's offset as used was judged
+at tt only, where it passes, so its pending entry for the fast corner failed
+as stale; the row now names all three corners, as its offset bench runs. The
 planted divider fault made the model bench stop instead of failing its row,
 because the bench's offset ramp was centred on the nominal divider ratio; the
 ramp now follows the divider's own level. Both changes came after the CI run,
 and the model bench was rerun at tt with and without the fault (`signoff sim`
 on the commit that made both changes: the fault now gives 2.17 MHz, and
-without it every row at tt kept its status). Corners are tt (1.8 V, 27 C),
-slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and
-C).
+without it every row at tt kept its status). A later run of `.ci/run`, of
+commit e35ae05, which changed documents only, ended SIGNOFF OPEN for the
+oscillator, with every failure on the pending list, and SIGNOFF PASS for both
+cells, but took 7388 s, over the two-hour limit of a CI run (simulation cost
+page). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C)
+and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | worst corner | met |
 |---|---|---|---|
@@ -279,10 +282,10 @@ Two commands do all the set-up on a fresh machine:
     make osc     # the whole oscillator at the typical corner, both ranges; prints f_fast_mhz and f_slow_khz
     make test    # the tests of the measurement, model, logic-bench and flow code
 
-In a fresh clone of commit 40c3764 with an empty HOME, `make test` passed
-its 90 tests in 0.7 s, and `make osc` then took 6 minutes 49 seconds (410 s
-of CPU), with the drawing and extraction of both cells, and printed 1.3027
-MHz and 152.54 kHz. `make logic`, `make flow` and `make plots
+In a fresh clone of commit 40f68c9 with an empty HOME, `make test` passed
+its 90 tests in 0.9 s, and the two commands together took 8 minutes 21
+seconds (504 s of CPU), with the drawing and extraction of both cells.
+`make osc` printed 1.3027 MHz and 152.54 kHz. `make logic`, `make flow` and `make plots
 RUN=build/signoff/lectro/spec` run the logic's benches, its flow, and the
 datasheet's plots from a sign-off run.
 

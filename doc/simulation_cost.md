@@ -37,6 +37,19 @@ side, took 7 to 35% less):
 The range bench at the fast corner, one 60 us transient, took about
 23 minutes, over the 15 minutes that one ngspice run may take.
 
+The CI run of commit e35ae05, in a fresh clone with an empty HOME, changed
+no circuit, bench or setting and took 7388 s (123 minutes), over the
+two-hour limit of a CI run. Every command bench took 33 to 45% more CPU than
+in the run of 167784b, so that machine ran each ngspice run slower, and the
+range bench at the fast corner again took about 22 minutes on its own at the
+end. Its `* cpu total` lines:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| trim | 5682 s | 5729 s | 5511 s |
+| drift | 4165 s | 4371 s | 3930 s |
+| model | 2302 s | 2261 s | 2213 s |
+
 Levers already tried and their results are in the sections below and on the
 simulation settings page. reltol 3e-4 under-resolves the trim steps, bypass
 moved one drift condition by 0.0212%, and KLU moved the clock swing. Those
