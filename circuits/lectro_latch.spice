@@ -4,9 +4,9 @@
 * run enable
 * en_core follows en, but it cannot fall after a clk rising edge until
 * clk_delayed has followed it, and it cannot rise after a clk falling edge
-* until clk_delayed has followed that. So en itself never makes a clk pulse shorter
-* than clk_delayed takes to follow, which is the hold time when the delay node
-* starts from rest. keep is the latch term.
+* until clk_delayed has followed that. So en itself never makes a clk pulse
+* shorter than clk_delayed takes to follow, which is the hold time when the
+* delay node starts from rest. keep is the latch term.
 * AOI22: en_core_n = !(clk & clk_delayed_n | en & keep)
 xm1 en_core_n clk aoi_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 um: two in series hold the rise near the pull-down
