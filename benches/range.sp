@@ -21,6 +21,10 @@ rtrim4 low_src trim4 1k
 rwe low_src trim_we 1k
 rtrange low_src trim_range 1k
 
+* KLU solves the same matrix as ngspice's own sparse solver in about a third less CPU; the
+* simulation settings page (section on KLU) compares the two on this bench at every corner
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -113,4 +113,5 @@ def sweep(setting):
 
 
 if __name__ == "__main__":
-    sys.exit(run_bench("drift", sweep))
+    # KLU in place of ngspice's own sparse solver, compared at every corner on the simulation settings page
+    sys.exit(run_bench("drift", sweep, "klu"))

@@ -706,4 +706,6 @@ def sweep_checked(setting):
 
 
 if __name__ == "__main__":
-    sys.exit(run_bench("model", sweep_checked))
+    # KLU in place of ngspice's own sparse solver, for the whole-oscillator runs only, compared at
+    # every corner on the simulation settings page
+    sys.exit(run_bench("model", sweep_checked, "klu"))

@@ -161,6 +161,8 @@ def waveforms(setting, name, stimulus, stop, temp=None, vdd=None, longest_step=2
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
+        # only what is read back is kept in memory, not each of the netlist's nodes at every time point
+        f"save v(clk) i(vsupply) {' '.join(probes)}".rstrip(),
         *until,
         f"tran 1n {stop:.6g} 0 {longest_step:.4g}",
         f"wrdata {waveform.name} v(clk) i(vsupply) {' '.join(probes)}".rstrip(),

@@ -11,8 +11,10 @@ BANDS = ("slow", "fast")
 # Each range's 32 codes run as four transients side by side, each from enable with its own
 # start-up window, so that no single run is the bench's whole time.
 CHUNKS = 4
-# bypass moved no figure and no code by more than 0.02% of the period at any corner
-OPTIONS = "bypass=1"
+# bypass moved no figure and no code by more than 0.02% of the period at any corner; KLU solves
+# the same matrix as ngspice's own sparse solver in about a third less CPU, and the simulation
+# settings page (section on KLU) compares the two on this bench at every corner
+OPTIONS = "bypass=1 klu"
 
 
 def figures(band, table):

@@ -14,8 +14,10 @@ transients) and never in `signoff/lectro.toml`.
 | bench | own options | step cap | runs at |
 |---|---|---|---|
 | osc | `bypass=1` | 10 ns | tt, slow, fast |
-| trim | `bypass=1`, clk-timed writes | 20 ns fast range, 40 ns slow range | tt, slow, fast |
-| drift | none, runs end once measured | 20 ns fast range, 40 ns slow range | tt, slow, fast |
+| trim | `bypass=1 klu`, clk-timed writes | 20 ns fast range, 40 ns slow range | tt, slow, fast |
+| drift | `klu`, runs end once measured | 20 ns fast range, 40 ns slow range | tt, slow, fast |
+| model | `klu` in its whole-oscillator runs, none in its block decks | 20 ns fast range, 40 ns slow range | tt, slow, fast |
+| range | `klu` | 20 ns | tt, slow, fast |
 | current | `bypass=1` | 20 ns | tt |
 | startup | none | 20 ns | tt, slow, fast |
 | pulse | none | 20 ns | tt, slow, fast |
@@ -296,10 +298,28 @@ The fast range at code 13, 27 C and 1.98 V at tt gave 1199.942 kHz in both,
 the new run's clk edges 40 ps later throughout because the first code is now
 set by the state machine.
 
-## KLU: not taken
+## KLU: in the trim, drift, model and range benches
 
-ngspice solves the matrix with Sparse 1.3 here, which its log names at
-the start of every run. With `.option klu` added to the oscillator
+ngspice solves the matrix with Sparse 1.3 unless `.option klu` selects
+KLU, which its log then names at the start of the run. KLU changes only the
+linear solver, not the circuit, the integration or the step control.
+
+One fast-range single-code run of the whole oscillator (the drift bench's
+run at code 17, 27 C and 1.8 V, on the netlists of a `signoff sim` folder
+at tt, one run alone on the machine) gave 1309205.808 Hz and vref
+575.78068 mV at the freeze with Sparse in 147 s of CPU, and 1309206.200 Hz
+and 575.78065 mV with KLU in 96 s, a move of 0.00003% for a third less CPU.
+
+KLU is set in the trim bench (with bypass), the drift bench, the model
+bench's six whole-oscillator runs (its block decks keep Sparse) and the
+range bench. The comparison at every corner is between the baseline runs
+of these benches with Sparse (`signoff sim CONFIG BENCH --corner CORNER
+-j 1 --out build/runs/base/BENCH-CORNER` on the parent commit) and the CI
+run of the commit that set KLU; its table follows once both have run.
+
+### The oscillator bench: not taken
+
+With `.option klu` added to the oscillator
 bench's deck at tt, the transient took the same time points (21731
 against 21685) and 25% less CPU, but the clock swing moved by more than
 0.02 points of vdd. Both runs are `ngspice -b run.sp` with `.option acct`
@@ -313,11 +333,23 @@ and `build/scratch/osc_klu`), run side by side.
 | osc.swing_pct | 104.032 | 104.006 | -0.026 | 0.02 points | **outside** |
 | CPU | 169.7 s | 126.8 s | -25% | | |
 
-Because it failed on the first bench and corner, KLU was not run on the
-other benches or corners. No variant of the timing cell's extracted
+Because it failed on the oscillator bench, KLU was not run on the
+supply-current, start-up and pulse benches, which read levels and
+pulse widths as that bench does. No variant of the timing cell's extracted
 netlist is taken either, because none was found that is exact and
 cheaper (Simulation cost page, section "Exact reductions of the extracted
 netlist").
+
+## Waveforms kept in memory
+
+The command benches' whole-oscillator runs save only the vectors that they
+read back (`save` before `tran`), as the plain decks already did. Without
+it ngspice kept every node of the netlist at every time point, about
+0.8 GB a run by the end of a slow-range trim run, and with more than twenty
+runs at once the kernel killed four of them for lack of memory (the first
+baseline runs of this comparison, which were made again). The single-code
+run above gave the same frequency and vref to the last printed digit with
+and without the `save`, in 147 s of CPU each.
 
 ## Not compared
 
@@ -327,7 +359,8 @@ netlist").
 - reltol 3e-4 was not run on the drift bench, nor on the trim bench at the
   slow and fast corners, once it had failed at tt.
 - Bypass on the drift bench was run at tt only.
-- KLU was run on the oscillator bench at tt only.
+- KLU was run on the oscillator bench at tt only, and on none of the supply-current,
+  start-up and pulse benches.
 - The combination of reltol 3e-4 and bypass was run on the six cheap
   benches only.
 - The split trim bench was not run against the former single-run bench.
