@@ -1,11 +1,21 @@
-"""Post-processing of the range-change bench: the shortest clk pulse around each change of range
-while running, and how many periods pass before the period settles in the new range."""
+"""Range-change bench: the deck benches/range.sp, run as a command bench, then the shortest clk pulse
+around each change of range while running, and how many periods pass before the period settles in
+the new range.
 
-import os
+The deck is one transient of 60 us. Run as a plain deck it would fall under signoff's 30-minute
+time-out of a deck, which its run at the fast corner nears when the machine is loaded, so it runs
+here under the bench's own time-out (`minutes` in signoff/lectro.toml), with the same header,
+netlist and logic as the other whole-oscillator runs.
+"""
+
+import re
+import subprocess
 import sys
-from pathlib import Path
 
 from .measure import WaveformError, crossings, periods, read_table, rising_edges, shortest_pulse
+from .simulate import ROOT, SimulationError, Setting, log_problems, top_level
+
+DECK = ROOT / "benches" / "range.sp"
 
 # windows of the deck: rng follows the range pin at the second clk rising edge after it
 TO_SLOW = (5.0e-6, 40.0e-6)
@@ -50,12 +60,35 @@ def figures(table, vdd):
     return found
 
 
+def deck(setting):
+    """The range deck with its include of the top level replaced by this corner's header, the cells'
+    netlist and the top level with the logic's wrapper."""
+    lines = DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if not re.match(r"(?i)\.include\s+\S*circuits/lectro\.spice\s*$", line.strip())]
+    if len(body) != len(lines) - 2:
+        raise SimulationError(f"{DECK} does not include circuits/lectro.spice once")
+    return "\n".join([f"* {lines[0].lstrip('* ')}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
+                      top_level(setting.folder, "range"), *body]) + "\n"
+
+
+def simulate(setting):
+    """Run the deck in the bench's folder; its waveform, range.txt, is left there."""
+    (setting.folder / "range.txt").unlink(missing_ok=True)
+    (setting.folder / "range.sp").write_text(deck(setting))
+    log = setting.folder / "range.log"
+    with log.open("w") as output:
+        run = subprocess.run(["ngspice", "-b", "range.sp"], cwd=setting.folder, stdout=output, stderr=subprocess.STDOUT)
+    problems = log_problems(log.read_text())
+    if run.returncode or problems:
+        raise SimulationError(f"ngspice failed in range: {(problems or ['exit code %d' % run.returncode])[0]}; see range.log")
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        found = figures(read_table((folder / "range.txt").read_text()), vdd)
-    except (KeyError, OSError, WaveformError) as error:
+        setting = Setting()
+        simulate(setting)
+        found = figures(read_table((setting.folder / "range.txt").read_text()), setting.vdd)
+    except (OSError, SimulationError, WaveformError) as error:
         print(f"range bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -141,7 +141,17 @@ without it every row at tt kept its status). A later run of `.ci/run`, of
 commit e35ae05, which changed documents only, ended SIGNOFF OPEN for the
 oscillator, with every failure on the pending list, and SIGNOFF PASS for both
 cells, but took 7388 s, over the two-hour limit of a CI run (simulation cost
-page). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C)
+page). The whole-oscillator runs of the trim, drift and model benches and the
+range bench now use ngspice's KLU solver (simulation settings page, section on
+KLU). The CI run of commit 6a8399d, in a fresh clone with an
+empty HOME, shared the machine with the baseline runs of that comparison and
+took 9000 s. Its command benches took 16 to 27% less CPU than in the run of
+e35ae05, and every failure of the oscillator's rows but two was on the pending
+list; the four faults were caught and both cells ended SIGNOFF PASS. The two
+others were the range rows: the range bench at the fast corner, then a plain
+deck, passed the 30 minutes that signoff gives a plain deck, so the run ended
+SIGNOFF FAIL. The range deck now runs as a command bench under its own
+time-out, which no whole CI run has tried yet (simulation cost page). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C)
 and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | worst corner | met |
@@ -179,8 +189,11 @@ supply rises, which is the direction that offsets the ramp's own effect on
 the delay, and the trimmed fast range's supply spread fell from 0.70% (CI
 run of 8883a0a) to 0.55% at the slow corner. The trim rows miss because the comparator's share
 of the fast period fell, which moves the fast corner past the top of both
-trims. In the CI run the range bench at the fast corner ran as one ngspice
-run of about 23 minutes, over the 15 minutes that a single run may take.
+trims. In the CI run of e35ae05 the range bench at the fast corner ran as one
+ngspice run of about 22 minutes, over the 15 minutes that a single run may
+take. With KLU, in the CI run of 6a8399d on the shared machine, it had used
+22.6 minutes of CPU after 27 minutes and was stopped at 30, so its time on a
+machine of its own is not measured.
 
 The CPU time of each bench, and the budget of 60 minutes on 8 cores, are in
 `doc/simulation_cost.md`. The simulation settings, and the comparison that

@@ -401,3 +401,47 @@ a whole CI run:
 With the misfire gone the drift runs at -20 C cost what the others do. The
 run time of the next CI run is what tells whether the 120-minute limit of a
 CI run is safe; the 60-minute budget is not met.
+
+## KLU and the CI run of commit 6a8399d
+
+The CI run of commit e35ae05 took 7388 s here, and the CI run of commit
+6829de3, which changed a comment only, did not finish within its 7200 s.
+This machine's throughput falls as runs are added: eight copies of one
+fast-range single-code run at once took 200 to 230 s of CPU each, against
+147 s for the same run alone (scratch runs on the netlists of a
+`signoff sim` folder at tt). Commit 6a8399d gives the whole-oscillator runs
+of the trim, drift and model benches, and the range bench, the KLU solver,
+which took 96 s on that run alone (simulation settings page, section on
+KLU).
+
+The CI run of commit 6a8399d, in a fresh clone with an empty HOME, is not a
+clean measure of the budget: the baseline runs of the KLU comparison shared
+the machine with it throughout. They were started at nice 19, but the runs
+that their benches started from worker threads ran at nice 0, so the CI run
+held 11 to 13 ngspice runs and the baselines another 6 to 17 for most of
+its time. CPU of the command benches from their `* cpu total` lines:
+
+| bench | tt | slow | fast | against the run of e35ae05 |
+|---|---|---|---|---|
+| trim | 4153 s | 4237 s | 4035 s | 26 to 27% less |
+| drift | 3244 s | 3296 s | 3002 s | 22 to 25% less |
+| model | 1860 s | 1877 s | 1868 s | 16 to 19% less |
+
+The whole `.ci/run` took 9000 s, 6558 s of it for the oscillator's rows and
+2407 s for its four faults (6846 s and 518 s in the run of e35ae05); the
+faults ran while the baselines held most of the machine. The range bench
+started about 80 minutes in, beside the model benches and the baselines,
+and at the fast corner its one ngspice run had used 22.6 minutes of CPU
+when signoff stopped it at the 30 minutes that it gives a plain deck, so
+both range rows were not measured and the oscillator's configuration ended
+SIGNOFF FAIL. Its runs at tt and slow gave the same waveforms as the same
+deck run on its own.
+
+The range deck now runs as a command bench (`python3 -m lectro.range_change`)
+with the same header, netlist and logic as the other whole-oscillator runs
+and a time-out of 60 minutes. Its one transient a corner is unchanged, so
+it is still one ngspice run of about 22 minutes at the fast corner without
+KLU, over the 15 minutes that one run may take; splitting its two changes
+of range into two transients side by side is the lever left for that. This
+run says nothing about the 60-minute budget, and whether a CI run on a
+machine of its own now ends within it is not yet measured.

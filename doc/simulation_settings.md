@@ -312,10 +312,81 @@ and 575.78065 mV with KLU in 96 s, a move of 0.00003% for a third less CPU.
 
 KLU is set in the trim bench (with bypass), the drift bench, the model
 bench's six whole-oscillator runs (its block decks keep Sparse) and the
-range bench. The comparison at every corner is between the baseline runs
-of these benches with Sparse (`signoff sim CONFIG BENCH --corner CORNER
--j 1 --out build/runs/base/BENCH-CORNER` on the parent commit) and the CI
-run of the commit that set KLU; its table follows once both have run.
+range bench. Each bench is compared at every corner between a baseline
+with Sparse and a run with KLU. The baselines are `signoff sim CONFIG BENCH
+--corner CORNER -j 1 --out build/runs/base/BENCH-CORNER` on commit 6829de3,
+their later runs with the save list of the next section, which changed no
+printed digit where it was tried; the KLU runs are the benches of the CI
+run of commit 6a8399d. Besides the printed figures, every
+whole-oscillator run's frequency is set against its baseline (the
+per-code and per-condition lines of the command logs). The figures are
+judged as in the section on how a move is judged; the model's yields are
+counts of samples and must be equal.
+
+### The model bench: taken
+
+| bench | corner | figure | Sparse | KLU | move | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| model | tt | model.agree_pct | 1.7315 % | 1.7322 | +0.0007 | 0.02 points | within |
+| model | tt | model.f_fast_mhz | 1.2891 MHz | 1.2891 | +0 | 0.02% of value | within |
+| model | tt | model.f_slow_khz | 152.873 kHz | 152.873 | +0 | 0.02% of value | within |
+| model | tt | model.trim_fast_pct | 0.2342 % | 0.2342 | +0 | 0.02 points | within |
+| model | tt | model.drift_fast_pct | 1.6862 % | 1.6862 | +0 | 0.02 points | within |
+| model | tt | model.trim_slow_pct | 0.4181 % | 0.4181 | +0 | 0.02 points | within |
+| model | tt | model.drift_slow_pct | 0.585 % | 0.585 | +0 | 0.02 points | within |
+| model | tt | model.yield_fast_pct | 100 % | 100 | +0 | equal | within |
+| model | tt | model.yield_slow_pct | 100 % | 100 | +0 | equal | within |
+| model | slow | model.agree_pct | 2.1296 % | 2.1295 | -0.0001 | 0.02 points | within |
+| model | slow | model.f_fast_mhz | 1.09297 MHz | 1.09297 | +0 | 0.02% of value | within |
+| model | slow | model.f_slow_khz | 129.469 kHz | 129.469 | +0 | 0.02% of value | within |
+| model | slow | model.trim_fast_pct | 0.2855 % | 0.2855 | +0 | 0.02 points | within |
+| model | slow | model.drift_fast_pct | 1.1742 % | 1.1742 | +0 | 0.02 points | within |
+| model | slow | model.trim_slow_pct | 0.0496 % | 0.0496 | +0 | 0.02 points | within |
+| model | slow | model.drift_slow_pct | 0.8364 % | 0.8364 | +0 | 0.02 points | within |
+| model | slow | model.yield_fast_pct | 100 % | 100 | +0 | equal | within |
+| model | slow | model.yield_slow_pct | 100 % | 100 | +0 | equal | within |
+| model | fast | model.agree_pct | 1.7864 % | 1.7874 | +0.001 | 0.02 points | within |
+| model | fast | model.f_fast_mhz | 1.70376 MHz | 1.70376 | +0 | 0.02% of value | within |
+| model | fast | model.f_slow_khz | 198.351 kHz | 198.351 | +0 | 0.02% of value | within |
+| model | fast | model.trim_fast_pct | 11.3059 % | 11.3059 | +0 | 0.02 points | within |
+| model | fast | model.drift_fast_pct | 2.1611 % | 2.1611 | +0 | 0.02 points | within |
+| model | fast | model.trim_slow_pct | 2.8342 % | 2.8342 | +0 | 0.02 points | within |
+| model | fast | model.drift_slow_pct | 0.6176 % | 0.6176 | +0 | 0.02 points | within |
+| model | fast | model.yield_fast_pct | 0 % | 0 | +0 | equal | within |
+| model | fast | model.yield_slow_pct | 3 % | 3 | +0 | equal | within |
+
+| bench | corner | runs compared | worst run | runs over 0.02% |
+|---|---|---|---|---|
+| model | tt | 6 of 6 | osc fast -20 C, -0.0026% | none |
+| model | slow | 6 of 6 | osc fast -20 C, -0.0016% | none |
+| model | fast | 6 of 6 | osc fast 85 C, +0.0010% | none |
+
+The model's predictions read only its block decks, which keep Sparse, so
+every figure but the agreement is unchanged to the last digit; the
+agreement moves with the six whole-oscillator runs, by at most 0.003%.
+
+### The trim, drift and range benches: comparison not complete
+
+The baselines of the trim and drift benches at all three corners, and of
+the range bench at tt and fast, had not finished when this page was
+written (they were started while the CI run held the machine, lost runs to
+the out-of-memory killer and to signoff's time-outs, and were finished
+from their folders by a scratch driver that reuses each run that had
+written its waveform). Until their table stands here, KLU is not shown to
+pass on these benches. What is known so far:
+
+- Range bench at the slow corner, the deck run by `ngspice -b` in its
+  `signoff sim` folder with Sparse and with KLU: shortest pulse 457.350
+  and 457.349 ns (-0.001 ns, allowed 0.17 ns), settling 0 and 0 periods:
+  within. The CI run's range waveforms at tt and slow equal those of the
+  KLU deck run on its own.
+- The rows of the trim and drift benches that fail today, whose worst
+  corner and spread the CI runs print: against the run of e35ae05 (Sparse,
+  same circuits), trim_reach_fast 12.1845 to 12.187 (+0.0025 points),
+  trim_reach_slow 2.4645 to 2.4635 (-0.0010), trim_span_fast_down 19.7458
+  to 19.7476 (+0.0018), trim_span_fast_up 19.9463 to 19.9443 (-0.0020),
+  trim_step_fast 1.5058 to 1.5045 (-0.0013), trim_step_slow at tt 1.5049
+  to 1.5077 (+0.0028), drift_fast 2.3217 to 2.3221 (+0.0004): within.
 
 ### The oscillator bench: not taken
 
@@ -343,13 +414,15 @@ netlist").
 ## Waveforms kept in memory
 
 The command benches' whole-oscillator runs save only the vectors that they
-read back (`save` before `tran`), as the plain decks already did. Without
-it ngspice kept every node of the netlist at every time point, about
-0.8 GB a run by the end of a slow-range trim run, and with more than twenty
-runs at once the kernel killed four of them for lack of memory (the first
-baseline runs of this comparison, which were made again). The single-code
-run above gave the same frequency and vref to the last printed digit with
-and without the `save`, in 147 s of CPU each.
+read back (`save` before `tran`), as the plain decks already did. A run of
+the whole oscillator holds about 0.63 GB with the save list (the kit's
+models and the netlist), and without it up to 0.83 GB by the end of a
+slow-range trim run, because ngspice then kept every node at every time
+point. The single-code run above gave the same frequency and vref to the
+last printed digit with and without the save list, in 147 s of CPU each.
+With more than twenty runs at once the machine's 24 GB does not hold them
+all: the first baseline runs of this comparison lost four runs to the
+kernel's out-of-memory killer and were made again.
 
 ## Not compared
 
