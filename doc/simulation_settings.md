@@ -365,28 +365,64 @@ The model's predictions read only its block decks, which keep Sparse, so
 every figure but the agreement is unchanged to the last digit; the
 agreement moves with the six whole-oscillator runs, by at most 0.003%.
 
-### The trim, drift and range benches: comparison not complete
+### The trim bench: comparison not complete
 
-The baselines of the trim and drift benches at all three corners, and of
-the range bench at tt and fast, had not finished when this page was
-written (they were started while the CI run held the machine, lost runs to
-the out-of-memory killer and to signoff's time-outs, and were finished
-from their folders by a scratch driver that reuses each run that had
-written its waveform). Until their table stands here, KLU is not shown to
-pass on these benches. What is known so far:
+The trim bench's baselines at tt, slow and fast had not finished when this
+page was written, so KLU is not yet shown to pass on this bench. The rows of
+the trim bench that fail today, whose worst corner and spread the CI runs
+print, moved against the run of e35ae05 (Sparse, same circuits) as follows,
+all within 0.02 points: trim_reach_fast 12.1845 to 12.187% (+0.0025),
+trim_reach_slow 2.4645 to 2.4635% (-0.0010), trim_span_fast_down 19.7458 to
+19.7476% (+0.0018), trim_span_fast_up 19.9463 to 19.9443% (-0.0020),
+trim_step_fast 1.5058 to 1.5045% (-0.0013), and trim_step_slow at tt
+1.5049 to 1.5077% (+0.0028).
 
-- Range bench at the slow corner, the deck run by `ngspice -b` in its
-  `signoff sim` folder with Sparse and with KLU: shortest pulse 457.350
-  and 457.349 ns (-0.001 ns, allowed 0.17 ns), settling 0 and 0 periods:
-  within. The CI run's range waveforms at tt and slow equal those of the
-  KLU deck run on its own.
-- The rows of the trim and drift benches that fail today, whose worst
-  corner and spread the CI runs print: against the run of e35ae05 (Sparse,
-  same circuits), trim_reach_fast 12.1845 to 12.187 (+0.0025 points),
-  trim_reach_slow 2.4645 to 2.4635 (-0.0010), trim_span_fast_down 19.7458
-  to 19.7476 (+0.0018), trim_span_fast_up 19.9463 to 19.9443 (-0.0020),
-  trim_step_fast 1.5058 to 1.5045 (-0.0013), trim_step_slow at tt 1.5049
-  to 1.5077 (+0.0028), drift_fast 2.3217 to 2.3221 (+0.0004): within.
+### The drift bench: taken
+
+Figures, then every whole-oscillator run's frequency against its baseline:
+
+| bench | corner | figure | Sparse | KLU | move | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| drift | tt | drift.fast_pct | 1.8758 % | 1.8747 | -0.0011 | 0.02 points | within |
+| drift | tt | drift.fast_vref_spread_mv | 0.2061 mV | 0.2061 | +0 | 0.038 mV | within |
+| drift | tt | drift.slow_pct | 0.5963 % | 0.5965 | +0.0002 | 0.02 points | within |
+| drift | tt | drift.slow_vref_spread_mv | 0.024 mV | 0.024 | +0 | 0.038 mV | within |
+| drift | tt | drift.fast_supply_pct | 0.2632 % | 0.2626 | -0.0006 | 0.02 points | within |
+| drift | tt | drift.vref_spread_mv | 0.2061 mV | 0.2061 | +0 | 0.038 mV | within |
+| drift | slow | drift.fast_pct | 1.598 % | 1.5981 | +0.0001 | 0.02 points | within |
+| drift | slow | drift.fast_vref_spread_mv | 0.3029 mV | 0.3027 | -0.0002 | 0.038 mV | within |
+| drift | slow | drift.slow_pct | 0.8212 % | 0.8208 | -0.0004 | 0.02 points | within |
+| drift | slow | drift.slow_vref_spread_mv | 0.0187 mV | 0.0188 | +0.0001 | 0.038 mV | within |
+| drift | slow | drift.fast_supply_pct | 0.5519 % | 0.5521 | +0.0002 | 0.02 points | within |
+| drift | slow | drift.vref_spread_mv | 0.3029 mV | 0.3027 | -0.0002 | 0.038 mV | within |
+| drift | fast | drift.fast_pct | 2.3217 % | 2.3221 | +0.0004 | 0.02 points | within |
+| drift | fast | drift.fast_vref_spread_mv | 0.1583 mV | 0.1582 | -0.0001 | 0.038 mV | within |
+| drift | fast | drift.slow_pct | 0.675 % | 0.6751 | +0.0001 | 0.02 points | within |
+| drift | fast | drift.slow_vref_spread_mv | 0.0297 mV | 0.0297 | +0 | 0.038 mV | within |
+| drift | fast | drift.fast_supply_pct | 0.0026 % | 0.0029 | +0.0003 | 0.02 points | within |
+| drift | fast | drift.vref_spread_mv | 0.1583 mV | 0.1582 | -0.0001 | 0.038 mV | within |
+
+| bench | corner | runs compared | worst run | runs over 0.02% |
+|---|---|---|---|---|
+| drift | tt | 18 of 18 | fast: -20 C, 1.98 V, -0.0022% | none |
+| drift | slow | 18 of 18 | fast: 85 C, 1.8 V, +0.0013% | none |
+| drift | fast | 18 of 18 | fast: -20 C, 1.98 V, -0.0024% | none |
+
+The trim search chose the same codes with both solvers at every corner (fast and slow range: codes 11 and 16 at tt, 23 and 27 at slow, 0 and 0 at fast).
+
+### The range bench: comparison not complete
+
+The range deck was run by `ngspice -b` in its `signoff sim` folders with
+Sparse and with KLU. At the slow corner the shortest pulse was 457.350 and
+457.349 ns (-0.001 ns, allowed 0.17 ns) and the settling 0 and 0 periods:
+within. The runs at tt and fast had not finished when this page was
+written, so KLU is not yet shown to pass there. The CI run's range
+waveforms at tt and slow equal those of the KLU deck run on its own.
+
+The baselines were started while the CI run held the machine, lost runs to
+the out-of-memory killer and to signoff's time-outs, and were finished from
+their folders by a scratch driver that reuses each run that had written its
+waveform and whose log shows no problem.
 
 ### The oscillator bench: not taken
 
