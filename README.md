@@ -143,8 +143,10 @@ oscillator, with every failure on the pending list, and SIGNOFF PASS for both
 cells, but took 7388 s, over the two-hour limit of a CI run (simulation cost
 page). The whole-oscillator runs of the trim, drift and model benches and the
 range bench now use ngspice's KLU solver (simulation settings page, section on
-KLU, where its comparison against the former solver is complete for the model
-and drift benches and not yet for the trim and range benches). The CI run of commit 6a8399d, in a fresh clone with an
+KLU: against the former solver it moved no figure of the trim, drift and
+model benches by more than 0.0043 points or 0.0002 mV, and no single run's
+frequency by more than 0.006%, at any corner; on the range bench it was
+compared at the slow corner only). The CI run of commit 6a8399d, in a fresh clone with an
 empty HOME, shared the machine with the baseline runs of that comparison and
 took 9000 s. Its command benches took 16 to 27% less CPU than in the run of
 e35ae05, and every failure of the oscillator's rows but two was on the pending

@@ -365,17 +365,48 @@ The model's predictions read only its block decks, which keep Sparse, so
 every figure but the agreement is unchanged to the last digit; the
 agreement moves with the six whole-oscillator runs, by at most 0.003%.
 
-### The trim bench: comparison not complete
+### The trim bench: taken
 
-The trim bench's baselines at tt, slow and fast had not finished when this
-page was written, so KLU is not yet shown to pass on this bench. The rows of
-the trim bench that fail today, whose worst corner and spread the CI runs
-print, moved against the run of e35ae05 (Sparse, same circuits) as follows,
-all within 0.02 points: trim_reach_fast 12.1845 to 12.187% (+0.0025),
-trim_reach_slow 2.4645 to 2.4635% (-0.0010), trim_span_fast_down 19.7458 to
-19.7476% (+0.0018), trim_span_fast_up 19.9463 to 19.9443% (-0.0020),
-trim_step_fast 1.5058 to 1.5045% (-0.0013), and trim_step_slow at tt
-1.5049 to 1.5077% (+0.0028).
+Figures, then every whole-oscillator run's frequency against its baseline:
+
+| bench | corner | figure | Sparse | KLU | move | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| trim | tt | trim.fast_error_pct | 0.1043 % | 0.1029 | -0.0014 | 0.02 points | within |
+| trim | tt | trim.fast_span_down_pct | 21.8225 % | 21.8223 | -0.0002 | 0.02 points | within |
+| trim | tt | trim.fast_span_up_pct | 22.3286 % | 22.3285 | -0.0001 | 0.02 points | within |
+| trim | tt | trim.fast_step_pct | 1.4708 % | 1.4734 | +0.0026 | 0.02 points | within |
+| trim | tt | trim.fast_spare_codes | 11 codes | 11 | +0 | equal | within |
+| trim | tt | trim.slow_error_pct | 0.1985 % | 0.1967 | -0.0018 | 0.02 points | within |
+| trim | tt | trim.slow_span_down_pct | 22.3198 % | 22.3237 | +0.0039 | 0.02 points | within |
+| trim | tt | trim.slow_span_up_pct | 23.1982 % | 23.1976 | -0.0006 | 0.02 points | within |
+| trim | tt | trim.slow_step_pct | 1.5049 % | 1.5077 | +0.0028 | 0.02 points | within |
+| trim | tt | trim.slow_spare_codes | 15 codes | 15 | +0 | equal | within |
+| trim | slow | trim.fast_error_pct | 0.3326 % | 0.3325 | -0.0001 | 0.02 points | within |
+| trim | slow | trim.fast_span_down_pct | 19.7458 % | 19.7476 | +0.0018 | 0.02 points | within |
+| trim | slow | trim.fast_span_up_pct | 19.9463 % | 19.9443 | -0.002 | 0.02 points | within |
+| trim | slow | trim.fast_step_pct | 1.3347 % | 1.337 | +0.0023 | 0.02 points | within |
+| trim | slow | trim.fast_spare_codes | 8 codes | 8 | +0 | equal | within |
+| trim | slow | trim.slow_error_pct | 0.0353 % | 0.0372 | +0.0019 | 0.02 points | within |
+| trim | slow | trim.slow_span_down_pct | 22.2677 % | 22.272 | +0.0043 | 0.02 points | within |
+| trim | slow | trim.slow_span_up_pct | 23.131 % | 23.1288 | -0.0022 | 0.02 points | within |
+| trim | slow | trim.slow_step_pct | 1.5014 % | 1.5051 | +0.0037 | 0.02 points | within |
+| trim | slow | trim.slow_spare_codes | 4 codes | 4 | +0 | equal | within |
+| trim | fast | trim.fast_error_pct | 12.1845 % | 12.187 | +0.0025 | 0.02 points | within |
+| trim | fast | trim.fast_span_down_pct | 22.2808 % | 22.2804 | -0.0004 | 0.02 points | within |
+| trim | fast | trim.fast_span_up_pct | 22.7967 % | 22.7939 | -0.0028 | 0.02 points | within |
+| trim | fast | trim.fast_step_pct | 1.5058 % | 1.5045 | -0.0013 | 0.02 points | within |
+| trim | fast | trim.fast_spare_codes | 0 codes | 0 | +0 | equal | within |
+| trim | fast | trim.slow_error_pct | 2.4645 % | 2.4635 | -0.001 | 0.02 points | within |
+| trim | fast | trim.slow_span_down_pct | 22.3314 % | 22.3327 | +0.0013 | 0.02 points | within |
+| trim | fast | trim.slow_span_up_pct | 23.1877 % | 23.1868 | -0.0009 | 0.02 points | within |
+| trim | fast | trim.slow_step_pct | 1.5047 % | 1.5057 | +0.001 | 0.02 points | within |
+| trim | fast | trim.slow_spare_codes | 0 codes | 0 | +0 | equal | within |
+
+| bench | corner | runs compared | worst run | runs over 0.02% |
+|---|---|---|---|---|
+| trim | tt | 64 of 64 | slow code 26, +0.0057% | none |
+| trim | slow | 64 of 64 | slow code 12, +0.0050% | none |
+| trim | fast | 64 of 64 | slow code 23, +0.0046% | none |
 
 ### The drift bench: taken
 
