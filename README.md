@@ -301,7 +301,9 @@ Two commands do all the set-up on a fresh machine:
 In a fresh clone of commit 40f68c9 with an empty HOME, `make test` passed
 its 90 tests in 0.9 s, and the two commands together took 8 minutes 21
 seconds (504 s of CPU), with the drawing and extraction of both cells.
-`make osc` printed 1.3027 MHz and 152.54 kHz. `make logic`, `make flow` and `make plots
+`make osc` printed 1.3027 MHz and 152.54 kHz. In a fresh clone of commit
+d63f0b1 with an empty HOME, on a machine busy with other runs, both passed
+again with the same frequencies and 90 tests, in 26 minutes 32 seconds. `make logic`, `make flow` and `make plots
 RUN=build/signoff/lectro/spec` run the logic's benches, its flow, and the
 datasheet's plots from a sign-off run.
 
