@@ -154,7 +154,8 @@ list; the four faults were caught and both cells ended SIGNOFF PASS. The two
 others were the range rows: the range bench at the fast corner, then a plain
 deck, passed the 30 minutes that signoff gives a plain deck, so the run ended
 SIGNOFF FAIL. The range deck now runs as a command bench under its own
-time-out, which no whole CI run has tried yet (simulation cost page). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C)
+time-out, which no whole CI run has tried yet; at tt it wrote the same
+waveform as the deck (simulation cost page). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C)
 and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | worst corner | met |

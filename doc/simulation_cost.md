@@ -445,3 +445,10 @@ KLU, over the 15 minutes that one run may take; splitting its two changes
 of range into two transients side by side is the lever left for that. This
 run says nothing about the 60-minute budget, and whether a CI run on a
 machine of its own now ends within it is not yet measured.
+
+A `signoff sim` run of the range command bench at tt (commit d63f0b1,
+`build/runs/cmd2/range-tt`) wrote the same waveform, byte for byte, as the
+deck in the CI run of 6a8399d, and gave 381.674 ns and 0 periods. Its one
+ngspice run took about 21 minutes with one other run on the machine, so
+with KLU the range bench's runs are still over the 15 minutes that one run
+may take, at tt as well as at the fast corner.
