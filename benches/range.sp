@@ -22,7 +22,8 @@ rwe low_src trim_we 1k
 rtrange low_src trim_range 1k
 
 * KLU solves the same matrix as ngspice's own sparse solver in about a third less CPU; the
-* simulation settings page (section on KLU) compares the two on this bench at every corner
+* simulation settings page (section on KLU) compares the two on this bench, so far at the slow
+* corner only
 .option klu
 
 .control
